@@ -62,9 +62,6 @@ XMNM2 C2 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=2
 XMPO1 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XMPO2 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XMPO3 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMPO4 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMPO5 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMPO6 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * output sink: 9x VBN diode, 45 uA for falling slew into 5 pF
 XMNO OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=2 ad=26.1 as=26.1 pd=180.58 ps=180.58

@@ -1,0 +1,32 @@
+gulch-string: follower transfer, buffer and bias alone
+* Project rows transfer_gain and transfer_vos. The follower is closed OUT to INN
+* as in the top level; VIN steps the input over the string's range with the
+* specification's 5 pF and 50 kOhm load. Loop gain is read from the slope of the
+* error: e = vin/(1+A) + Vos, so A + 1 = 1 / (de/dvin).
+
+.include "../spice/gs_bias.spice"
+.include "../spice/gs_buffer.spice"
+
+VDD VDD 0 {vdd}
+VBIASSUP BIASSUP 0 {vdd}
+IBIAS BIASSUP IBIAS 5u
+VTEST TEST 0 0
+VIN IN 0 0.8
+
+XBIAS IBIAS VBN VBP VCN VCP VSW TEST VDD 0 gs_bias
+XBUF IN OUT OUT VBN VBP VCN VCP VSW TEST VDD 0 gs_buffer
+CLOAD OUT 0 5p
+RLOAD OUT 0 50k
+
+.control
+save v(out) v(in)
+dc VIN 0.2 1.4 0.01
+let err = v(in) - v(out)
+let derr = deriv(err)
+let gain = 1 / (abs(derr) + 1e-9)
+let loopgain_db = vecmin(db(gain))
+let vos_shift_mv = (vecmax(err) - vecmin(err)) * 1000
+let vos_mid_mv = err[60] * 1000
+print loopgain_db vos_shift_mv vos_mid_mv
+.endc
+.end
