@@ -1,53 +1,67 @@
-Follower input-pair overlap and tail-current handover
-.include "../spice/gs_buffer.spice"
+gulch-string: conduction ranges of the follower's two input pairs
+* Row overlap and the project's row overlap_window. Three copies of the follower
+* share one bias and one input, each closed OUT to INN into 5 pF and 50 kOhm:
+*  XBUFP: VSW held at VDD, so the handover switch is off and the P pair has the
+*         whole tail; its range is where the tail keeps 90 % of its current.
+*  XBUFN: VSW held at 0 V, so the switch takes the tail and the N mirror gives
+*         it to the N pair; its range is where the N tail keeps 90 % of it.
+*  XBUF:  VSW from gs_bias, as in the DAC; the handover window is where the
+*         switch carries between 10 % and 90 % of the tail.
+* The overlap is the width of the input range where either pair alone runs with
+* its full tail; the window must lie inside that range (window_inside = 1).
+
 .include "../spice/gs_bias.spice"
-.include "../spice/gs_atest.spice"
+.include "../spice/gs_buffer.spice"
 
-* SUPPLIES
-VDD vdd 0 {vdd}
-VBIAS vbias 0 {vdd}
-IBIAS vbias ibias 5u
-VTEST test 0 0
+VDD VDD 0 {vdd}
+VBIASSUP BIASSUP 0 {vdd}
+IBIAS BIASSUP IBIAS 5u
+VTEST TEST 0 0
+VIN INP 0 0.8
+VSWOFF SWOFF 0 {vdd}
+VSWON SWON 0 0
 
-* FOLLOWER
-VIN vin 0 0
-RTREE vin inp 70k
-CTREE inp 0 1p
-XBIAS ibias vbn vbp vcn vcp vsw test vdd 0 gs_bias
-XBUF inp out out vbn vbp vcn vcp vsw test vdd 0 gs_buffer
-XATEST inp atest out test vdd 0 gs_atest
-VATEST atest 0 0
+XBIAS IBIAS VBN VBP VCN VCP VSW TEST VDD 0 gs_bias
+XBUFP INP OUTP OUTP VBN VBP VCN VCP SWOFF TEST VDD 0 gs_buffer
+XBUFN INP OUTN OUTN VBN VBP VCN VCP SWON TEST VDD 0 gs_buffer
+XBUF INP OUT OUT VBN VBP VCN VCP VSW TEST VDD 0 gs_buffer
+CLOADP OUTP 0 5p
+RLOADP OUTP 0 50k
+CLOADN OUTN 0 5p
+RLOADN OUTN 0 50k
+CLOAD OUT 0 5p
+RLOAD OUT 0 50k
 
-* test load
-CLOAD out 0 5p
-RLOAD out 0 50k
-
-.dc VIN 0 {vdd} 2m
-
-* A pair conducts where it carries at least 10 % of its full tail current
-* (P: at the bottom of the sweep, N: at the top).
 .control
-save v(out) v(inp) @m.xbuf.xmsw.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmnt.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xbuf.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xbuf.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id]
-run
-let itail = abs(@m.xbuf.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id])
-let iswitch = abs(@m.xbuf.xmsw.msky130_fd_pr__pfet_01v8_lvt[id])
-let ipair = itail - iswitch
-let npair = abs(@m.xbuf.xmnt.msky130_fd_pr__nfet_01v8_lvt[id])
-let pshare = ipair/ipair[0]
-let nshare = npair/npair[length(npair)-1]
-meas dc vn10 when nshare=0.1 rise=1
-meas dc vp10 when pshare=0.1 fall=last
-meas dc vn90 when nshare=0.9 rise=1
-meas dc vp90 when pshare=0.9 fall=1
-meas dc vmid when pshare=nshare
-let overlap_mv = (vp10 - vn10)*1000
-let width_mv = (vn90 - vp90)*1000
-echo "handover edges (V):" $&vn10 $&vp10
-echo "handover 10-90 % (V):" $&vp90 $&vn90 "width (mV):" $&width_mv
-echo "handover centre (V):" $&vmid
-echo "tail full (uA), P and N:" $&ipair[0] $&npair[length(npair)-1]
-print overlap_mv
+save @m.xbufp.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbufp.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbufp.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbufp.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbufn.xmnt.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xbuf.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbuf.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbuf.xmsw1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmsw2.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xbuf.xmsw3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmsw4.msky130_fd_pr__pfet_01v8_lvt[id]
+dc VIN 0.05 1.75 5m
+let ip = @m.xbufp.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbufp.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id]
++ + @m.xbufp.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbufp.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id]
+let in = @m.xbufn.xmnt.msky130_fd_pr__nfet_01v8_lvt[id]
+let itail = @m.xbuf.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id]
++ + @m.xbuf.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id]
+let isw = @m.xbuf.xmsw1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmsw2.msky130_fd_pr__pfet_01v8_lvt[id]
++ + @m.xbuf.xmsw3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmsw4.msky130_fd_pr__pfet_01v8_lvt[id]
+let share = isw / itail
+* full tail: the P tail's current at the bottom of the sweep, where it is saturated
+let pfrac = ip / ip[0]
+let nfrac = in / ip[0]
+meas dc p_hi when pfrac=0.9 fall=LAST
+meas dc n_lo when nfrac=0.9 rise=1
+meas dc h_lo when share=0.1 rise=1
+meas dc h_hi when share=0.9 rise=1
+let overlap_mv = (p_hi - n_lo) * 1000
+let p_hi_v = p_hi
+let n_lo_v = n_lo
+let window_lo_v = h_lo
+let window_hi_v = h_hi
+let window_inside = (n_lo le h_lo) * (h_hi le p_hi)
+print overlap_mv window_inside p_hi_v n_lo_v window_lo_v window_hi_v
 .endc
 .end

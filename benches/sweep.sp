@@ -1,6 +1,8 @@
 gulch-string: buffered transfer over all 256 codes
-* Rows dnl, dnl_mismatch, inl and monotonic. One .dc over the code source's
-* input steps the eight pins; OUT drives the specification's 5 pF and 50 kOhm.
+* Rows dnl, dnl_mismatch, inl and monotonic. A static sweep: the counter holds
+* each code 2 us, twice the settling limit, and OUT is read 20 ns before the
+* next code. OUT drives the specification's 5 pF and 50 kOhm; the bias current
+* comes from its own supply, the references from their own sources.
 
 .include "../spice/gulch_string.spice"
 .include "../spice/gs_string.spice"
@@ -8,7 +10,7 @@ gulch-string: buffered transfer over all 256 codes
 .include "../spice/gs_bias.spice"
 .include "../spice/gs_buffer.spice"
 .include "../spice/gs_atest.spice"
-.include "code_source.inc"
+.include "code_counter.inc"
 
 * SUPPLIES AND REFERENCES
 VDD VDD 0 {vdd}
@@ -17,10 +19,10 @@ VREFL VREFL 0 {vrefl}
 VBIASSUP BIASSUP 0 {vdd}
 IBIAS BIASSUP IBIAS 5u
 
-* CODE AND MODE
-VCODE CODE 0 0
-XCODE CODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_source
-VTEST TEST 0 0
+* CODE AND MODE: TEST low through 1 kOhm, ATEST held at 0 V as a tester does
+XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=2u
+VTEST TESTDRV 0 0
+RTEST TESTDRV TEST 1k
 VATEST ATEST 0 0
 
 * DAC AND LOAD
@@ -30,8 +32,10 @@ RLOAD OUT 0 50k
 
 .control
 save v(out)
-dc VCODE 0 255 1
-let vout = v(out)
+tran 10n 512u 0 50n
+let hold_s = 2e-6
+set probe = out
 .endc
+.include "sample_codes.inc"
 .include "linearity.inc"
 .end

@@ -36,8 +36,9 @@ XMNCK VCN TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 * HANDOVER GATE
 * replica tail at 1/10, held just inside saturation by an 0.85 uA sink
 XMP5 XSW VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* replica switch at twice the switch's current density, margin below the edge
-XMP6 VSW VSW XSW XSW sky130_fd_pr__pfet_01v8_lvt W=0.55 L=2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+* replica switch: W/L = 0.1 at 0.85 uA puts VSW about 0.25 V below the pair's
+* upper edge, which centres the handover in the range where both pairs run
+XMP6 VSW VSW XSW XSW sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN5 VSW VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.7 L=2 ad=0.493 as=0.493 pd=3.98 ps=3.98
 XMPSK VSW TESTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

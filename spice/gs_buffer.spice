@@ -22,8 +22,12 @@ XMPP2 C2 INP SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.58
 XMPP3 C2 INP SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMPP4 C2 INP SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
-* handover switch: shares the pair's well; W/L = 6 sets the window near 250 mV
-XMSW NTG VSW SP SP sky130_fd_pr__pfet_01v8_lvt W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* handover switch: four devices the size of a pair device, so the switch takes
+* the tail over about 250 mV of input (10 to 90 %), centred near 0.8 V by VSW
+XMSW1 NTG VSW SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMSW2 NTG VSW SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMSW3 NTG VSW SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
+XMSW4 NTG VSW SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * N tail mirror: diverted current 1:1 onto SN, V_DS,sat below 0.1 V
 XMND NTG NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
