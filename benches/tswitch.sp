@@ -1,43 +1,58 @@
-ATEST switch: test-mode resistance and normal-mode leakage into TN
-* ron_kohm: TEST = 1, OUT parked at 0 V, ATEST held 10 mV below TN, TN 0.2 to 1.4 V.
-* leak_na: TEST = 0, OUT at TN plus the buffer's worst offset (+-12 mV),
-* ATEST at 0 V and at VDD, TN 0.2 to 1.4 V.
+gulch-string: ATEST switch resistance in test mode, leakage into TN in normal mode
+* Project rows tswitch_ron and tswitch_leak. Three copies of bias, follower and
+* ATEST switch share one TN source, swept over the string's range 0.2 to 1.4 V:
+*  test mode (TEST high): the tester holds ATEST 10 mV below TN; the switch's
+*    resistance is 10 mV over the current through it.
+*  normal mode (TEST low), ATEST held at 0 V and at VDD by the tester: the
+*    current that leaves the TN source is the leakage into the tree's node.
+* Each follower is closed OUT to INN, so the guard sees the real OUT.
+
+.include "../spice/gs_bias.spice"
+.include "../spice/gs_buffer.spice"
 .include "../spice/gs_atest.spice"
 
-* supply and mode
-vdd vdd 0 {vdd}
-vtest test 0 {vdd}
+VDD VDD 0 {vdd}
+VBIASSUP BIASSUP 0 {vdd}
+VTN TNS 0 0.8
+VTESTHI TESTHI 0 {vdd}
+VTESTLO TESTLO 0 0
 
-* tree output, through an ammeter into the block
-vtn tns 0 0.8
-vleak tns tn 0
+* TEST MODE
+IBIAST BIASSUP IBT 5u
+VAMT TNS TNT 0
+VFORCE TNS ATT 10m
+XBIAST IBT VBNT VBPT VCNT VCPT VSWT TESTHI VDD 0 gs_bias
+XBUFT TNT OUTT OUTT VBNT VBPT VCNT VCPT VSWT TESTHI VDD 0 gs_buffer
+XATT TNT ATT OUTT TESTHI VDD 0 gs_atest
 
-* buffer stand-in: follows TN with an offset, parked at 0 V when TEST = 1
-vos os 0 0
-bout out 0 v = (v(tns) + v(os))*(1 - v(test)/{vdd})
+* NORMAL MODE, ATEST AT 0 V
+IBIASL BIASSUP IBL 5u
+VAML TNS TNL 0
+XBIASL IBL VBNL VBPL VCNL VCPL VSWL TESTLO VDD 0 gs_bias
+XBUFL TNL OUTL OUTL VBNL VBPL VCNL VCPL VSWL TESTLO VDD 0 gs_buffer
+XATL TNL 0 OUTL TESTLO VDD 0 gs_atest
+CLOADL OUTL 0 5p
+RLOADL OUTL 0 50k
 
-* tester: holds ATEST at its level in normal mode, 10 mV below TN in test mode
-vlevel level 0 0
-bat atp 0 v = v(level) + (v(tns) - 0.01 - v(level))*v(test)/{vdd}
-vam atest atp 0
-
-xa tn atest out test vdd 0 gs_atest
+* NORMAL MODE, ATEST AT VDD
+IBIASH BIASSUP IBH 5u
+VAMH TNS TNH 0
+XBIASH IBH VBNH VBPH VCNH VCPH VSWH TESTLO VDD 0 gs_bias
+XBUFH TNH OUTH OUTH VBNH VBPH VCNH VCPH VSWH TESTLO VDD 0 gs_buffer
+XATH TNH VDD OUTH TESTLO VDD 0 gs_atest
+CLOADH OUTH 0 5p
+RLOADH OUTH 0 50k
 
 .control
-* TEST MODE
-dc vtn 0.2 1.4 0.01
-let ron_kohm = vecmax(0.01/abs(i(vam)))/1000
-print ron_kohm
-let vhigh = v(vdd)[0]
-
-* NORMAL MODE
-alter vtest dc = 0
-dc vtn 0.2 1.4 0.05 vos -0.012 0.012 0.024
-let low = vecmax(abs(i(vleak)))
-alter vlevel dc = $&dc1.vhigh
-dc vtn 0.2 1.4 0.05 vos -0.012 0.012 0.024
-let high = vecmax(abs(i(vleak)))
-let leak_na = 1e9*(dc2.low + high + abs(dc2.low - high))/2
-print leak_na
+save i(vforce) i(vaml) i(vamh)
+dc VTN 0.2 1.4 0.01
+let ron_kohm = vecmax(10e-3 / abs(i(vforce))) / 1e3
+let leak_low_na = vecmax(abs(i(vaml))) * 1e9
+let leak_high_na = vecmax(abs(i(vamh))) * 1e9
+let leak_na = leak_low_na
+if leak_high_na > leak_low_na
+  let leak_na = leak_high_na
+end
+print ron_kohm leak_na leak_low_na leak_high_na
 .endc
 .end
