@@ -13,6 +13,7 @@ if length(vout) = 256
   let mono_steps = mean(rising) * length(rising)
   print dnl_lsb inl_lsb mono_steps
 else
-  echo "linearity: vout holds $&length(vout) points, not 256"
+  let npoints = length(vout)
+  echo "linearity: vout holds $&npoints points, not 256"
 end
 .endc
