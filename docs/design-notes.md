@@ -1,0 +1,49 @@
+# Design notes
+
+Failures met while building the first-cut DAC, each with its cause and its fix. Figures are
+schematic simulations at tt unless a corner is named, made with `signoff sim` on the bench named.
+
+## Follower cascodes biased into triode
+
+The first follower had 31 dB of loop gain and 11 mV of systematic offset (`transfer`). The cascode
+biases VCP and VCN sat so close to the rails that the folding sources and the bottom mirror ran in
+triode. We lengthened the cascode bias devices in `gs_bias` (XMP2 from L = 2 to 4 um, XMN4
+from 2 to 12 um), which puts VCP near 0.96 V and VCN near 0.92 V. Loop gain then read 52.9 dB at
+its lowest point over 0.2 to 1.4 V and the offset change 0.68 mV (`transfer`). Both still miss
+the aims of finding R10 (70 dB, 0.3 mV), which are stretch rows of the project.
+
+## Tail handover outside the pairs' common range
+
+In the first cut a single switch device (W/L = 6) handed the tail current from the P pair to the N
+pair, with VSW from a replica switch at twice its current density, and the handover window did not
+lie inside the range where both pairs run. We made the switch four devices of the pair's own size
+(W = 27 um, L = 1 um each) and the replica W/L = 0.1 at 0.85 uA, which puts VSW about 0.25 V below
+the P pair's upper edge. The overlap bench drives VSW to each rail in turn to find each pair's
+full range: the P pair holds 90 % of its tail up to 1.059 V and the N pair from 0.591 V, and the
+normal handover window (0.678 to 0.923 V) lies inside that 468 mV (`overlap`).
+
+## A DC sweep over the codes did not converge
+
+`.dc` over the code needed 75 to 600 Newton iterations a code wherever the tree's gates change, and
+some codes failed outright. Every bench over the codes now runs a transient, with a pulse counter
+on the D pins behind 1 kOhm and each code held long enough to settle. The sweep holds 2 us a code,
+the ramp 1 us.
+
+## The tree's supply came out floating
+
+With the tree in the whole DAC, settling took 5.8 us, the sweep read 4.8 LSB of DNL with 253 rising
+steps, and the tree drew no current from VDD at all. ngspice 45 protects only the first 99 port
+names of a subcircuit from substitution by a global parameter of the same name. Every bench
+defines `.param vdd`, and the tree's VDD was port 266 of 267, behind the 256 taps, so its devices
+were joined to a new, floating net named `{vdd}`, and the bit drivers ran from whatever their
+leakage left on it (about 1 V). We moved the control, output and supply ports ahead of the taps
+(`D0..D7 TN VDD VSS T0..T255`). Settling is now 455 ns (`settle`) and the sweep 0.028 LSB of DNL
+(`sweep`). The string keeps its taps first because its supply port, VSS, names no parameter.
+
+## Tree leakage read in a transient
+
+The first tree bench held each code 100 ns in a transient and read the tap source's current 48 ns
+into the code. It printed 5.1 uA of leakage at tt. The currents of the ideal tap sources rang from
+point to point with the trapezoidal rule, and the path's nodes need some 100 ns to settle to a
+nanoampere. The bench now solves the operating point at each code, which also reads R_on without
+any charge current.
