@@ -1,33 +1,30 @@
 gulch-string: tree path resistance and leakage over the codes
-* Rows tree_ron and tree_leak. Both are read at DC, one code at a time: in a
-* transient the currents of the tap sources ring at the time step and the tree's
-* nodes take some 100 ns to settle to a nanoampere, so a code held 50 ns misread
-* the leakage by microamperes.
+* Rows tree_ron and tree_leak, read at DC: in a transient the currents of the tap
+* sources ring at the time step and the path's nodes take some 100 ns to settle to
+* a nanoampere. A DC sweep of the code converges here, on the tree alone.
 .include "../spice/gs_tree.spice"
 
 .param lsb = {(vrefh - vrefl)/256}
-.csparam supply = {vdd}
-.csparam bottom = {vrefl}
-.csparam step = {lsb}
 VDD VDD 0 {vdd}
 
 * CODE PINS
-* Each bit through 1 kOhm, as a tester's pin driver; the loop below sets the levels.
-VD0 PIN0 0 0
+* The swept source CODE sets the code; each bit reaches its pin through 1 kOhm.
+VCODE CODE 0 0
+BD0 PIN0 0 V = {vdd} * (floor((v(CODE) + 0.5) / 1) - 2 * floor((v(CODE) + 0.5) / 2))
 RD0 PIN0 D0 1k
-VD1 PIN1 0 0
+BD1 PIN1 0 V = {vdd} * (floor((v(CODE) + 0.5) / 2) - 2 * floor((v(CODE) + 0.5) / 4))
 RD1 PIN1 D1 1k
-VD2 PIN2 0 0
+BD2 PIN2 0 V = {vdd} * (floor((v(CODE) + 0.5) / 4) - 2 * floor((v(CODE) + 0.5) / 8))
 RD2 PIN2 D2 1k
-VD3 PIN3 0 0
+BD3 PIN3 0 V = {vdd} * (floor((v(CODE) + 0.5) / 8) - 2 * floor((v(CODE) + 0.5) / 16))
 RD3 PIN3 D3 1k
-VD4 PIN4 0 0
+BD4 PIN4 0 V = {vdd} * (floor((v(CODE) + 0.5) / 16) - 2 * floor((v(CODE) + 0.5) / 32))
 RD4 PIN4 D4 1k
-VD5 PIN5 0 0
+BD5 PIN5 0 V = {vdd} * (floor((v(CODE) + 0.5) / 32) - 2 * floor((v(CODE) + 0.5) / 64))
 RD5 PIN5 D5 1k
-VD6 PIN6 0 0
+BD6 PIN6 0 V = {vdd} * (floor((v(CODE) + 0.5) / 64) - 2 * floor((v(CODE) + 0.5) / 128))
 RD6 PIN6 D6 1k
-VD7 PIN7 0 0
+BD7 PIN7 0 V = {vdd} * (floor((v(CODE) + 0.5) / 128) - 2 * floor((v(CODE) + 0.5) / 256))
 RD7 PIN7 D7 1k
 
 * TAPS
@@ -291,52 +288,31 @@ VT254 T254 0 {vrefl + 254*lsb}
 VT255 T255 0 {vrefl + 255*lsb}
 
 * TN
-VFORCE FORCE 0 {vrefl}
+* At the selected tap's voltage, plus OFFSET for the second sweep.
+VOFFSET OFFSET 0 0
+BFORCE FORCE 0 V = {vrefl} + {lsb} * v(CODE) + v(OFFSET)
 VTN FORCE TN 0
 
 XTREE D0 D1 D2 D3 D4 D5 D6 D7 TN VDD 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 T64 T65 T66 T67 T68 T69 T70 T71 T72 T73 T74 T75 T76 T77 T78 T79 T80 T81 T82 T83 T84 T85 T86 T87 T88 T89 T90 T91 T92 T93 T94 T95 T96 T97 T98 T99 T100 T101 T102 T103 T104 T105 T106 T107 T108 T109 T110 T111 T112 T113 T114 T115 T116 T117 T118 T119 T120 T121 T122 T123 T124 T125 T126 T127 T128 T129 T130 T131 T132 T133 T134 T135 T136 T137 T138 T139 T140 T141 T142 T143 T144 T145 T146 T147 T148 T149 T150 T151 T152 T153 T154 T155 T156 T157 T158 T159 T160 T161 T162 T163 T164 T165 T166 T167 T168 T169 T170 T171 T172 T173 T174 T175 T176 T177 T178 T179 T180 T181 T182 T183 T184 T185 T186 T187 T188 T189 T190 T191 T192 T193 T194 T195 T196 T197 T198 T199 T200 T201 T202 T203 T204 T205 T206 T207 T208 T209 T210 T211 T212 T213 T214 T215 T216 T217 T218 T219 T220 T221 T222 T223 T224 T225 T226 T227 T228 T229 T230 T231 T232 T233 T234 T235 T236 T237 T238 T239 T240 T241 T242 T243 T244 T245 T246 T247 T248 T249 T250 T251 T252 T253 T254 T255 gs_tree
 
-* Path resistance: TN 1 mV above the selected tap against TN at the tap, R = 1 mV over the
-* change of the current into TN, so the leakage drops out. Leakage: with TN at the tap's
-* voltage the whole path sits at one voltage, and what the off gates and the junctions put
-* into it leaves through the selected tap's source or through TN; the figure is their sum.
-* Each op makes a plot of its own, so the running worst cases live in the const plot.
+* Leakage: with TN at the tap's voltage the whole path sits at one voltage, and what the
+* off gates and the junctions put into it leaves through the selected tap's source or
+* through TN; the figure is their sum. Path resistance: 1 mV over the change of the
+* current into TN when TN moves 1 mV above the tap, so the leakage drops out.
 .control
-setplot const
-let ron_worst = 0
-let leak_worst = 0
-let itn_tap = 0
-let i_tap = 0
+dc vcode 0 255 1
+let itn_at_tap = i(vtn)
+let into_path = vector(256)
 let k = 0
 repeat 256
-  let rest = k
-  let b = 0
-  repeat 8
-    let level = supply * (rest - 2 * floor(rest / 2))
-    let rest = floor(rest / 2)
-    alter vd$&b dc = $&level
-    let b = b + 1
-  end
-  let vtap = bottom + k * step
-  alter vforce dc = $&vtap
-  op
-  let const.itn_tap = i(vtn)
-  let const.i_tap = i(vt$&k)
-  let vtap = vtap + 1e-3
-  alter vforce dc = $&vtap
-  op
-  let ron = 1e-3 / (i(vtn) - itn_tap)
-  let into_path = abs(i_tap - itn_tap)
-  if ron gt ron_worst
-    let const.ron_worst = ron
-  end
-  if into_path gt leak_worst
-    let const.leak_worst = into_path
-  end
+  let into_path[k] = i(vt$&k)[k] - itn_at_tap[k]
   let k = k + 1
 end
-let ron_kohm = ron_worst / 1e3
-let leak_na = leak_worst * 1e9
+alter voffset dc = 1e-3
+dc vcode 0 255 1
+let ron = 1e-3 / (i(vtn) - dc1.itn_at_tap)
+let ron_kohm = vecmax(ron) / 1e3
+let leak_na = vecmax(abs(dc1.into_path)) * 1e9
 print ron_kohm leak_na
 .endc
 .end
