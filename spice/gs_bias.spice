@@ -1,4 +1,4 @@
-* Bias for gs_buffer from the 5 uA on IBIAS; VSW replicates the P pair's upper edge.
+* Bias for gs_buffer from the 5 uA on IBIAS; VSW from a divider of VDD.
 .subckt gs_bias IBIAS VBN VBP VCN VCP VSW TEST VDD VSS
 
 * PARK CONTROL
@@ -34,12 +34,21 @@ XMN4 XCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps
 XMNCK VCN TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HANDOVER GATE
-* replica tail at 1/10, held just inside saturation by an 0.85 uA sink
-XMP5 XSW VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* replica switch: W/L = 0.1 at 0.85 uA puts VSW about 0.25 V below the pair's
-* upper edge, which centres the handover in the range where both pairs run
-XMP6 VSW VSW XSW XSW sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN5 VSW VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1.7 L=2 ad=0.493 as=0.493 pd=3.98 ps=3.98
+* VSW at 0.42 VDD from a poly divider, about 2 uA. The pairs' common range moves about
+* half as far as VDD, and a P-pair replica, which follows VDD one for one, left the
+* window outside it at ss_hot and ff_cold. Cut from VSS when parked.
+XRSW1 VDD DIV1 VSS sky130_fd_pr__res_high_po_0p35 l=110
+XRSW2 DIV1 DIV2 VSS sky130_fd_pr__res_high_po_0p35 l=110
+XRSW3 DIV2 DIV3 VSS sky130_fd_pr__res_high_po_0p35 l=110
+XRSW4 DIV3 DIV4 VSS sky130_fd_pr__res_high_po_0p35 l=110
+XRSW5 DIV4 VSW VSS sky130_fd_pr__res_high_po_0p35 l=110
+XRSW6 VSW DIV5 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRSW7 DIV5 DIV6 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRSW8 DIV6 DIV7 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRSW9 DIV7 DIVB VSS sky130_fd_pr__res_high_po_0p35 l=100
+XMNSW DIVB TESTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds VSW against the switch gates' coupling from SP
+XCSW VSW VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMPSK VSW TESTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire load

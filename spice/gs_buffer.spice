@@ -29,20 +29,22 @@ XMSW2 NTG VSW SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.5
 XMSW3 NTG VSW SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 XMSW4 NTG VSW SP SP sky130_fd_pr__pfet_01v8_lvt W=27 L=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
-* N tail mirror: diverted current 1:1 onto SN, V_DS,sat below 0.1 V
-XMND NTG NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMNT SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* N tail mirror: diverted current 1:1 onto SN; W/L = 120 keeps it near weak inversion,
+* so the N pair's lower edge sits low enough at ss_cold
+XMND NTG NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
+XMNT SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=120 L=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XMNTK NTG TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* input pair, N side: W*L = 30 um^2 a device, sigma(Vos) 1.0 mV
-XMNN1 A1 INN SN VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNN2 A1 INN SN VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNN3 A1 INN SN VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNN4 A1 INN SN VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNP1 A2 INP SN VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNP2 A2 INP SN VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNP3 A2 INP SN VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNP4 A2 INP SN VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* input pair, N side: W*L = 30 um^2 a device, sigma(Vos) 1.0 mV. Body on SN, in its own
+* p-well over deep n-well: without body effect the lower edge drops some 30 mV
+XMNN1 A1 INN SN SN sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNN2 A1 INN SN SN sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNN3 A1 INN SN SN sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNN4 A1 INN SN SN sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNP1 A2 INP SN SN sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNP2 A2 INP SN SN sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNP3 A2 INP SN SN sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMNP4 A2 INP SN SN sky130_fd_pr__nfet_01v8_lvt W=15 L=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * SUMMING STAGE
 * folding sources: 4.8x VBP diode, 12 uA, L = 2 for output resistance
@@ -62,10 +64,12 @@ XMNM1 C1 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=2
 XMNM2 C2 B1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * OUTPUT STAGE
-* output PMOS: W/L = 420, V_DS,sat below 0.12 V at 73 uA
-XMPO1 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMPO2 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
-XMPO3 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+* output PMOS: W/L = 210 for headroom at code 255 from 1.62 V. Regular Vt: an lvt device
+* needs under 0.2 V of V_SG at ff_hot, which put V1 above the folding node and the
+* P cascode in triode (18 dB of loop gain)
+XMPO1 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8 W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPO2 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8 W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+XMPO3 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8 W=35 L=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
 * output sink: 9x VBN diode, 45 uA for falling slew into 5 pF
 XMNO OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=2 ad=26.1 as=26.1 pd=180.58 ps=180.58
