@@ -74,8 +74,9 @@ XMPO3 OUT V1 VDD VDD sky130_fd_pr__pfet_01v8 W=35 L=0.5 ad=10.15 as=10.15 pd=70.
 * output sink: 9x VBN diode, 45 uA for falling slew into 5 pF
 XMNO OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=2 ad=26.1 as=26.1 pd=180.58 ps=180.58
 
-* Miller capacitor with nulling resistor
-XRZ V1 MZ VSS sky130_fd_pr__res_high_po_1p41 l=8
+* Miller capacitor with nulling resistor: l = 16 puts the zero in the left half-plane
+* against the regular-Vt output device's lower gm (PM 49.7 deg at ff_hot, 1.4 V, with l = 8)
+XRZ V1 MZ VSS sky130_fd_pr__res_high_po_1p41 l=16
 XCC MZ OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * park switches
