@@ -47,3 +47,37 @@ into the code. It printed 5.1 uA of leakage at tt. The currents of the ideal tap
 point to point with the trapezoidal rule, and the path's nodes need some 100 ns to settle to a
 nanoampere. The bench now solves the operating point at each code, which also reads R_on without
 any charge current.
+
+## Loop gain collapsed at ff_hot
+
+At the first corner runs the follower had 18 dB of loop gain and 17 mV of offset at ff_hot (`transfer`),
+and the sweep read 1.2 LSB of INL there. The lvt output device needed under 0.2 V of V_SG to carry its
+current at 125 C, so V1 rose above the folding node (1.79 V against 1.84 V) and the P cascode went into
+triode. The output device is now a regular-Vt pfet_01v8 of the same size. Its gate sits some 0.5 V
+lower, the cascode stays saturated at every corner, and the sweep at ff_hot reads 0.27 LSB of INL. The
+lowest loop gain is still at ff_hot, 35 dB at 0.2 V, where the P pair's drain leaves it little V_SD.
+
+## The pairs barely overlapped at ss_cold
+
+The overlap bench gave 3.3 mV at ss_cold, below the specification's one LSB: the P pair held its tail up
+to 0.765 V and the N pair from 0.761 V. The N pair now sits in its own p-well with its body on its
+source (deep n-well in the layout), and its tail mirror is three times wider, so it runs closer to weak
+inversion. Both lower the N pair's edge by some 30 mV, and the overlap at ss_cold is 35 mV (`overlap`).
+
+## The handover window wandered with VDD
+
+With VSW from a replica of the P pair's upper edge, the 10 to 90 % handover window lay outside the
+pairs' common range at ss_hot and ff_cold. The replica follows VDD one for one, while the middle of the
+common range moves only about half as far (0.75 V at 1.62 V, 0.83 to 0.94 V at 1.98 V). A second
+replica, a P-pair diode at the pair's own current density under a fixed resistor drop, was tried and
+was worse, with the window 0.07 to 0.65 V above the middle of the range. VSW now comes from a poly
+divider at 0.42 VDD, about 2 uA, cut when parked. The window lies inside the range at tt, ss_hot,
+ff_cold and ff_hot (`overlap`). At ss_cold it cannot: the window is some 220 mV wide even in weak
+inversion, and the range is 35 mV.
+
+## Phase margin under 50 degrees at ff_hot
+
+With the regular-Vt output device the loop bench read 49.7 degrees at ff_hot with 1.4 V in, where the N
+pair alone carries the tail and the UGF is highest. The output device's gm is lower than before, so the
+nulling resistor that placed the zero for the lvt device left it too close to the right half-plane. The
+resistor is now twice as long (l = 16 um): 57.4 degrees at that point in the same bench.
