@@ -53,7 +53,7 @@ any charge current.
 At the first corner runs the follower had 18 dB of loop gain and 17 mV of offset at ff_hot (`transfer`),
 and the sweep read 1.2 LSB of INL there. The lvt output device needed under 0.2 V of V_SG to carry its
 current at 125 C, so V1 rose above the folding node (1.79 V against 1.84 V) and the P cascode went into
-triode. The output device is now a regular-Vt pfet_01v8 of the same size. Its gate sits some 0.5 V
+triode. The output device is now a regular-Vt pfet_01v8 of the same size. Its gate sits 0.57 to 0.65 V
 lower, the cascode stays saturated at every corner, and the sweep at ff_hot reads 0.27 LSB of INL. The
 lowest loop gain is still at ff_hot, 35 dB at 0.2 V, where the P pair's drain leaves it little V_SD.
 
@@ -70,7 +70,8 @@ With VSW from a replica of the P pair's upper edge, the 10 to 90 % handover wind
 pairs' common range at ss_hot and ff_cold. The replica follows VDD one for one, while the middle of the
 common range moves only about half as far (0.75 V at 1.62 V, 0.83 to 0.94 V at 1.98 V). A second
 replica, a P-pair diode at the pair's own current density under a fixed resistor drop, was tried and
-was worse, with the window 0.07 to 0.65 V above the middle of the range. VSW now comes from a poly
+was worse in a scratch run of the overlap bench, with the window 0.08 to 0.65 V above the middle
+of the range. VSW now comes from a poly
 divider at 0.42 VDD, about 2 uA, cut when parked. The window lies inside the range at tt, ss_hot,
 ff_cold and ff_hot (`overlap`). At ss_cold it cannot: the window is some 220 mV wide even in weak
 inversion, and the range is 35 mV.
