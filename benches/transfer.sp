@@ -1,8 +1,10 @@
 gulch-string: follower transfer, buffer and bias alone
 * Project rows transfer_gain and transfer_vos. The follower is closed OUT to INN
 * as in the top level; VIN steps the input over the string's range with the
-* specification's 5 pF and 50 kOhm load. Loop gain is read from the slope of the
-* error: e = vin/(1+A) + Vos, so A + 1 = 1 / (de/dvin).
+* specification's 5 pF and 50 kOhm load. The error is e = vin/(1+A) + Vos(vin), so
+* 1/(de/dvin) is the incremental gain that the code steps see: the loop gain and the
+* change of the offset with input together. The loop gain alone is the loop bench's
+* dcgain_db.
 
 .include "../spice/gs_bias.spice"
 .include "../spice/gs_buffer.spice"
@@ -24,9 +26,9 @@ dc VIN 0.2 1.4 0.01
 let err = v(in) - v(out)
 let derr = deriv(err)
 let gain = 1 / (abs(derr) + 1e-9)
-let loopgain_db = vecmin(db(gain))
+let incgain_db = vecmin(db(gain))
 let vos_shift_mv = (vecmax(err) - vecmin(err)) * 1000
 let vos_mid_mv = err[60] * 1000
-print loopgain_db vos_shift_mv vos_mid_mv
+print incgain_db vos_shift_mv vos_mid_mv
 .endc
 .end

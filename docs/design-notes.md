@@ -71,8 +71,7 @@ pairs' common range at ss_hot and ff_cold. The replica follows VDD one for one, 
 common range moves only about half as far (0.75 V at 1.62 V, 0.83 to 0.94 V at 1.98 V). A second
 replica, a P-pair diode at the pair's own current density under a fixed resistor drop, was tried and
 was worse in a scratch run of the overlap bench, with the window 0.08 to 0.65 V above the middle
-of the range. VSW now comes from a poly
-divider at 0.42 VDD, about 2 uA, cut when parked. The window lies inside the range at tt, ss_hot,
+of the range. VSW now comes from a poly divider at 0.42 VDD, about 2 uA, cut when parked. The window lies inside the range at tt, ss_hot,
 ff_cold and ff_hot (`overlap`). At ss_cold it cannot: the window is some 220 mV wide even in weak
 inversion, and the range is 35 mV.
 
@@ -81,4 +80,26 @@ inversion, and the range is 35 mV.
 With the regular-Vt output device the loop bench read 49.7 degrees at ff_hot with 1.4 V in, where the N
 pair alone carries the tail and the UGF is highest. The output device's gm is lower than before, so the
 nulling resistor that placed the zero for the lvt device left it too close to the right half-plane. The
-resistor is now twice as long (l = 16 um): 57.4 degrees at that point in the same bench.
+resistor is now twice as long (l = 16 um). The whole run of the loop bench (`signoff run`, five corners,
+three inputs) reads 57.4 degrees at worst, at ff_hot with 1.4 V in.
+
+## Offset moves at the low end at ff_hot (open, R10's aims)
+
+The transfer bench reads the incremental gain 1/(de/dvin) of the closed follower. At ff_hot it is 34.7 dB
+at 0.2 V and the offset moves 1.07 mV over the range, against R10's aims of 70 dB and 0.3 mV; the
+sweep's INL there is 0.27 LSB, inside the specification's 1 LSB. The loop gain itself is not short: the
+loop bench reads 72.3 dB at 10 Hz at that point. The error moves from -1.43 mV at 0.2 V to -0.65 mV at
+0.3 V (scratch run of the transfer deck saving the buffer's nodes): the lvt P pair needs only 0.18 V of
+V_SG at 125 C, so its sources sit at 0.38 V while the folding node is held at 0.28 V, and 0.10 V of
+V_SD puts the pair in triode. Three attempts, each the transfer bench at the five corners in scratch
+runs, traded the low end at ff_hot against the bottom mirror's V_DS at the cold corners:
+- VCN lower (XMN4 l = 8, then 6): ff_hot 46.4 and 44.6 dB, but ss_cold falls to 49.6 and 45.4 dB and
+  its offset change rises to 0.65 and 1.02 mV.
+- bottom mirror W = 40 with XMN4 l = 6 (an earlier try): the low end at ff_hot improved, mid-range gain
+  at the other corners fell.
+- bottom mirror W = 20 or 40 with XMN4 l = 8: worst 44.3 dB and 0.53 mV (W = 40), but tt falls from 76.8
+  to 69.2 dB, and the larger mirror adds some 1.3 pF to the mirror's node.
+None reaches the aims at every corner; the circuit stays as it was and the rows stay printed as missed.
+The P pair's V_SD and the mirror's V_DS share the 0.38 V under SP at 0.2 V in; a wider margin needs a
+different input stage (for example the P pair's drains folded into a low-voltage mirror with its own
+cascode bias tracking SP).

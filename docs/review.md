@@ -8,7 +8,7 @@ is named.
 | finding | failing case | severity | fix | run | figure | status |
 |---|---|---|---|---|---|---|
 | R1 | P-pair offset 2.3 times the plan's at W·L = 20 um² | high | P devices 108 um², N devices 30 um² (four each) | `offset`, 32 samples | worst 7.60 mV of 12 | shown |
-| R2 | handover outside both pairs' range at ss_cold | high | four-device switch, VSW from a P-pair replica | `overlap` at five corners | see the results table | shown at tt, corners below |
+| R2 | handover outside both pairs' range at ss_cold | high | four-device switch; VSW from a poly divider at 0.42 VDD, cut when parked (a P-pair replica was tried first, see the design notes) | `overlap` at five corners | see the results table | shown at tt, corners below |
 | R3 | no point to open the follower's loop | medium | INN port, OUT to INN drawn in the top level | `loop` at 0.2, 0.8, 1.4 V | PM 60.1 to 63.9 deg at tt | shown |
 | R4 | PARK and PARKB had no driver | high | TEST is one wire, each block makes its own complement | `sweep` (TEST low), `atest` (TEST high) | DNL 0.028 LSB, ATEST INL 0.064 LSB | shown |
 | R5 | buffer benches fed by ideal biases | medium | `loop` and `overlap` take their biases from `gs_bias` fed by 5 uA | `loop`, `overlap` decks | no ideal bias in either deck | shown |
