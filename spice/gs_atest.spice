@@ -8,9 +8,10 @@ XMTI2 TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 * NON-OVERLAP GENERATOR
 * Two cross-coupled NORs, each fed back through two long-L delay inverters
 * taken after the gate drivers. Entering test mode the guard is fully off
-* (GRD low, GRDB high) 3.3 to 10 ns before the series gates start to turn
-* on; leaving it the series gates are fully off 2.6 to 8 ns before the
-* guard starts to turn on (ff_cold to ss_cold, at 10 % / 90 % of the swing).
+* (GRD low, GRDB high) before the series gates start to turn on; leaving it
+* the series gates are fully off before the guard starts to turn on. The
+* tedge bench reads 7.6 to 18 ns of gap (ff_cold to ss_hot, 10 % of the
+* swing from the off rail).
 
 * guard NOR: GUARD0 = not (TEST or SERD)
 XMGN1 GUARD0 TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -48,11 +48,48 @@ of landing in one.
 
 Schematic simulations of the whole DAC and its blocks with the kit's models, junction areas and
 estimated wire loads, at the five corners of the specification (tt 1.8 V 27 C; ss and ff at 1.62 V and
-1.98 V, -40 C and 125 C). Each figure is the worst over the corners the row runs at, from the run
-named, made by `signoff sim` on the bench of that name with the circuit as committed. Nothing here is
-extracted yet and there is no model yet.
+1.98 V, -40 C and 125 C). Each figure is the worst over the corners the row runs at, made by the
+bench named in the row. Nothing here is extracted yet and there is no model yet.
 
-RESULTS_TABLE
+All figures come from one run, `signoff run signoff/gulch_string.toml` on 2026-12-25 (verdict SIGNOFF
+OPEN, spec group 2522 s on 8 cores), with the circuit as committed in "Loop bench carries the ATEST guard
+and the tree's path budget at INP". Rows at every corner give the worst of the five corners; the mismatch
+rows give the worst fixed-seed sample at tt.
+
+| row | what | limit | worst | where | bench | tag |
+|---|---|---|---|---|---|---|
+| dnl | \|DNL\|, 256-code sweep | ≤ 0.5 LSB | 0.033 LSB | ss_hot | `sweep` | schematic |
+| dnl_mismatch | \|DNL\|, 16 fixed-seed mismatch samples | ≤ 0.5 LSB | 0.104 LSB | tt sample 12 | `sweep` | schematic |
+| dnl_mismatch_stretch | the same, stretch | ≤ 0.25 LSB | 0.104 LSB | tt sample 12 | `sweep` | schematic |
+| inl | endpoint \|INL\|, 256-code sweep | ≤ 1 LSB | 0.273 LSB | ff_hot | `sweep` | schematic |
+| monotonic | rising steps | ≥ 255 | 255 | all corners | `sweep` | schematic |
+| offset | \|OUT − 0.8 V\| at code 128, 32 mismatch samples | ≤ 12 mV | 4.76 mV | tt sample 12 | `offset` | schematic |
+| settling | code 0 to 255, to 0.5 LSB | ≤ 1000 ns | 299 ns | ss_cold | `settle` | schematic |
+| settling_stretch | the same, stretch | ≤ 500 ns | 299 ns | ss_cold | `settle` | schematic |
+| phase_margin | follower PM at 0.2, 0.8, 1.4 V | ≥ 50 deg | 57.4 deg | ff_hot, 1.4 V | `loop` | schematic |
+| atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.255 LSB | ss_hot | `atest` | schematic |
+| idd | VDD current at code 255 | ≤ 200 uA | 115.5 uA | tt (row at tt only) | `supply` | schematic |
+| overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 35.0 mV | ss_cold | `overlap` | schematic |
+| ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.021 LSB | tt (row at tt only), 297 s of run time | `ramp` | schematic |
+| startup | power-up (TEST low, high), late IBIAS, wake; codes 0, 128, 255 | ≤ 10 us | 1.96 us | ss_cold | `startup` | schematic |
+| model_agreement | \|model − transistors\| | ≤ 0.25 LSB | not built | — | — | — |
+| sequencer_* | sequencer bench, reset, setup, hold, route | as locked | not built | — | — | — |
+| overlap_window (project) | handover window inside the common range | = 1 | 0: missed | ss_cold (met at the other four) | `overlap` | schematic |
+| tree_ron (project, stretch) | largest tap-to-TN path resistance | ≤ 40 kOhm | 26.4 kOhm | ss_cold | `tree` | schematic |
+| tree_leak (project, stretch) | off-gate leakage into the path | ≤ 2 nA | 1.99 nA | ss_hot | `tree` | schematic |
+| loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 72.3 dB (1) | ff_hot, 0.2 V | `loop` | schematic |
+| transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.7 dB: missed | ff_hot, 0.2 V | `transfer` | schematic |
+| transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.07 mV: missed | ff_hot | `transfer` | schematic |
+| tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 2.81 kOhm | ss_cold | `tswitch` | schematic |
+| tswitch_leak (project, stretch) | off ATEST switch leakage into TN | ≤ 1 nA | 0.067 nA | ss_hot | `tswitch` | schematic |
+| tedge_bbm (project) | guard and series gates both off on each TEST edge | ≥ 1 ns | 7.6 ns (2) | ff_cold | `tedge` | schematic |
+
+(1) The row loop_gain was added after that run; its figure is the loop bench's `dcgain_db` printed in
+the same run. The transfer rows measure the closed follower's incremental gain and offset change
+(finding R10); why they miss at ff_hot is in the design notes, and the miss stands in `signoff/pending`.
+(2) The bench tedge and its row were added after that run; the figure is from `signoff sim
+signoff/gulch_string.toml tedge` at the five corners on 2026-12-25.
+Everything that fails stands in `signoff/pending` with its reason.
 
 ## Tools
 
