@@ -34,18 +34,18 @@ XMN4 XCN VCN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=12 ad=0.29 as=0.29 pd=2.58 ps
 XMNCK VCN TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * HANDOVER GATE
-* VSW at 0.42 VDD from a poly divider, about 2 uA. The pairs' common range moves about
+* VSW at 0.49 VDD from a poly divider, about 2 uA. The pairs' common range moves about
 * half as far as VDD, and a P-pair replica, which follows VDD one for one, left the
 * window outside it at ss_hot and ff_cold. Cut from VSS when parked.
-XRSW1 VDD DIV1 VSS sky130_fd_pr__res_high_po_0p35 l=110
-XRSW2 DIV1 DIV2 VSS sky130_fd_pr__res_high_po_0p35 l=110
-XRSW3 DIV2 DIV3 VSS sky130_fd_pr__res_high_po_0p35 l=110
-XRSW4 DIV3 DIV4 VSS sky130_fd_pr__res_high_po_0p35 l=110
-XRSW5 DIV4 VSW VSS sky130_fd_pr__res_high_po_0p35 l=110
-XRSW6 VSW DIV5 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRSW7 DIV5 DIV6 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRSW8 DIV6 DIV7 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XRSW9 DIV7 DIVB VSS sky130_fd_pr__res_high_po_0p35 l=100
+XRSW1 VDD DIV1 VSS sky130_fd_pr__res_high_po_0p35 l=96
+XRSW2 DIV1 DIV2 VSS sky130_fd_pr__res_high_po_0p35 l=96
+XRSW3 DIV2 DIV3 VSS sky130_fd_pr__res_high_po_0p35 l=96
+XRSW4 DIV3 DIV4 VSS sky130_fd_pr__res_high_po_0p35 l=96
+XRSW5 DIV4 VSW VSS sky130_fd_pr__res_high_po_0p35 l=96
+XRSW6 VSW DIV5 VSS sky130_fd_pr__res_high_po_0p35 l=115
+XRSW7 DIV5 DIV6 VSS sky130_fd_pr__res_high_po_0p35 l=115
+XRSW8 DIV6 DIV7 VSS sky130_fd_pr__res_high_po_0p35 l=115
+XRSW9 DIV7 DIVB VSS sky130_fd_pr__res_high_po_0p35 l=115
 XMNSW DIVB TESTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * holds VSW against the switch gates' coupling from SP
 XCSW VSW VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
