@@ -1,7 +1,6 @@
 * Bench stimulus: a binary counter on the eight D pins, code n held from n*hold
 * to (n+1)*hold. Each bit is a pulse source with 1 ns edges behind 1 kOhm, as a
-* tester's pin driver; a .dc over the code is not used, because the .dc solver
-* needs hundreds of Newton iterations at each code where the tree's gates change.
+* tester's pin driver.
 .subckt code_counter D0 D1 D2 D3 D4 D5 D6 D7 VDD VSS hold=1u edge=1n
 VB0 B0 VSS PULSE(0 {vdd} {1*hold} {edge} {edge} {1*hold-edge} {2*hold})
 VB1 B1 VSS PULSE(0 {vdd} {2*hold} {edge} {edge} {2*hold-edge} {4*hold})

@@ -1,49 +1,86 @@
 gulch-string: follower loop gain and phase margin
-* Row phase_margin, at inputs of 0.2, 0.8 and 1.4 V (the row's vin). The bias
-* and the follower are the DAC's own blocks, fed by 5 uA on their own supply.
-* The loop is opened where the top level closes it, between OUT and INN: a
-* 1 TH inductor keeps it closed for the operating point and a 1 TF capacitor
-* injects the test signal at INN, so T = -v(out)/v(inn). OUT carries the
-* specification's 5 pF and 50 kOhm and INN's own gate load stays on it; OUT also
-* drives the ATEST switch's guard, and ATEST is held at 0 V as a tester does. INP is
-* fed through the tree's path budget, 40 kOhm and 1.5 pF, above the largest path
-* resistance that the tree bench reads at any corner.
+* Row phase_margin, at inputs of 0.2, 0.8 and 1.4 V (the row's vin). The string,
+* the tree, the bias, the follower and the ATEST switch are the DAC's own blocks,
+* wired as in the top level except between OUT and INN, where the loop is opened.
+* INP is the tree's node TN at the code nearest vin, so the follower sees the real
+* source resistance (string and tree path) and the real node capacitance.
+* The loop is broken by a series source between OUT and INN: OUT still drives the
+* input pairs' gates, and T = -v(out)/v(inn). The margin is read twice, with OUT
+* into 5 pF alone (the row's load) and into 5 pF and 50 kOhm, and the worse of the
+* two is printed; so is the lower gain at 10 Hz.
 
+.include "../spice/gs_string.spice"
+.include "../spice/gs_tree.spice"
 .include "../spice/gs_bias.spice"
 .include "../spice/gs_buffer.spice"
 .include "../spice/gs_atest.spice"
+.include "static_code.inc"
 
+.param vinput = {vin}
+.param code = {max(0, min(255, floor((vinput - vrefl) / ((vrefh - vrefl) / 256) + 0.5)))}
+.func bit(n, k) {floor(n / 2**k) - 2 * floor(n / 2**(k + 1))}
+
+* SUPPLIES AND REFERENCES
 VDD VDD 0 {vdd}
+VREFH VREFH 0 {vrefh}
+VREFL VREFL 0 {vrefl}
 VBIASSUP BIASSUP 0 {vdd}
 IBIAS BIASSUP IBIAS 5u
-VTEST TEST 0 0
-VIN VINSRC 0 {vin}
-RPATH VINSRC INP 40k
-CPATH INP 0 1.5p
+VTEST TESTDRV 0 0
+RTEST TESTDRV TEST 1k
 VATEST ATEST 0 0
 
+* CODE
+XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 static_code b0={bit(code, 0)} b1={bit(code, 1)}
++ b2={bit(code, 2)} b3={bit(code, 3)} b4={bit(code, 4)} b5={bit(code, 5)} b6={bit(code, 6)}
++ b7={bit(code, 7)}
+
+* STRING AND TREE
+XSTRING VREFH VREFL
++ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
++ T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32
++ T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48
++ T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63 T64
++ T65 T66 T67 T68 T69 T70 T71 T72 T73 T74 T75 T76 T77 T78 T79 T80
++ T81 T82 T83 T84 T85 T86 T87 T88 T89 T90 T91 T92 T93 T94 T95 T96
++ T97 T98 T99 T100 T101 T102 T103 T104 T105 T106 T107 T108 T109 T110 T111 T112
++ T113 T114 T115 T116 T117 T118 T119 T120 T121 T122 T123 T124 T125 T126 T127 T128
++ T129 T130 T131 T132 T133 T134 T135 T136 T137 T138 T139 T140 T141 T142 T143 T144
++ T145 T146 T147 T148 T149 T150 T151 T152 T153 T154 T155 T156 T157 T158 T159 T160
++ T161 T162 T163 T164 T165 T166 T167 T168 T169 T170 T171 T172 T173 T174 T175 T176
++ T177 T178 T179 T180 T181 T182 T183 T184 T185 T186 T187 T188 T189 T190 T191 T192
++ T193 T194 T195 T196 T197 T198 T199 T200 T201 T202 T203 T204 T205 T206 T207 T208
++ T209 T210 T211 T212 T213 T214 T215 T216 T217 T218 T219 T220 T221 T222 T223 T224
++ T225 T226 T227 T228 T229 T230 T231 T232 T233 T234 T235 T236 T237 T238 T239 T240
++ T241 T242 T243 T244 T245 T246 T247 T248 T249 T250 T251 T252 T253 T254 T255
++ 0 gs_string
+XTREE D0 D1 D2 D3 D4 D5 D6 D7 TN VDD 0
++ VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
++ T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
++ T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
++ T64 T65 T66 T67 T68 T69 T70 T71 T72 T73 T74 T75 T76 T77 T78 T79
++ T80 T81 T82 T83 T84 T85 T86 T87 T88 T89 T90 T91 T92 T93 T94 T95
++ T96 T97 T98 T99 T100 T101 T102 T103 T104 T105 T106 T107 T108 T109 T110 T111
++ T112 T113 T114 T115 T116 T117 T118 T119 T120 T121 T122 T123 T124 T125 T126 T127
++ T128 T129 T130 T131 T132 T133 T134 T135 T136 T137 T138 T139 T140 T141 T142 T143
++ T144 T145 T146 T147 T148 T149 T150 T151 T152 T153 T154 T155 T156 T157 T158 T159
++ T160 T161 T162 T163 T164 T165 T166 T167 T168 T169 T170 T171 T172 T173 T174 T175
++ T176 T177 T178 T179 T180 T181 T182 T183 T184 T185 T186 T187 T188 T189 T190 T191
++ T192 T193 T194 T195 T196 T197 T198 T199 T200 T201 T202 T203 T204 T205 T206 T207
++ T208 T209 T210 T211 T212 T213 T214 T215 T216 T217 T218 T219 T220 T221 T222 T223
++ T224 T225 T226 T227 T228 T229 T230 T231 T232 T233 T234 T235 T236 T237 T238 T239
++ T240 T241 T242 T243 T244 T245 T246 T247 T248 T249 T250 T251 T252 T253 T254 T255 gs_tree
+
+* BIAS, FOLLOWER AND TEST PATH
 XBIAS IBIAS VBN VBP VCN VCP VSW TEST VDD 0 gs_bias
-XBUF INP INN OUT VBN VBP VCN VCP VSW TEST VDD 0 gs_buffer
-XATEST INP ATEST OUT TEST VDD 0 gs_atest
+XBUF TN INN OUT VBN VBP VCN VCP VSW TEST VDD 0 gs_buffer
+XATEST TN ATEST OUT TEST VDD 0 gs_atest
 CLOAD OUT 0 5p
 RLOAD OUT 0 50k
 
-* loop break
-LBREAK OUT INN 1T
-CINJ INJ INN 1T
-VAC INJ 0 DC 0 AC 1
+* LOOP BREAK
+VINJ INN OUT DC 0 AC 1
 
-.control
-save v(out) v(inn)
-ac dec 40 10 1g
-let t = -v(out) / v(inn)
-let tdb = db(t)
-let tph = 180 / pi * cph(t)
-meas ac ugf when tdb=0 fall=1
-meas ac phu find tph at=ugf
-meas ac dcgain_db find tdb at=10
-let pm_deg = 180 + phu
-let ugf_mhz = ugf / 1e6
-print pm_deg ugf_mhz dcgain_db
-.endc
+.include "loop_measure.inc"
 .end

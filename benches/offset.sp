@@ -4,28 +4,13 @@ gulch-string: output offset at code 128
 * from the operating point, so a start-up that a failed operating point left
 * half-done has settled. The magnitude is printed: the limit is on |offset|.
 
-.include "../spice/gulch_string.spice"
-.include "../spice/gs_string.spice"
-.include "../spice/gs_tree.spice"
-.include "../spice/gs_bias.spice"
-.include "../spice/gs_buffer.spice"
-.include "../spice/gs_atest.spice"
+.include "dac_harness.inc"
 .include "static_code.inc"
-
-VDD VDD 0 {vdd}
-VREFH VREFH 0 {vrefh}
-VREFL VREFL 0 {vrefl}
-VBIASSUP BIASSUP 0 {vdd}
-IBIAS BIASSUP IBIAS 5u
 
 XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 static_code b7=1
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
 VATEST ATEST 0 0
-
-XDAC VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0 gulch_string
-CLOAD OUT 0 5p
-RLOAD OUT 0 50k
 
 .control
 save v(out)

@@ -32,36 +32,90 @@ RLOADN OUTN 0 50k
 CLOAD OUT 0 5p
 RLOAD OUT 0 50k
 
+* TAIL AND SWITCH CURRENTS BY REPLICA
+* The extracted follower renumbers its devices, so their currents are not read
+* from the block. Each replica is a kit device of the block's own size whose
+* terminals sit at copies of the block's labelled nets (SP, SN, NTG) and of the
+* bias nets, made by voltage-controlled sources that draw nothing from them. The
+* extraction carries capacitance only, so at DC each replica carries its
+* original's current, which the 0 V source in series with it reads. The replicas
+* must keep the buffer's sizes: replica_error_pct compares the switch replica with
+* the diode replica that its current flows into, so a stale size shows there.
+ESP_OFF SP_OFF 0 XBUFP.SP 0 1
+ESN_ON SN_ON 0 XBUFN.SN 0 1
+ENTG_ON NTG_ON 0 XBUFN.NTG 0 1
+ESP_DAC SP_DAC 0 XBUF.SP 0 1
+ENTG_DAC NTG_DAC 0 XBUF.NTG 0 1
+EVBP VBP_COPY 0 VBP 0 1
+EVSW VSW_COPY 0 VSW 0 1
+
+* P tail, switch held off: the eight fingers of XMPT1-4
+VPTAIL VDD PTAIL 0
+XRPT1 SP_OFF VBP_COPY PTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRPT2 SP_OFF VBP_COPY PTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRPT3 SP_OFF VBP_COPY PTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRPT4 SP_OFF VBP_COPY PTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRPT5 SP_OFF VBP_COPY PTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRPT6 SP_OFF VBP_COPY PTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRPT7 SP_OFF VBP_COPY PTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRPT8 SP_OFF VBP_COPY PTAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* N tail, switch held on: the eight fingers of XMNT
+VNTAIL SN_ON NTAIL 0
+XRNT1 NTAIL NTG_ON 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRNT2 NTAIL NTG_ON 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRNT3 NTAIL NTG_ON 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRNT4 NTAIL NTG_ON 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRNT5 NTAIL NTG_ON 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRNT6 NTAIL NTG_ON 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRNT7 NTAIL NTG_ON 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRNT8 NTAIL NTG_ON 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
+* tail as in the DAC: the eight fingers of XMPT1-4
+VTAIL VDD TAIL 0
+XRT1 SP_DAC VBP_COPY TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRT2 SP_DAC VBP_COPY TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRT3 SP_DAC VBP_COPY TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRT4 SP_DAC VBP_COPY TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRT5 SP_DAC VBP_COPY TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRT6 SP_DAC VBP_COPY TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRT7 SP_DAC VBP_COPY TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XRT8 SP_DAC VBP_COPY TAIL VDD sky130_fd_pr__pfet_01v8_lvt W=12.5 L=2 ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* switch as in the DAC: four of XMSW, body on the copy of SP
+VSWITCH SP_DAC SWITCH 0
+XRSW1 NTG_DAC VSW_COPY SWITCH SP_DAC sky130_fd_pr__pfet_01v8_lvt W=9.45 L=0.35 ad=2.74 as=2.74 pd=19.48 ps=19.48
+XRSW2 NTG_DAC VSW_COPY SWITCH SP_DAC sky130_fd_pr__pfet_01v8_lvt W=9.45 L=0.35 ad=2.74 as=2.74 pd=19.48 ps=19.48
+XRSW3 NTG_DAC VSW_COPY SWITCH SP_DAC sky130_fd_pr__pfet_01v8_lvt W=9.45 L=0.35 ad=2.74 as=2.74 pd=19.48 ps=19.48
+XRSW4 NTG_DAC VSW_COPY SWITCH SP_DAC sky130_fd_pr__pfet_01v8_lvt W=9.45 L=0.35 ad=2.74 as=2.74 pd=19.48 ps=19.48
+
+* N mirror diode as in the DAC: the eight fingers of XMND, which take all of the
+* switch's current
+VDIODE NTG_DAC DIODE 0
+XRND1 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRND2 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRND3 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRND4 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRND5 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRND6 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRND7 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRND8 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
 .control
-save @m.xbufp.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbufp.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbufp.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbufp.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbufn.xmnt.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xbuf.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbuf.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbuf.xmsw1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmsw2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xbuf.xmsw3.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xmsw4.msky130_fd_pr__pfet_01v8_lvt[id]
-dc VIN 0.05 1.75 5m
-let ip = @m.xbufp.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbufp.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ + @m.xbufp.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbufp.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id]
-let in = @m.xbufn.xmnt.msky130_fd_pr__nfet_01v8_lvt[id]
-let itail = @m.xbuf.xmpt1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmpt2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ + @m.xbuf.xmpt3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmpt4.msky130_fd_pr__pfet_01v8_lvt[id]
-let isw = @m.xbuf.xmsw1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmsw2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ + @m.xbuf.xmsw3.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xbuf.xmsw4.msky130_fd_pr__pfet_01v8_lvt[id]
-let share = isw / itail
-* full tail: the P tail's current at the bottom of the sweep, where it is saturated
-let pfrac = ip / ip[0]
-let nfrac = in / ip[0]
-meas dc p_hi when pfrac=0.9 fall=LAST
-meas dc n_lo when nfrac=0.9 rise=1
-meas dc h_lo when share=0.1 rise=1
-meas dc h_hi when share=0.9 rise=1
-let overlap_mv = (p_hi - n_lo) * 1000
-let p_hi_v = p_hi
-let n_lo_v = n_lo
-let window_lo_v = h_lo
-let window_hi_v = h_hi
-let window_inside = (n_lo le h_lo) * (h_hi le p_hi)
-print overlap_mv window_inside p_hi_v n_lo_v window_lo_v window_hi_v
+save i(vptail) i(vntail) i(vtail) i(vswitch) i(vdiode)
+* 10 mV steps: every point is solved afresh with gmin stepping, some 0.7 s on the
+* extracted followers; the edges are interpolated, and 5 mV steps read the same
+* to 0.1 mV at tt
+dc VIN 0.05 1.75 10m
+let ip = i(vptail)
+let in = i(vntail)
+let itail = i(vtail)
+let isw = i(vswitch)
+
+* replica agreement where the switch carries
+let carrying = isw gt 0.1 * itail
+let replica_error_pct = 100 * vecmax(carrying * abs(isw - i(vdiode))) / vecmax(itail)
+print replica_error_pct
 .endc
+.include "overlap_measure.inc"
 .end

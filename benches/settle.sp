@@ -1,56 +1,43 @@
-gulch-string: settling from code 0 to 255 and back
-* Row settling: all eight D pins step together (1 ns edges behind 1 kOhm) from
-* code 0 to code 255 at 2 us and back to 0 at 8 us; OUT drives 5 pF and 50 kOhm.
-* The figure is the later of the two: the time from the pins' edge until OUT
-* last leaves a band of 0.5 LSB around the value it holds at the end of the code.
+gulch-string: settling over full-scale, half-scale and major-carry steps
+* Row settling reads the step from code 0 to 255 and back (settle_ns); the
+* project's row reads the slowest of every step (worst_ns). The codes run
+* 0, 255, 0, 127, 128, 127, one step every 2.5 us from 2 us, so the half-scale
+* step and the major carry both ways end near mid-scale, where the string's
+* source resistance adds to the tree's path. Each step is timed from the pins'
+* edge until OUT last leaves a band of 0.5 LSB around the value it settles at.
+* vsw_kick_mv is the largest excursion of the handover gate VSW from its settled
+* value after a step.
 
-.include "../spice/gulch_string.spice"
-.include "../spice/gs_string.spice"
-.include "../spice/gs_tree.spice"
-.include "../spice/gs_bias.spice"
-.include "../spice/gs_buffer.spice"
-.include "../spice/gs_atest.spice"
+.include "dac_harness.inc"
 
-.param lsb = {(vrefh - vrefl)/256}
-VDD VDD 0 {vdd}
-VREFH VREFH 0 {vrefh}
-VREFL VREFL 0 {vrefl}
-VBIASSUP BIASSUP 0 {vdd}
-IBIAS BIASSUP IBIAS 5u
+* CODE: D0 to D6 share one waveform, D7 its own, 1 ns edges behind 1 kOhm
+VLOW BLOW 0 PWL(0 0 2u 0 2.001u {vdd} 4.5u {vdd} 4.501u 0 7u 0 7.001u {vdd}
++ 9.5u {vdd} 9.501u 0 12u 0 12.001u {vdd})
+VMSB BMSB 0 PWL(0 0 2u 0 2.001u {vdd} 4.5u {vdd} 4.501u 0 9.5u 0 9.501u {vdd}
++ 12u {vdd} 12.001u 0)
+RB0 BLOW D0 1k
+RB1 BLOW D1 1k
+RB2 BLOW D2 1k
+RB3 BLOW D3 1k
+RB4 BLOW D4 1k
+RB5 BLOW D5 1k
+RB6 BLOW D6 1k
+RB7 BMSB D7 1k
 
-VSTEP B 0 PULSE(0 {vdd} 2u 1n 1n 6u 20u)
-RB0 B D0 1k
-RB1 B D1 1k
-RB2 B D2 1k
-RB3 B D3 1k
-RB4 B D4 1k
-RB5 B D5 1k
-RB6 B D6 1k
-RB7 B D7 1k
+* MODE: TEST low, ATEST held at 0 V as a tester does
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
 VATEST ATEST 0 0
 
-XDAC VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0 gulch_string
-CLOAD OUT 0 5p
-RLOAD OUT 0 50k
-
 .control
-save v(out) v(vrefh) v(vrefl)
-tran 1n 14u 0 10n
-let half = (v(vrefh)[0] - v(vrefl)[0]) / 512
-meas tran vhigh avg v(out) from=7.5u to=8u
-meas tran vlow avg v(out) from=13.5u to=14u
-let errup = abs(v(out) - vhigh) - half
-let errdown = abs(v(out) - vlow) - half
-meas tran tup when errup=0 cross=LAST from=2u to=8u
-meas tran tdown when errdown=0 cross=LAST from=8u to=14u
-let up_ns = (tup - 2e-6) * 1e9
-let down_ns = (tdown - 8e-6) * 1e9
-let settle_ns = up_ns
-if down_ns > up_ns
-  let settle_ns = down_ns
-end
-print settle_ns up_ns down_ns
+save v(out) v(vrefh) v(vrefl) v(xdac.vsw)
+tran 1n 14.5u 0 10n
+compose edges values 2e-6 4.5e-6 7e-6 9.5e-6 12e-6
+compose codes values 0 255 0 127 128 127
+let hold_s = 2.5e-6
+let lsb = (v(vrefh)[0] - v(vrefl)[0]) / 256
+set probe = out
+set gate = xdac.vsw
 .endc
+.include "settle_measure.inc"
 .end

@@ -4,28 +4,13 @@ gulch-string: VDD current at code 255
 * from its own reference sources, so neither is counted. The current is averaged
 * over the last 5 us of a 25 us transient, not taken from an operating point.
 
-.include "../spice/gulch_string.spice"
-.include "../spice/gs_string.spice"
-.include "../spice/gs_tree.spice"
-.include "../spice/gs_bias.spice"
-.include "../spice/gs_buffer.spice"
-.include "../spice/gs_atest.spice"
+.include "dac_harness.inc"
 .include "static_code.inc"
-
-VDD VDD 0 {vdd}
-VREFH VREFH 0 {vrefh}
-VREFL VREFL 0 {vrefl}
-VBIASSUP BIASSUP 0 {vdd}
-IBIAS BIASSUP IBIAS 5u
 
 XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 static_code b0=1 b1=1 b2=1 b3=1 b4=1 b5=1 b6=1 b7=1
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
 VATEST ATEST 0 0
-
-XDAC VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0 gulch_string
-CLOAD OUT 0 5p
-RLOAD OUT 0 50k
 
 .control
 save v(out) i(vdd)

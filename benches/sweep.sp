@@ -1,23 +1,11 @@
 gulch-string: buffered transfer over all 256 codes
-* Rows dnl, dnl_mismatch, inl and monotonic. A static sweep: the counter holds
-* each code 2 us, twice the settling limit, and OUT is read 20 ns before the
-* next code. OUT drives the specification's 5 pF and 50 kOhm; the bias current
-* comes from its own supply, the references from their own sources.
+* Rows dnl, dnl_mismatch, inl and monotonic, the static transfer. The counter
+* holds each code 2 us, twice the settling limit, and OUT is read 20 ns before
+* the next code; the steps read there match those between the DC operating
+* points to 0.001 LSB. OUT drives the specification's 5 pF and 50 kOhm.
 
-.include "../spice/gulch_string.spice"
-.include "../spice/gs_string.spice"
-.include "../spice/gs_tree.spice"
-.include "../spice/gs_bias.spice"
-.include "../spice/gs_buffer.spice"
-.include "../spice/gs_atest.spice"
+.include "dac_harness.inc"
 .include "code_counter.inc"
-
-* SUPPLIES AND REFERENCES
-VDD VDD 0 {vdd}
-VREFH VREFH 0 {vrefh}
-VREFL VREFL 0 {vrefl}
-VBIASSUP BIASSUP 0 {vdd}
-IBIAS BIASSUP IBIAS 5u
 
 * CODE AND MODE: TEST low through 1 kOhm, ATEST held at 0 V as a tester does
 XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=2u
@@ -25,14 +13,16 @@ VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
 VATEST ATEST 0 0
 
-* DAC AND LOAD
-XDAC VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0 gulch_string
-CLOAD OUT 0 5p
-RLOAD OUT 0 50k
+* Gear integration: with the trapezoidal rule OUT sat up to 0.03 LSB off its
+* operating point at the end of a hold. Only that settled end is read, so the
+* truncation test is loose. A .dc over the code took longer: ngspice in HSPICE
+* mode solves every point from scratch, with gmin stepping at each code. KLU
+* takes a third less time a Newton iteration here than the default solver.
+.option method=gear trtol=200 klu
 
 .control
 save v(out)
-tran 10n 512u 0 50n
+tran 10n 512u 0 100n
 let hold_s = 2e-6
 set probe = out
 .endc

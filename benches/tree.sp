@@ -1,31 +1,22 @@
 gulch-string: tree path resistance and leakage over the codes
 * Rows tree_ron and tree_leak, read at DC: in a transient the currents of the tap
 * sources ring at the time step and the path's nodes take some 100 ns to settle to
-* a nanoampere. A DC sweep of the code converges here, on the tree alone.
+* a nanoampere.
 .include "../spice/gs_tree.spice"
+.include "code_bits.inc"
 
 .param lsb = {(vrefh - vrefl)/256}
 VDD VDD 0 {vdd}
 
+* ngspice in HSPICE mode solves each point of a .dc from scratch. At ff_cold the
+* direct Newton solve fails on the tree after 100 iterations, and gmin stepping
+* then took 275 more a point in decades; in steps of 3 it takes about 85. The
+* other corners converge directly in about 20.
+.option gminfactor=3
+
 * CODE PINS
-* The swept source CODE sets the code; each bit reaches its pin through 1 kOhm.
 VCODE CODE 0 0
-BD0 PIN0 0 V = {vdd} * (floor((v(CODE) + 0.5) / 1) - 2 * floor((v(CODE) + 0.5) / 2))
-RD0 PIN0 D0 1k
-BD1 PIN1 0 V = {vdd} * (floor((v(CODE) + 0.5) / 2) - 2 * floor((v(CODE) + 0.5) / 4))
-RD1 PIN1 D1 1k
-BD2 PIN2 0 V = {vdd} * (floor((v(CODE) + 0.5) / 4) - 2 * floor((v(CODE) + 0.5) / 8))
-RD2 PIN2 D2 1k
-BD3 PIN3 0 V = {vdd} * (floor((v(CODE) + 0.5) / 8) - 2 * floor((v(CODE) + 0.5) / 16))
-RD3 PIN3 D3 1k
-BD4 PIN4 0 V = {vdd} * (floor((v(CODE) + 0.5) / 16) - 2 * floor((v(CODE) + 0.5) / 32))
-RD4 PIN4 D4 1k
-BD5 PIN5 0 V = {vdd} * (floor((v(CODE) + 0.5) / 32) - 2 * floor((v(CODE) + 0.5) / 64))
-RD5 PIN5 D5 1k
-BD6 PIN6 0 V = {vdd} * (floor((v(CODE) + 0.5) / 64) - 2 * floor((v(CODE) + 0.5) / 128))
-RD6 PIN6 D6 1k
-BD7 PIN7 0 V = {vdd} * (floor((v(CODE) + 0.5) / 128) - 2 * floor((v(CODE) + 0.5) / 256))
-RD7 PIN7 D7 1k
+XCODE CODE D0 D1 D2 D3 D4 D5 D6 D7 0 code_bits
 
 * TAPS
 * Each tap is held at its ideal voltage by its own source, so a tap's current is the
@@ -301,6 +292,10 @@ XTREE D0 D1 D2 D3 D4 D5 D6 D7 TN VDD 0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12
 * current into TN when TN moves 1 mV above the tap, so the leakage drops out.
 .control
 dc vcode 0 255 1
+if length(i(vtn)) < 256
+  echo "tree: the first sweep stopped early"
+  quit
+end
 let itn_at_tap = i(vtn)
 let into_path = vector(256)
 let k = 0
@@ -310,6 +305,10 @@ repeat 256
 end
 alter voffset dc = 1e-3
 dc vcode 0 255 1
+if length(i(vtn)) < 256
+  echo "tree: the second sweep stopped early"
+  quit
+end
 let ron = 1e-3 / (i(vtn) - dc1.itn_at_tap)
 let ron_kohm = vecmax(ron) / 1e3
 let leak_na = vecmax(abs(dc1.into_path)) * 1e9

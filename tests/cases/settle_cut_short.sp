@@ -1,0 +1,30 @@
+settle measure: a transient that stops inside the last hold
+* The record ends at 13 us, 1.5 us before the last hold ends, so no figure is printed.
+* expect: settle: the transient ends at
+* reject: settle_ns =
+* reject: worst_ns =
+* reject: vsw_kick_mv =
+.param lsb = {1.2/256}
+.func level(c) {0.2 + c*lsb}
+.func settle(t0, ts, c0, c1, d) {u(time - t0) * (level(c1) - level(c0)
++ + d*lsb*exp(-(time - t0) * ln(2*abs(d)) / ts))}
+BOUT OUT 0 V = {level(0)} + settle(2u, 300n, 0, 255, -255) + settle(4.5u, 450n, 255, 0, 255)
++ + settle(7u, 600n, 0, 127, -127) + settle(9.5u, 800n, 127, 128, -20)
++ + settle(12u, 500n, 128, 127, 20)
+VVSW VSW 0 0.68
+ROUT OUT 0 1k
+
+.control
+tran 1n 13u 0 1n
+compose edges values 2e-6 4.5e-6 7e-6 9.5e-6 12e-6
+compose codes values 0 255 0 127 128 127
+let hold_s = 2.5e-6
+let lsb = 1.2 / 256
+set probe = out
+set gate = vsw
+.endc
+.include "../../benches/settle_measure.inc"
+.control
+echo "CASE DONE"
+.endc
+.end
