@@ -103,3 +103,91 @@ None reaches the aims at every corner; the circuit stays as it was and the rows 
 The P pair's V_SD and the mirror's V_DS share the 0.38 V under SP at 0.2 V in; a wider margin needs a
 different input stage (for example the P pair's drains folded into a low-voltage mirror with its own
 cascode bias tracking SP).
+
+## Phase margin read with the wrong load and the wrong break
+
+The loop bench hung 50 kOhm on OUT and broke the loop with a 1 TH inductor and a 1 TF capacitor, so OUT
+no longer carried the input pairs' gates and the 28 uA of the load raised the output device's gm. With
+the loop broken by a series source between OUT and INN, the real string and tree at INP and 5 pF alone on
+OUT, the margin was 46.2 degrees at ff_hot with 1.4 V in, 49.9 at ff_cold and 55.9 at tt (`signoff sim
+... loop`, schematic). At 1.4 V the N pair alone carries the tail and the UGF is highest (12 MHz at
+ff_hot, 18 MHz at ff_cold). Scratch runs of the loop bench at ff_hot and 1.4 V, one change at a time:
+nulling resistor l = 24 um, 52.9 degrees; l = 32 um, 58.5; the N tail mirror at 0.75 of the tail, 54.4
+(not taken, it moves the pairs' balance); l = 24 um with a 30 x 30 um MIM, 61.9. We took l = 32 um
+(about 7.6 kOhm) with a 29 x 29 um MIM: 65.1 degrees at ff_hot and 68.2 at ff_cold with 1.4 V in, 75 or
+more at the other corners, both loads. Settling from code 0 to 255 at ss_hot rose from 298 to 343 ns
+(`settle`), since the tail slews a larger capacitor.
+
+## VSW kicked by the handover switch's gate charge
+
+A full-scale step moved the handover gate VSW by 180 mV (tt) and 177 mV (ss_hot) from its settled value
+(scratch copy of the settle deck printing v(xdac.vsw)). The four switch devices were the pair's own size,
+W = 27 um and L = 1 um, about 0.6 pF of gate to SP, against 0.2 pF of MIM on a divider of about 220 kOhm,
+so SP's swing coupled onto VSW and took some 200 ns to leak away. The switch needs no matching, so its
+devices now keep the pair's W/L at the shortest lvt length (W = 9.45 um, L = 0.35 um), with an eighth of
+the gate area. The kick fell to 34 mV at tt and 33 mV at ss_hot. The shorter devices moved the handover
+window some 150 mV lower, so the divider now sits at 0.49 VDD instead of 0.42 (XRSW1-5 l = 96 um, XRSW6-9
+l = 115 um). The window then lies inside the pairs' common range at tt, ss_hot, ff_cold and ff_hot, with
+73 mV or more to spare at ff_cold (`overlap`, schematic).
+
+## Handover window at ss_cold, three attempts
+
+At 1.62 V and -40 C the range where both pairs hold 90 % of the tail is narrower than any 10 to 90 %
+handover. A handover between two weak-inversion sides needs about 2 n Ut ln 9 of input, some 120 mV at
+-40 C, and ours runs in moderate inversion. Each attempt was the overlap bench at ss_cold (schematic,
+scratch copy), with the nulling resistor and MIM of the section above:
+1. Switch at L = 0.35 um with the pair's W/L, VSW at 0.49 VDD (adopted, for the kick above): range
+   58.6 mV (0.706 to 0.765 V), window 208 mV (0.586 to 0.794 V).
+2. P pair devices W = 54 um, L = 0.5 um (the same gate area, so the same mismatch): range 95.5 mV (0.736
+   to 0.831 V), window 184 mV. The P pair's lower V_SG leaves its drains less room at the low end, and the
+   loop gain at ff_hot with 0.2 V in fell from 72 to 58 dB (`loop`), so this was not taken.
+3. Switch three times wider (W = 28.35 um, L = 0.35 um), to push it into weak inversion: range 69.6 mV,
+   window 196 mV.
+None places the window inside the range. The specification's own row, `overlap` (at least one LSB), is
+met with 58.6 mV. The project row overlap_window stays missed at ss_cold with the adopted circuit's
+figures, and is listed as pending; closing it needs a range of some 150 mV at ss_cold, that is a
+different input stage (for example the P pair on a separate, higher supply or a rail-to-rail stage with
+a charge-pumped tail).
+
+## Extracted phase margin lost to wiring around the folding nodes
+
+The first floor plan of the buffer stacked every row beside one trunk channel at the left edge, with
+every trunk running to the top edge. At ff_hot with 1.4 V in the extracted loop read 39.5 degrees against
+46.2 on the schematic (the compensation was then l = 16 um and 27 x 27 um). Dropping the extracted wire
+capacitors one net at a time in scratch runs of the loop deck showed A1 and A2 costing 6 degrees, B1 3
+and C1, C2 2, mostly through coupling: A1 to A2 20 fF, B1 to V1 18 fF, A2 to B1 15 fF, from adjacent
+trunks and 60 um of parallel tracks. The layout now has two columns round a central channel, each
+signal trunk between supply or bias trunks, trunks only as long as their tracks, the P cascodes next to
+the channel, and B1 and V1 on different rows. The layout costs 2.7 degrees with the present
+compensation: 63.1 extracted against 65.9 on the schematic (`signoff run signoff/gs_buffer.toml`,
+ff_hot, 1.4 V, 5 pF alone).
+
+## Layout rule failures of the first drawn buffer
+
+- Metal-2 tracks from both columns met at the same height in the channel, shorting OUT to VDD. The left
+  column's tracks now cross the channel on metal 4.
+- Magic's full rules flagged LU.3 (p-diffusion more than 15 um from an n-tap) between the two rows of the
+  tail and folding block. An n-tap strip on local interconnect now runs between the rows.
+- Gate pads of one-finger devices were under the 0.083 um2 metal-1 area; the pads are grown outward. The
+  source strap of the 0.15 um switches sat 0.04 um from the gate pad and now starts beyond the source
+  column. Metal-3 and metal-4 pads of 0.6 um at a 0.8 um pitch broke spacing and are now 0.5 um. The
+  n-well of a mirrored row was drawn on the wrong side; well edges now follow the row's direction.
+
+## Schematic widths against the drawn fingers
+
+With the buffer extracted, the overlap bench read 71.1 mV of common range at ss_cold against 58.6 mV on
+the schematic, and its replica check (the handover switch's replica against the N mirror diode's)
+was 1.84 % off. The kit's Vth shift carries a term in 1/W of each device, and the extraction gives one
+device a drawn finger: XMND, 120 um in the schematic, is eight fingers of 15 um. In weak inversion at
+-40 C the fraction of a millivolt that this moves is 2 % of current. The schematic now has one instance
+a drawn finger (XMPT, XMPN, XMPP, XMNN, XMNP, XMNM and XMPO in two, XMPF and XMNO in four, XMND and
+XMNT in eight), and so do the overlap bench's replicas.
+
+## Measurement includes read as netlist lines
+
+ngspice 45 reads the control lines of an included file as netlist lines when `.control` is its first
+line, and then strips every `$word` after white space as a comment: `alter rload resistance = $rload`
+lost its value and `repeat $&n` looped without end. signoff inlines includes itself, so only the
+plain-ngspice known-answer cases met it. Every measurement include now opens with comment lines. In
+the same work a `>` inside a `let` was taken as an output redirect and wrote a stray file; comparisons
+in `let` now use `gt`.
