@@ -32,6 +32,11 @@ XDAC VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0 gulch_string
 CLOAD OUT 0 5p
 RLOAD OUT 0 50k
 
+* Gear integration, KLU and a loose truncation test, as in the sweep: with the
+* trapezoidal rule the reading moved from 0.021 LSB at a 50 ns step to 0.155 LSB at
+* 100 ns, numerical error in the settled end of each code.
+.option method=gear trtol=200 klu
+
 .control
 save v(out)
 tran 10n 256u 0 50n

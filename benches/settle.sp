@@ -29,6 +29,10 @@ VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
 VATEST ATEST 0 0
 
+* Gear integration, as in the other code benches: the trapezoidal rule rings by a
+* fraction of an LSB round a settled level.
+.option method=gear
+
 .control
 save v(out) v(vrefh) v(vrefl) v(xdac.vsw)
 tran 1n 14.5u 0 10n

@@ -33,6 +33,11 @@ VTEST TESTDRV 0 PWL(0 0 0.1u 0 1.1u {wake * vdd} 10u {wake * vdd} 10.001u 0)
 RTEST TESTDRV TEST 1k
 VATEST ATEST 0 0
 
+* Gear integration: with the trapezoidal rule at the 100 ns step OUT rang by about
+* 1 mV round its final value for microseconds after the code-255 wake at ss_cold,
+* and the band was left as late as 6.4 us; with Gear it is settled within 2 us.
+.option method=gear
+
 .control
 save v(out) v(vrefh) v(vrefl)
 let vsupply = @vdd[dc]

@@ -23,14 +23,14 @@ buffer core extracted (capacitance only) and the other blocks as schematics.
      - high
      - P devices 108 um² a side, N devices 30 um² a side (four each)
      - ``offset``, 32 fixed-seed samples at tt
-     - @OFFSET@; shown
+     - worst 6.68 mV of 12 (tt sample 5); shown
    * - R2
      - handover outside both pairs' range at ss_cold
      - high
      - four-device switch; VSW from a poly divider at 0.49 VDD, cut when parked (a P-pair
        replica was tried first, see the design notes)
      - ``overlap`` at five corners
-     - common range @OVERLAP@ at ss_cold (row at least 4.69 mV), window inside it at tt,
+     - common range 56.6 mV at ss_cold (row at least 4.69 mV), window inside it at tt,
        ss_hot, ff_cold and ff_hot; at ss_cold the window misses after three recorded
        attempts (row overlap_window, pending)
    * - R3
@@ -44,7 +44,7 @@ buffer core extracted (capacitance only) and the other blocks as schematics.
      - high
      - TEST is one wire, each block makes its own complement
      - ``sweep`` (TEST low), ``atest`` (TEST high)
-     - DNL @DNL@, ATEST INL @ATEST@; shown
+     - DNL 0.031 LSB worst (ff_cold), ATEST INL 0.250 LSB worst (ss_hot); shown
    * - R5
      - buffer benches fed by ideal biases
      - medium
@@ -56,7 +56,7 @@ buffer core extracted (capacitance only) and the other blocks as schematics.
      - high
      - lvt gates at every level sized for R_on
      - ``tree`` at five corners
-     - path @TREERON@, leakage @TREELEAK@; shown
+     - path 26.4 kOhm at ss_cold (schematic), leakage 1.99 nA at ss_hot (schematic); shown
    * - R7
      - ATEST sampled before it settles
      - high
@@ -68,7 +68,7 @@ buffer core extracted (capacitance only) and the other blocks as schematics.
      - medium
      - small guard, break-before-make drivers
      - ``atest``, ``tswitch``, ``tedge`` at five corners
-     - ATEST INL @ATEST@; switch leakage @TSWLEAK@; both gates off @TEDGE@ on each
+     - ATEST INL 0.250 LSB worst (ss_hot); switch leakage 0.067 nA at ss_hot; both gates off 7.6 ns at least (ff_cold) on each
        TEST edge; shown
    * - R9
      - start-up cases missed
@@ -81,7 +81,7 @@ buffer core extracted (capacitance only) and the other blocks as schematics.
      - medium
      - loop gain 70 dB and offset change 0.3 mV as aims
      - ``transfer`` and ``loop`` at five corners
-     - loop gain @LOOPGAIN@; incremental gain @TRGAIN@ and offset change @TRVOS@ miss the
+     - loop gain 71.9 dB worst (ff_hot, 0.2 V); incremental gain 34.7 dB and offset change 1.07 mV miss the
        aims at ff_hot (stretch rows, pending after three attempts)
    * - R11
      - the 256 us ramp may pass the CI time
@@ -98,7 +98,7 @@ buffer core extracted (capacitance only) and the other blocks as schematics.
        Miller MIM 27 to 29 um square
      - ``loop`` at five corners and three inputs, both loads; also
        ``signoff run signoff/gs_buffer.toml``
-     - @PM@; shown
+     - 63.1 deg worst (ff_hot, 1.4 V, 5 pF alone) on the extracted buffer, in both configurations; 46.2 deg before the fix (schematic); shown
    * - R13
      - settling read only where TN is fastest: 0 to 127 took 653 ns and 127 to 128 580 ns at
        ss_hot; VSW kicked 180 mV by full-scale steps

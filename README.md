@@ -7,8 +7,9 @@ gates, and a complementary-input two-stage Miller follower drives OUT into 5 pF 
 the tree node to ATEST, so a tester can measure the string apart from the buffer.
 
 The follower's input stage hands its tail current from the P pair to the N pair over a window of some
-250 mV of input, set by VSW, so the offset step between the two pairs spreads over many codes instead
-of landing in one.
+230 mV of input, set by VSW, so the offset step between the two pairs spreads over many codes instead
+of landing in one. The follower's core is drawn (`layout/gs_buffer.tcl`), and every bench that holds it
+simulates its extracted netlist.
 
 ## Block diagram
 
@@ -27,7 +28,7 @@ of landing in one.
 |---|---|---|
 | gs_string | `spice/gs_string.spice` | 256 res_high_po units, one instance each, body to VSS (typed out by `spice/gen_string.tcl`) |
 | gs_tree | `spice/gs_tree.spice` | 510 lvt transmission gates and the eight bit drivers (typed out by `spice/gen_tree.tcl`) |
-| gs_buffer | `spice/gs_buffer.spice` | complementary lvt pairs with tail handover, folded cascode, Miller output stage, park switches |
+| gs_buffer | `spice/gs_buffer.spice`, `layout/gs_buffer.tcl` | complementary lvt pairs with tail handover, folded cascode, Miller output stage, park switches; drawn in Magic |
 | gs_bias | `spice/gs_bias.spice` | mirrors of the 5 uA bench current, cascode gates, VSW divider |
 | gs_atest | `spice/gs_atest.spice` | T-switch from TN to ATEST with a guard held at OUT, break-before-make drivers |
 | gulch_string | `spice/gulch_string.spice` | top level: the five blocks and the OUT to INN wire |
@@ -46,50 +47,74 @@ of landing in one.
 
 ## Results
 
-Schematic simulations of the whole DAC and its blocks with the kit's models, junction areas and
-estimated wire loads, at the five corners of the specification (tt 1.8 V 27 C; ss and ff at 1.62 V and
-1.98 V, -40 C and 125 C). Each figure is the worst over the corners the row runs at, made by the
-bench named in the row. Nothing here is extracted yet and there is no model yet.
+Simulations with the kit's models at the five corners of the specification (tt 1.8 V 27 C; ss and ff
+at 1.62 V and 1.98 V, -40 C and 125 C). The buffer core is its extracted layout (capacitance only, tag
+"extracted"); the string, tree, bias and ATEST switch are schematics with junction areas and estimated
+wire loads. Rows at every corner give the worst of the five corners, the mismatch rows the worst
+fixed-seed sample at tt. Nothing here comes from a model yet.
 
-All figures come from one run, `signoff run signoff/gulch_string.toml` on 2026-12-25 (verdict SIGNOFF
-OPEN, spec group 2522 s on 8 cores), with the circuit as committed in "Loop bench carries the ATEST guard
-and the tree's path budget at INP". Rows at every corner give the worst of the five corners; the mismatch
-rows give the worst fixed-seed sample at tt.
+The figures come from one run of `.ci/run` on a clean clone of the commit "Extracted buffer in the DAC
+configuration, new project rows, pending list, CI builds the layout" on 2026-12-25 (`signoff run
+signoff/gulch_string.toml`: SIGNOFF OPEN, spec group 1266 s; `signoff run signoff/gs_buffer.toml`:
+SIGNOFF PASS), except the startup and startup_level rows (1), which come from `signoff sim
+signoff/gulch_string.toml startup` at the five corners after the start-up bench moved to Gear
+integration.
 
 | row | what | limit | worst | where | bench | tag |
 |---|---|---|---|---|---|---|
-| dnl | \|DNL\|, 256-code sweep | ≤ 0.5 LSB | 0.033 LSB | ss_hot | `sweep` | schematic |
-| dnl_mismatch | \|DNL\|, 16 fixed-seed mismatch samples | ≤ 0.5 LSB | 0.104 LSB | tt sample 12 | `sweep` | schematic |
-| dnl_mismatch_stretch | the same, stretch | ≤ 0.25 LSB | 0.104 LSB | tt sample 12 | `sweep` | schematic |
-| inl | endpoint \|INL\|, 256-code sweep | ≤ 1 LSB | 0.273 LSB | ff_hot | `sweep` | schematic |
-| monotonic | rising steps | ≥ 255 | 255 | all corners | `sweep` | schematic |
-| offset | \|OUT − 0.8 V\| at code 128, 32 mismatch samples | ≤ 12 mV | 4.76 mV | tt sample 12 | `offset` | schematic |
-| settling | code 0 to 255, to 0.5 LSB | ≤ 1000 ns | 299 ns | ss_cold | `settle` | schematic |
-| settling_stretch | the same, stretch | ≤ 500 ns | 299 ns | ss_cold | `settle` | schematic |
-| phase_margin | follower PM at 0.2, 0.8, 1.4 V | ≥ 50 deg | 57.4 deg | ff_hot, 1.4 V | `loop` | schematic |
-| atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.255 LSB | ss_hot | `atest` | schematic |
-| idd | VDD current at code 255 | ≤ 200 uA | 115.5 uA | tt (row at tt only) | `supply` | schematic |
-| overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 35.0 mV | ss_cold | `overlap` | schematic |
-| ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.021 LSB | tt (row at tt only), 297 s of run time | `ramp` | schematic |
-| startup | power-up (TEST low, high), late IBIAS, wake; codes 0, 128, 255 | ≤ 10 us | 1.96 us | ss_cold | `startup` | schematic |
+| dnl | \|DNL\|, 256-code sweep | ≤ 0.5 LSB | 0.031 LSB | ff_cold | `sweep` | extracted |
+| dnl_mismatch | \|DNL\|, 16 fixed-seed mismatch samples | ≤ 0.5 LSB | 0.085 LSB | tt sample 12 | `sweep` | extracted |
+| dnl_mismatch_stretch | the same, stretch | ≤ 0.25 LSB | 0.085 LSB | tt sample 12 | `sweep` | extracted |
+| inl | endpoint \|INL\|, 256-code sweep | ≤ 1 LSB | 0.251 LSB | ff_hot | `sweep` | extracted |
+| monotonic | rising steps | ≥ 255 | 255 | all corners | `sweep` | extracted |
+| offset | \|OUT − 0.8 V\| at code 128, 32 mismatch samples | ≤ 12 mV | 6.68 mV | tt sample 5 | `offset` | extracted |
+| settling | code 0 to 255 and back, to 0.5 LSB | ≤ 1000 ns | 382 ns | ss_cold | `settle` | extracted |
+| settling_stretch | the same, stretch | ≤ 500 ns | 382 ns | ss_cold | `settle` | extracted |
+| phase_margin | follower PM at 0.2, 0.8, 1.4 V, 5 pF alone and with 50 kOhm | ≥ 50 deg | 63.1 deg | ff_hot, 1.4 V | `loop` | extracted |
+| atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.250 LSB | ss_hot | `atest` | extracted |
+| idd | VDD current at code 255 | ≤ 200 uA | 115.1 uA | tt (row at tt only) | `supply` | extracted |
+| overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 56.6 mV | ss_cold | `overlap` | extracted |
+| ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.021 LSB | tt (row at tt only) | `ramp` | extracted |
+| startup | power-up (TEST low, high), late IBIAS, wake; codes 0, 128, 255 | ≤ 10 us | 1.43 us (1) | ss_cold | `startup` | extracted |
 | model_agreement | \|model − transistors\| | ≤ 0.25 LSB | not built | — | — | — |
 | sequencer_* | sequencer bench, reset, setup, hold, route | as locked | not built | — | — | — |
-| overlap_window (project) | handover window inside the common range | = 1 | 0: missed | ss_cold (met at the other four) | `overlap` | schematic |
+| settling_steps (project) | slowest of 0→255, 255→0, 0→127, 127→128, 128→127 | ≤ 1000 ns | 610 ns | ss_hot | `settle` | extracted |
+| startup_level (project) | \|OUT − ideal\| at the end of each start-up case | ≤ 12 mV | 1.42 mV (1) | ff_hot | `startup` | extracted |
+| overlap_window (project) | handover window inside the common range | = 1 | 0: missed | ss_cold (met at the other four) | `overlap` | extracted |
+| tedge_bbm (project) | guard and series gates both off on each TEST edge | ≥ 1 ns | 7.6 ns | ff_cold | `tedge` | extracted |
 | tree_ron (project, stretch) | largest tap-to-TN path resistance | ≤ 40 kOhm | 26.4 kOhm | ss_cold | `tree` | schematic |
 | tree_leak (project, stretch) | off-gate leakage into the path | ≤ 2 nA | 1.99 nA | ss_hot | `tree` | schematic |
-| loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 72.3 dB (1) | ff_hot, 0.2 V | `loop` | schematic |
-| transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.7 dB: missed | ff_hot, 0.2 V | `transfer` | schematic |
-| transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.07 mV: missed | ff_hot | `transfer` | schematic |
-| tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 2.81 kOhm | ss_cold | `tswitch` | schematic |
-| tswitch_leak (project, stretch) | off ATEST switch leakage into TN | ≤ 1 nA | 0.067 nA | ss_hot | `tswitch` | schematic |
-| tedge_bbm (project) | guard and series gates both off on each TEST edge | ≥ 1 ns | 7.6 ns (2) | ff_cold | `tedge` | schematic |
+| loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 71.9 dB | ff_hot, 0.2 V | `loop` | extracted |
+| transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.7 dB: missed | ff_hot, 0.2 V | `transfer` | extracted |
+| transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.07 mV: missed | ff_hot | `transfer` | extracted |
+| tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 2.81 kOhm | ss_cold | `tswitch` | extracted |
+| tswitch_leak (project, stretch) | off ATEST switch leakage into TN | ≤ 1 nA | 0.067 nA | ss_hot | `tswitch` | extracted |
 
-(1) The row loop_gain was added after that run; its figure is the loop bench's `dcgain_db` printed in
-the same run. The transfer rows measure the closed follower's incremental gain and offset change
-(finding R10); why they miss at ff_hot is in the design notes, and the miss stands in `signoff/pending`.
-(2) The bench tedge and its row were added after that run; the figure is from `signoff sim
-signoff/gulch_string.toml tedge` at the five corners on 2026-12-25.
-Everything that fails stands in `signoff/pending` with its reason.
+(1) In the run above the start-up bench integrated with the trapezoidal rule and read 6.39 us at
+ss_cold (wake to code 255); that was numerical ringing of about 1 mV round the final value, gone with
+Gear integration (design notes). The start-up rows were met in that run too.
+
+The settle bench also prints the largest excursion of the handover gate VSW after a step: 62 mV at
+worst (ff_cold), against 180 mV before the handover switch was shortened (finding R13).
+
+The drawn buffer, from `signoff run signoff/gs_buffer.toml` in the same CI run: zero DRC errors in
+Magic's full rules and in KLayout's deck, LVS match (47 devices, 11 ports), 1054 fF of extracted wiring
+capacitance, 12697 um² (about 112 by 113 um, reported only), phase margin 63.1 degrees at worst
+(ff_hot, 1.4 V, 5 pF alone), and both planted faults caught: the deep n-well left out (by LVS) and the
+nulling resistor strapped in layout and schematic alike (by the phase-margin row). A plot of the layout
+is `doc/plots/gs_buffer_layout.png` (`make plots-layout`).
+
+![buffer layout](doc/plots/gs_buffer_layout.png)
+
+Everything that fails stands in `signoff/pending` with its reason. The design review and its status are
+in `doc/design_review.rst`, and each design failure with its cause and fix in `doc/design-notes.md`.
+
+## CI time
+
+`.ci/run` on a clean clone with an empty HOME, on 8 cores: @CIWALL@ of wall time and @CICPU@ CPU-minutes
+(user and system, from `time`), of which `signoff run signoff/gulch_string.toml` is most. The longest
+single runs are the tree bench at ff_cold (about 8 minutes, gmin stepping at each code) and the overlap
+bench on three extracted followers (about 2 minutes a corner).
 
 ## Tools
 
@@ -97,24 +122,28 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 every bench at every corner, holds each figure to the specification's locked limits and prints a verdict
 on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`, which CI prints, and the design is not yet signed off. Besides it the project uses
-ngspice 45, Tcl 8.6 and GNU make.
+ngspice 45, Magic, Netgen and KLayout (through `signoff` and `make layout`), Tcl 8.6 and GNU make.
 
 ## Use
 
 ```
-make sweep    # the 256-code sweep at tt: prints DNL, INL and rising steps
-make test     # known-answer cases of the bench measurements, then signoff run on each configuration
+make layout     # draws the buffer core: build/gds/gs_buffer.gds
+make sweep      # the 256-code sweep at tt: prints DNL, INL and rising steps
+make test       # layout, known-answer cases of the bench measurements, then signoff run on each configuration
+make crossings  # each block's shortest bench at the crossings of the specification's ranges, outside CI
 ```
 
-`make ramp` runs the 1 us-a-code ramp at tt. `.ci/run` installs what is missing, rebuilds the generated
-netlists, fails if they differ from the committed ones, prints `signoff/pending` and runs `make test`.
+`make ramp` runs the 1 us-a-code ramp at tt, and `make plots-layout` renders the layout plot.
+`.ci/run` installs what is missing, rebuilds the generated netlists, fails if they differ from the
+committed ones, prints `signoff/pending` and runs `make test`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, the top level, and the two netlist generators |
-| `benches/` | one ngspice deck a bench, plus shared stimulus and measurement includes |
-| `signoff/` | locked limits (copied unchanged), the configuration, the pending list |
-| `tests/` | known-answer decks for the measurement includes (`tests/cases/`) and their runner |
-| `docs/` | review table, design notes |
+| `layout/` | the Magic Tcl script of the drawn buffer core |
+| `benches/` | one ngspice deck a bench, plus the shared harness, stimulus and measurement includes |
+| `signoff/` | locked limits (copied unchanged), the two configurations, the pending list; `crossings/` holds the configuration of `make crossings`, which CI does not run |
+| `tests/` | known-answer decks for the measurement includes (`tests/cases/`), their runner, planted faults (`tests/faults/`) |
+| `doc/` | design review table, design notes, plots |

@@ -191,3 +191,63 @@ lost its value and `repeat $&n` looped without end. signoff inlines includes its
 plain-ngspice known-answer cases met it. Every measurement include now opens with comment lines. In
 the same work a `>` inside a `let` was taken as an output redirect and wrote a stray file; comparisons
 in `let` now use `gt`.
+
+## A DC sweep of the code cost more than the transient
+
+signoff runs ngspice in its HSPICE mode, where every point of a `.dc` is solved afresh as an operating
+point. On the whole DAC the direct solve never converges (traced to the N input pair with its body on
+SN), so each code took gmin stepping, about 550 iterations and 2.8 s at tt; the full 256-code `.dc` took
+507 s at tt, against 272 s for the transient. A slow quasi-static transient took about 2,500 iterations a
+code. The static sweep therefore stays a transient with each code held 2 us.
+
+## Trapezoidal integration error in the transient benches
+
+At the end of a 2 us hold the trapezoidal sweep left OUT up to 0.032 LSB off its DC value near
+mid-scale: DNL read 0.027 LSB at tt against 0.00014 LSB from the 256 DC operating points (scratch runs,
+schematic). With Gear integration, a loose truncation test (`trtol=200`, only the settled end of each
+hold is read), a 100 ns step limit and KLU, the sweep matches the DC steps to 0.0006 LSB at tt and at 26
+spot codes at ss_hot to 0.0001 LSB, in about 100 s instead of 270 s. The atest bench got the same
+integration (80 s instead of 232 s at tt, INL 0.0623 against 0.0645 LSB). The ramp read 0.021 LSB with a
+50 ns step and 0.155 LSB with 100 ns under the trapezoidal rule, so it also moved to Gear with the same options (0.016 LSB in 104 s at tt,
+`signoff sim ... ramp`, extracted buffer). The start-up
+bench showed the same error as ringing: at ss_cold the wake to code 255 read 6.39 us (CI run of the commit
+"Extracted buffer in the DAC configuration ..."), because OUT rang by about 1 mV round its final value for
+microseconds at the 100 ns step, and so did TN and the cascode biases. With Gear OUT is settled within
+2 us and the bench reads 1.43 us at ss_cold (`signoff sim ... startup`, extracted buffer). The settle
+bench moved to Gear as well; there it is the slower reading (worst step 660 ns against 610 ns at ss_hot,
+scratch run, extracted buffer), and both are far inside 1000 ns.
+
+## The tree's DC sweep at ff_cold
+
+The tree bench's direct solve fails at ff_cold after 100 iterations (also at -20 C, not at 0 C, and only
+with the NMOS gates present), and gmin stepping in decades then cost some 375 iterations a point.
+`.option gminfactor=3` brings that to about 85, and the bench from 16 to 8 minutes with identical figures.
+KLU made this bench's operating points far worse (1,500 to 5,500 iterations), so it is not used there.
+
+## Crossings of the specification's ranges
+
+`make crossings` ran each block's shortest bench once at the crossings that the ranges allow besides the
+five corners (schematic buffer, `signoff sim signoff/crossings/crossings.toml`, 2026-12-25):
+
+| crossing | DNL / INL (LSB) | ATEST INL (LSB) | settle / worst step (ns) | worst PM (deg) | overlap (mV), window | tree R_on (kOhm) / leak (nA) | tswitch leak (nA) | tedge (ns) |
+|---|---|---|---|---|---|---|---|---|
+| ff, 1.62 V, 125 C | 0.173 / 0.143 | 0.142 | 271 / 512 | not read at 1.4 V | 805, inside | 8.85 / 47.5 | 41.1 | 14.0 |
+| ff, 1.62 V, -40 C | 0.0014 / 0.030 | 0.063 | 238 / 418 | 70.2 | 246, outside | 9.25 / 0.029 | 0.005 | 14.2 |
+| ss, 1.98 V, 125 C | 0.0033 / 0.189 | 0.231 | 315 / 608 | 82.5 | 822, inside | 8.52 / 1.49 | 0.066 | 11.4 |
+| ff, res high, 1.98 V, 125 C | 0.020 / 0.292 | 0.239 | 297 / 622 | 81.9 | 1034, inside | 6.15 / 1.56 | 0.066 | 8.9 |
+| ff, res high, 1.98 V, -40 C | 0.029 / 0.042 | 0.061 | 348 / 526 | 61.5 | 362, inside | 5.19 / 0.038 | 0.007 | 7.6 |
+| ss, res low, 1.62 V, 125 C | 0.0023 / 0.135 | 0.193 | 279 / 460 | 66.4 | 605, inside | 13.5 / 1.99 | 0.067 | 18.0 |
+| ss, res low, 1.62 V, -40 C | 0.016 / 0.041 | 0.088 | 274 / 399 | 72.3 | 57, outside | 26.4 / 0.029 | 0.005 | 17.8 |
+
+ss devices cold at 1.62 V is the ss_cold corner itself. Monotonic read 255 everywhere and the offset at
+most 0.65 mV (no mismatch). Every specification row read there is met, except that the phase margin
+could not be read at one point. What stops working, all listed in `signoff/pending`:
+- ff devices, 1.62 V, 125 C: the off tree gates leak 47.5 nA into the path and the off ATEST switch 41 nA
+  into TN with ATEST at VDD (project rows at 2 nA and 1 nA). An off lvt PMOS there has only about 0.22 V
+  of V_SG below zero at the top codes. It shows as 0.17 LSB of DNL at OUT and at ATEST, inside the
+  specification's 0.5 LSB. With 1.4 V in, the loop bench reads positive feedback at 10 Hz (-180 deg, 53.5
+  dB), so neither margin nor loop gain is printed. Our reading, not yet shown by a run: the guard holds M
+  at OUT, and with the series gate leaking, OUT reaches INP through M at some 0.5 % of the source
+  resistance; with the main loop opened at INN that inner positive loop has more than unity gain and
+  flips the sign of what the bench reads. The closed DAC is met there (sweep above).
+- overlap_window misses at ff, 1.62 V, -40 C and at ss, res low, -40 C, as at ss_cold.
