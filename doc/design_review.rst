@@ -4,9 +4,10 @@ Design review
 The plan's review found R1 to R11 before any circuit existed, a second review of the plan
 added S1 and S2, and a review of the first circuit added R12 to R14. Each row gives the
 failing case in short, its severity, the fix (or the reason for none) and the run and figure
-that show it. Unless a row says otherwise, figures come from the run
-``signoff run signoff/gulch_string.toml`` recorded in the README's results table, with the
-buffer core extracted (capacitance only) and the other blocks as schematics.
+that show it. Unless a row says otherwise, figures come from the CI run recorded in the README's results table
+(``signoff run signoff/gulch_string.toml`` on the commit "Gear integration in the start-up,
+settle and ramp benches ..."), with the buffer core extracted (capacitance only) and the
+other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +76,7 @@ buffer core extracted (capacitance only) and the other blocks as schematics.
      - medium
      - power-up with TEST low and high, IBIAS late, wake, at codes 0, 128 and 255
      - ``startup`` at five corners
-     - @STARTUP@; shown
+     - worst 1.43 us at ss_cold (wake to code 255); shown
    * - R10
      - buffer nonlinearity beyond a linear model
      - medium
@@ -88,7 +89,7 @@ buffer core extracted (capacitance only) and the other blocks as schematics.
      - low
      - save OUT only, record the run's time
      - ``ramp`` at tt
-     - @RAMP@; shown
+     - DNL 0.016 LSB; 104 s of run time in a ``signoff sim`` run at tt; shown
    * - R12
      - phase margin read with 50 kOhm on OUT and the loop broken by 1 TH and 1 TF: 46.2 deg
        at ff_hot and 1.4 V with 5 pF alone and a series break
@@ -107,14 +108,14 @@ buffer core extracted (capacitance only) and the other blocks as schematics.
        project row settling_steps at 1000 ns; the loop bench takes TN's real source; the
        handover switch shrunk to L = 0.35 um with the same W/L
      - ``settle`` at five corners
-     - @SETTLESTEPS@; VSW moves at most @VSWKICK@; shown
+     - worst step 660 ns at ss_hot, 0 to 255 and back 380 ns at worst (ss_cold); VSW moves at most 62 mV (ff_cold); shown
    * - R14
      - a start-up that sticks at a wrong level still reports a time
      - medium
      - each case compares OUT at its end with the code's ideal voltage; a case more than
        12 mV away fails the figure
      - ``startup`` at five corners; known-answer case ``startup_wrong_level``
-     - worst level error @STARTLEVEL@ (row startup_level); shown
+     - worst level error 1.42 mV (ff_hot) (row startup_level); shown
    * - S1
      - the number of STROBEs in the eight holds of code 0 is undefined
      - high

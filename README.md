@@ -53,46 +53,46 @@ at 1.62 V and 1.98 V, -40 C and 125 C). The buffer core is its extracted layout 
 wire loads. Rows at every corner give the worst of the five corners, the mismatch rows the worst
 fixed-seed sample at tt. Nothing here comes from a model yet.
 
-The figures come from one run of `.ci/run` on a clean clone of the commit "Extracted buffer in the DAC
-configuration, new project rows, pending list, CI builds the layout" on 2026-12-25 (`signoff run
-signoff/gulch_string.toml`: SIGNOFF OPEN, spec group 1266 s; `signoff run signoff/gs_buffer.toml`:
-SIGNOFF PASS), except the startup and startup_level rows (1), which come from `signoff sim
-signoff/gulch_string.toml startup` at the five corners after the start-up bench moved to Gear
-integration.
+The figures come from one run of `.ci/run` on a clean clone of the commit "Gear integration in the
+start-up, settle and ramp benches; crossings with the ATEST bench; ..." on 2026-12-25, with an empty
+HOME: `signoff run signoff/gulch_string.toml` gave SIGNOFF OPEN (spec group 1180 s, every failure on
+`signoff/pending`) and `signoff run signoff/gs_buffer.toml` SIGNOFF PASS. signoff's own table words
+these rows "on the schematic", because the string, tree, bias and ATEST switch have no layout; the tag
+below says "extracted buffer" where the bench holds the drawn follower.
 
 | row | what | limit | worst | where | bench | tag |
 |---|---|---|---|---|---|---|
-| dnl | \|DNL\|, 256-code sweep | ≤ 0.5 LSB | 0.031 LSB | ff_cold | `sweep` | extracted |
-| dnl_mismatch | \|DNL\|, 16 fixed-seed mismatch samples | ≤ 0.5 LSB | 0.085 LSB | tt sample 12 | `sweep` | extracted |
-| dnl_mismatch_stretch | the same, stretch | ≤ 0.25 LSB | 0.085 LSB | tt sample 12 | `sweep` | extracted |
-| inl | endpoint \|INL\|, 256-code sweep | ≤ 1 LSB | 0.251 LSB | ff_hot | `sweep` | extracted |
-| monotonic | rising steps | ≥ 255 | 255 | all corners | `sweep` | extracted |
-| offset | \|OUT − 0.8 V\| at code 128, 32 mismatch samples | ≤ 12 mV | 6.68 mV | tt sample 5 | `offset` | extracted |
-| settling | code 0 to 255 and back, to 0.5 LSB | ≤ 1000 ns | 382 ns | ss_cold | `settle` | extracted |
-| settling_stretch | the same, stretch | ≤ 500 ns | 382 ns | ss_cold | `settle` | extracted |
-| phase_margin | follower PM at 0.2, 0.8, 1.4 V, 5 pF alone and with 50 kOhm | ≥ 50 deg | 63.1 deg | ff_hot, 1.4 V | `loop` | extracted |
-| atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.250 LSB | ss_hot | `atest` | extracted |
-| idd | VDD current at code 255 | ≤ 200 uA | 115.1 uA | tt (row at tt only) | `supply` | extracted |
-| overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 56.6 mV | ss_cold | `overlap` | extracted |
-| ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.021 LSB | tt (row at tt only) | `ramp` | extracted |
-| startup | power-up (TEST low, high), late IBIAS, wake; codes 0, 128, 255 | ≤ 10 us | 1.43 us (1) | ss_cold | `startup` | extracted |
+| dnl | \|DNL\|, 256-code sweep | ≤ 0.5 LSB | 0.031 LSB | ff_cold | `sweep` | extracted buffer |
+| dnl_mismatch | \|DNL\|, 16 fixed-seed mismatch samples | ≤ 0.5 LSB | 0.085 LSB | tt sample 12 | `sweep` | extracted buffer |
+| dnl_mismatch_stretch | the same, stretch | ≤ 0.25 LSB | 0.085 LSB | tt sample 12 | `sweep` | extracted buffer |
+| inl | endpoint \|INL\|, 256-code sweep | ≤ 1 LSB | 0.251 LSB | ff_hot | `sweep` | extracted buffer |
+| monotonic | rising steps | ≥ 255 | 255 | all corners | `sweep` | extracted buffer |
+| offset | \|OUT − 0.8 V\| at code 128, 32 mismatch samples | ≤ 12 mV | 6.68 mV | tt sample 5 | `offset` | extracted buffer |
+| settling | code 0 to 255 and back, to 0.5 LSB | ≤ 1000 ns | 380 ns | ss_cold | `settle` | extracted buffer |
+| settling_stretch | the same, stretch | ≤ 500 ns | 380 ns | ss_cold | `settle` | extracted buffer |
+| phase_margin | follower PM at 0.2, 0.8, 1.4 V, 5 pF alone and with 50 kOhm | ≥ 50 deg | 63.1 deg | ff_hot, 1.4 V | `loop` | extracted buffer |
+| atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.250 LSB | ss_hot | `atest` | extracted buffer |
+| idd | VDD current at code 255 | ≤ 200 uA | 115.1 uA | tt (row at tt only) | `supply` | extracted buffer |
+| overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 56.6 mV | ss_cold | `overlap` | extracted buffer |
+| ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.016 LSB | tt (row at tt only) | `ramp` | extracted buffer |
+| startup | power-up (TEST low, high), late IBIAS, wake; codes 0, 128, 255 | ≤ 10 us | 1.43 us | ss_cold | `startup` | extracted buffer |
 | model_agreement | \|model − transistors\| | ≤ 0.25 LSB | not built | — | — | — |
 | sequencer_* | sequencer bench, reset, setup, hold, route | as locked | not built | — | — | — |
-| settling_steps (project) | slowest of 0→255, 255→0, 0→127, 127→128, 128→127 | ≤ 1000 ns | 610 ns | ss_hot | `settle` | extracted |
-| startup_level (project) | \|OUT − ideal\| at the end of each start-up case | ≤ 12 mV | 1.42 mV (1) | ff_hot | `startup` | extracted |
-| overlap_window (project) | handover window inside the common range | = 1 | 0: missed | ss_cold (met at the other four) | `overlap` | extracted |
-| tedge_bbm (project) | guard and series gates both off on each TEST edge | ≥ 1 ns | 7.6 ns | ff_cold | `tedge` | extracted |
+| settling_steps (project) | slowest of 0→255, 255→0, 0→127, 127→128, 128→127 | ≤ 1000 ns | 660 ns | ss_hot | `settle` | extracted buffer |
+| startup_level (project) | \|OUT − ideal\| at the end of each start-up case | ≤ 12 mV | 1.42 mV | ff_hot | `startup` | extracted buffer |
+| overlap_window (project) | handover window inside the common range | = 1 | 0: missed | ss_cold (met at the other four) | `overlap` | extracted buffer |
+| tedge_bbm (project) | guard and series gates both off on each TEST edge | ≥ 1 ns | 7.6 ns | ff_cold | `tedge` | extracted buffer |
 | tree_ron (project, stretch) | largest tap-to-TN path resistance | ≤ 40 kOhm | 26.4 kOhm | ss_cold | `tree` | schematic |
 | tree_leak (project, stretch) | off-gate leakage into the path | ≤ 2 nA | 1.99 nA | ss_hot | `tree` | schematic |
-| loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 71.9 dB | ff_hot, 0.2 V | `loop` | extracted |
-| transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.7 dB: missed | ff_hot, 0.2 V | `transfer` | extracted |
-| transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.07 mV: missed | ff_hot | `transfer` | extracted |
-| tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 2.81 kOhm | ss_cold | `tswitch` | extracted |
-| tswitch_leak (project, stretch) | off ATEST switch leakage into TN | ≤ 1 nA | 0.067 nA | ss_hot | `tswitch` | extracted |
+| loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 71.9 dB | ff_hot, 0.2 V | `loop` | extracted buffer |
+| transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.7 dB: missed | ff_hot, 0.2 V | `transfer` | extracted buffer |
+| transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.07 mV: missed | ff_hot | `transfer` | extracted buffer |
+| tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 2.81 kOhm | ss_cold | `tswitch` | extracted buffer |
+| tswitch_leak (project, stretch) | off ATEST switch leakage into TN | ≤ 1 nA | 0.067 nA | ss_hot | `tswitch` | extracted buffer |
 
-(1) In the run above the start-up bench integrated with the trapezoidal rule and read 6.39 us at
-ss_cold (wake to code 255); that was numerical ringing of about 1 mV round the final value, gone with
-Gear integration (design notes). The start-up rows were met in that run too.
+The transient benches (sweep, atest, ramp, settle, startup) integrate with Gear: with the trapezoidal
+rule they read up to 0.03 LSB of numerical error in a settled level, and the start-up bench read 6.39 us
+at ss_cold from numerical ringing (design notes).
 
 The settle bench also prints the largest excursion of the handover gate VSW after a step: 62 mV at
 worst (ff_cold), against 180 mV before the handover switch was shortened (finding R13).
@@ -111,7 +111,7 @@ in `doc/design_review.rst`, and each design failure with its cause and fix in `d
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on 8 cores: @CIWALL@ of wall time and @CICPU@ CPU-minutes
+`.ci/run` on a clean clone with an empty HOME, on 8 cores: 21 min 14 s of wall time and 125.6 CPU-minutes
 (user and system, from `time`), of which `signoff run signoff/gulch_string.toml` is most. The longest
 single runs are the tree bench at ff_cold (about 8 minutes, gmin stepping at each code) and the overlap
 bench on three extracted followers (about 2 minutes a corner).

@@ -144,7 +144,7 @@ scratch copy), with the nulling resistor and MIM of the section above:
 3. Switch three times wider (W = 28.35 um, L = 0.35 um), to push it into weak inversion: range 69.6 mV,
    window 196 mV.
 None places the window inside the range. The specification's own row, `overlap` (at least one LSB), is
-met with 58.6 mV. The project row overlap_window stays missed at ss_cold with the adopted circuit's
+met with 58.6 mV on the schematic and 56.6 mV with the buffer extracted (CI run in the README). The project row overlap_window stays missed at ss_cold with the adopted circuit's
 figures, and is listed as pending; closing it needs a range of some 150 mV at ss_cold, that is a
 different input stage (for example the P pair on a separate, higher supply or a rail-to-rail stage with
 a charge-pumped tail).
