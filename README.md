@@ -49,8 +49,8 @@ simulates its extracted netlist.
 
 Simulations with the kit's models at the five corners of the specification (tt 1.8 V 27 C; ss and ff
 at 1.62 V and 1.98 V, -40 C and 125 C). The buffer core is its extracted layout (capacitance only, tag
-"extracted"); the string, tree, bias and ATEST switch are schematics with junction areas and estimated
-wire loads. Rows at every corner give the worst of the five corners, the mismatch rows the worst
+"extracted buffer"); the string, tree, bias and ATEST switch are schematics with junction areas and
+estimated wire loads (a bench without the buffer is tagged "schematic"). Rows at every corner give the worst of the five corners, the mismatch rows the worst
 fixed-seed sample at tt. Nothing here comes from a model yet.
 
 The figures come from one run of `.ci/run` on a clean clone of the commit "Gear integration in the

@@ -251,3 +251,11 @@ could not be read at one point. What stops working, all listed in `signoff/pendi
   resistance; with the main loop opened at INN that inner positive loop has more than unity gain and
   flips the sign of what the bench reads. The closed DAC is met there (sweep above).
 - overlap_window misses at ff, 1.62 V, -40 C and at ss, res low, -40 C, as at ss_cold.
+
+## First draft of the nulling-resistor fault
+
+The planted fault that shorts the nulling resistor first drew its strap on metal 2 along the resistor.
+LVS then found V1 joined to OUT and the Miller capacitor gone: the strap crossed the OUT body track,
+which runs on metal 2 across the resistor. The strap now runs on metal 4 from a via stack at the
+resistor's V1 end, LVS matches the patched schematic, and the phase-margin row fails at 31.7 degrees
+(ff_hot, 1.4 V, `signoff sim ... loop` on a patched copy).
