@@ -4,8 +4,9 @@ SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := spice/gs_string.spice spice/gs_tree.spice
+MODEL_CODES := model/gs_dac_parameters.vams model/gs_dac_select.vams
 
-.PHONY: all netlists sweep ramp cases test layout plots-layout crossings
+.PHONY: all netlists model sweep ramp sequencer-bench sequencer-flow testmode-ramp cases test layout plots datasheet-table plots-layout crossings
 
 all: netlists
 
@@ -16,7 +17,20 @@ spice/gs_string.spice: spice/gen_string.tcl
 spice/gs_tree.spice: spice/gen_tree.tcl
 	tclsh spice/gen_tree.tcl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(MODEL_CODES)
+
+# MODEL
+# The model's 256 code parameters and their case are typed out by a generator.
+# The benches compile their own copy in their run folders; `make model` checks that
+# OpenVAF takes it.
+$(MODEL_CODES): model/gen_codes.tcl
+	tclsh model/gen_codes.tcl
+
+model: build/model/gs_dac.osdi
+
+build/model/gs_dac.osdi: model/gs_dac.va $(MODEL_CODES)
+	mkdir -p build/model
+	openvaf model/gs_dac.va -o build/model/gs_dac.osdi
 
 # MAIN JOB: the 256-code sweep at tt, DNL and INL
 sweep: netlists
@@ -25,11 +39,24 @@ sweep: netlists
 ramp: netlists
 	$(SIGNOFF) sim signoff/gulch_string.toml ramp --corner tt --samples 0
 
+# SEQUENCER
+sequencer-bench:
+	$(SIGNOFF) sim signoff/gulch_string.toml seq_bench --corner tt --samples 0
+
+sequencer-flow:
+	$(SIGNOFF) sim signoff/gulch_string.toml seq_flow --corner tt --samples 0
+
+# LONG RECORD, outside CI: the test-mode run through the sequencer's RTL over all
+# 256 codes at the least hold, at ss_hot (about half an hour on one core)
+testmode-ramp: netlists layout
+	TESTMODE_LAST=255 $(SIGNOFF) sim signoff/gulch_string.toml testmode --corner ss_hot \
+	  --samples 0 --out build/testmode-ramp
+
 # TESTS
 cases:
 	tclsh tests/run_cases.tcl
 
-test: netlists layout cases
+test: netlists model layout cases
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -43,6 +70,22 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../layout/gs_buffer.tcl < /dev/null > magic.log 2>&1
 	@test -s build/gds/gs_buffer.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
+
+# DATASHEET PLOTS
+# The datasheet's curves, outside CI. Each bench runs through signoff sim and its deck
+# is run again with lines that write the curve's data; data and runs stay in build/plots.
+PLOT_PYTHON := build/plots/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/plots/venv
+	build/plots/venv/bin/pip install --quiet matplotlib
+
+plots: netlists layout $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/plots/datasheet_plots.py
+
+# the datasheet's characteristics table, from the values of the last signoff run
+datasheet-table:
+	python3 doc/datasheet_table.py build/signoff/gulch_string/spec/values.csv "$(RUN)"
 
 # layout plot for the docs, outside CI
 plots-layout: layout

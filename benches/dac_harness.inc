@@ -1,22 +1,12 @@
 * Whole-DAC harness shared by the benches on the top level: the DAC with its five
-* blocks, VDD and the references from their own sources, the 5 uA bias current
-* from its own supply, and OUT into the specification's 5 pF and 50 kOhm. The
-* bench adds the D pins' stimulus, the TEST driver and what ATEST sees.
+* blocks and its fixture (supplies, references, bias current, OUT's load). The
+* bench adds the D pins' stimulus, the TEST driver and what ATEST sees. Command
+* benches, which take the blocks from signoff's netlist, include the top level and
+* dac_fixture.inc alone.
 .include "../spice/gulch_string.spice"
 .include "../spice/gs_string.spice"
 .include "../spice/gs_tree.spice"
 .include "../spice/gs_bias.spice"
 .include "../spice/gs_buffer.spice"
 .include "../spice/gs_atest.spice"
-
-* SUPPLIES AND REFERENCES
-VDD VDD 0 {vdd}
-VREFH VREFH 0 {vrefh}
-VREFL VREFL 0 {vrefl}
-VBIASSUP BIASSUP 0 {vdd}
-IBIAS BIASSUP IBIAS 5u
-
-* DAC AND LOAD
-XDAC VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0 gulch_string
-CLOAD OUT 0 5p
-RLOAD OUT 0 50k
+.include "dac_fixture.inc"

@@ -1,5 +1,5 @@
 gulch-string: output offset at code 128
-* Row offset: OUT at code 128 against the ideal 0.8 V, untrimmed, in the
+* Row offset: OUT at code 128 against the ideal VREFL + 128 LSB, untrimmed, in the
 * mismatch run. The code is held static; OUT is read after 20 us of transient
 * from the operating point, so a start-up that a failed operating point left
 * half-done has settled. The magnitude is printed: the limit is on |offset|.
@@ -13,11 +13,10 @@ RTEST TESTDRV TEST 1k
 VATEST ATEST 0 0
 
 .control
-save v(out)
+save v(out) v(vrefh) v(vrefl)
 tran 10n 20u 0 200n
-meas tran vout128 avg v(out) from=18u to=20u
-let offset_mv = abs(vout128 - 0.8) * 1000
-let signed_offset_mv = (vout128 - 0.8) * 1000
-print offset_mv signed_offset_mv
+let avg_from = 18e-6
+let avg_to = 20e-6
 .endc
+.include "offset_measure.inc"
 .end

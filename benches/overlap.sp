@@ -111,11 +111,8 @@ let ip = i(vptail)
 let in = i(vntail)
 let itail = i(vtail)
 let isw = i(vswitch)
-
-* replica agreement where the switch carries
-let carrying = isw gt 0.1 * itail
-let replica_error_pct = 100 * vecmax(carrying * abs(isw - i(vdiode))) / vecmax(itail)
-print replica_error_pct
+let idiode = i(vdiode)
 .endc
+.include "overlap_replica.inc"
 .include "overlap_measure.inc"
 .end

@@ -15,9 +15,8 @@ VATEST ATEST 0 0
 .control
 save v(out) i(vdd)
 tran 10n 25u 0 200n
-meas tran ivdd avg i(vdd) from=20u to=25u
-meas tran vout255 avg v(out) from=20u to=25u
-let idd_ua = -ivdd * 1e6
-print idd_ua vout255
+let avg_from = 20e-6
+let avg_to = 25e-6
 .endc
+.include "supply_measure.inc"
 .end

@@ -36,43 +36,12 @@ RLOAD OUT 0 50k
 .control
 save v(tn) v(test) v(out) v(vdd) v(xat.grd) v(xat.grdb) v(xat.ser) v(xat.serb)
 tran 0.05n 1.5u 0 0.05n
-* gate voltages as fractions of VDD
-let grd = v(xat.grd) / v(vdd)
-let grdb = v(xat.grdb) / v(vdd)
-let ser = v(xat.ser) / v(vdd)
-let serb = v(xat.serb) / v(vdd)
-* entering test mode: guard off (GRD under 0.1, GRDB over 0.9), series starting on
-meas tran g_n_off when grd=0.1 fall=1 td=150n
-meas tran g_p_off when grdb=0.9 rise=1 td=150n
-meas tran s_n_on when ser=0.1 rise=1 td=150n
-meas tran s_p_on when serb=0.9 fall=1 td=150n
-let g_off = g_n_off
-if g_p_off > g_off
-  let g_off = g_p_off
-end
-let s_on = s_n_on
-if s_p_on < s_on
-  let s_on = s_p_on
-end
-let gap_rise_ns = (s_on - g_off) * 1e9
-* leaving test mode: series off, guard starting on
-meas tran s_n_off when ser=0.1 fall=1 td=1.15u
-meas tran s_p_off when serb=0.9 rise=1 td=1.15u
-meas tran g_n_on when grd=0.1 rise=1 td=1.15u
-meas tran g_p_on when grdb=0.9 fall=1 td=1.15u
-let s_off = s_n_off
-if s_p_off > s_off
-  let s_off = s_p_off
-end
-let g_on = g_n_on
-if g_p_on < g_on
-  let g_on = g_p_on
-end
-let gap_fall_ns = (g_on - s_off) * 1e9
-let bbm_ns = gap_rise_ns
-if gap_fall_ns < bbm_ns
-  let bbm_ns = gap_fall_ns
-end
-print bbm_ns gap_rise_ns gap_fall_ns
+set guard = xat.grd
+set guardb = xat.grdb
+set series = xat.ser
+set seriesb = xat.serb
+let rise_from = 150e-9
+let fall_from = 1.15e-6
 .endc
+.include "tedge_measure.inc"
 .end

@@ -23,12 +23,6 @@ RLOAD OUT 0 50k
 .control
 save v(out) v(in)
 dc VIN 0.2 1.4 0.01
-let err = v(in) - v(out)
-let derr = deriv(err)
-let gain = 1 / (abs(derr) + 1e-9)
-let incgain_db = vecmin(db(gain))
-let vos_shift_mv = (vecmax(err) - vecmin(err)) * 1000
-let vos_mid_mv = err[60] * 1000
-print incgain_db vos_shift_mv vos_mid_mv
 .endc
+.include "transfer_measure.inc"
 .end

@@ -44,15 +44,8 @@ CLOADH OUTH 0 5p
 RLOADH OUTH 0 50k
 
 .control
-save i(vforce) i(vaml) i(vamh)
+save v(tns) v(att) i(vforce) i(vaml) i(vamh)
 dc VTN 0.2 1.4 0.01
-let ron_kohm = vecmax(10e-3 / abs(i(vforce))) / 1e3
-let leak_low_na = vecmax(abs(i(vaml))) * 1e9
-let leak_high_na = vecmax(abs(i(vamh))) * 1e9
-let leak_na = leak_low_na
-if leak_high_na > leak_low_na
-  let leak_na = leak_high_na
-end
-print ron_kohm leak_na leak_low_na leak_high_na
 .endc
+.include "tswitch_measure.inc"
 .end

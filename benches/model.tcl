@@ -1,0 +1,544 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [file normalize [info script]]] model_figures.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+set mode [lindex $argv 0]
+if {$argc != 1 || $mode ni {agreement records}} {
+    fail "usage: tclsh benches/model.tcl agreement|records"
+}
+
+set root [pwd]
+set run [setting SIGNOFF_DIR]
+set header [setting SIGNOFF_HEADER]
+set netlist [setting SIGNOFF_NETLIST]
+set vdd [setting SIGNOFF_VDD]
+set vrefh [setting SIGNOFF_VREFH]
+set vrefl [setting SIGNOFF_VREFL]
+set lsb [expr {($vrefh - $vrefl) / 256.0}]
+cd $run
+
+# SIMULATOR
+# Each deck runs in its own ngspice on one thread. A deck has passed when it
+# echoes DECK DONE, its log holds no error and it wrote every table it owes.
+set spiceinit [open .spiceinit w]
+puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset nobreak"
+close $spiceinit
+
+proc run_deck {name text tables} {
+    set channel [open $name.sp w]
+    puts $channel $text
+    close $channel
+    foreach table $tables { file delete -force $table }
+
+    set started [clock milliseconds]
+    catch {exec ngspice -b $name.sp > $name.log 2>@1}
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set channel [open $name.log]
+    set log [read $channel]
+    close $channel
+
+    set problems {}
+    foreach line [split $log "\n"] {
+        if {[regexp -nocase {^\s*error|timestep too small|aborted|interrupted|singular matrix} $line]} {
+            lappend problems $line
+        }
+    }
+    if {[string first "DECK DONE" $log] < 0} {
+        lappend problems "the deck did not finish"
+    }
+    foreach table $tables {
+        if {![file exists $table]} { lappend problems "no table $table" }
+    }
+    if {[llength $problems] > 0} {
+        fail "$name: [join [lrange $problems 0 4] {; }] (log $::run/$name.log)"
+    }
+    puts "model deck $name: [format %.1f $seconds] s"
+}
+
+proc compile_model {} {
+    set source [file join $::root model gs_dac.va]
+    set library [file join $::run gs_dac.osdi]
+    file delete -force $library
+    if {[catch {exec -ignorestderr openvaf $source -o $library 2>@1} output]} {
+        fail "openvaf failed on $source: $output"
+    }
+    if {![file exists $library]} {
+        fail "openvaf wrote no $library"
+    }
+    return $library
+}
+
+# Reads "name = value" from a file of ngspice print lines.
+proc read_scalar {path name} {
+    if {![file readable $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        fail "$path: no value of $name"
+    }
+    return $value
+}
+
+proc table {path names} {
+    if {[catch {read_table $path $names} result]} {
+        fail $result
+    }
+    return $result
+}
+
+# The model's instance line, its parameters eight to a line.
+proc model_instance {name nodes parameters} {
+    set text "N$name $nodes gs_dac_fitted"
+    set line {}
+    dict for {key value} $parameters {
+        lappend line "$key=[format %.10g $value]"
+        if {[llength $line] == 8} {
+            append text "\n+ [join $line]"
+            set line {}
+        }
+    }
+    if {[llength $line] > 0} { append text "\n+ [join $line]" }
+    return $text
+}
+
+proc deck_top {title {cells 1}} {
+    set text "$title\n.include \"$::header\""
+    if {$cells} { append text "\n.include \"$::netlist\"" }
+    return $text
+}
+
+# FIT: STRING AND TREE
+# The tap that TN reaches at each code, from a counter that holds each code 1 us;
+# the path settles in some 100 ns. The reference current gives the string's
+# resistance.
+proc fit_string {} {
+    set hold 1e-6
+    set stop [expr {256 * $hold}]
+    set text "[deck_top {gulch-string model: string and tree tap errors}]
+.include \"$::root/benches/code_counter.inc\"
+.include \"$::root/benches/model_string.inc\"
+
+XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=$hold
+
+* Gear and KLU as in the sweep; only the settled end of each hold is read.
+.option method=gear trtol=200 klu
+
+.control
+save v(tn) i(vrefh)
+tran 10n $stop 0 100n
+meas tran reference avg i(vrefh) from=0.5e-6 to=0.98e-6
+print reference > reference.txt
+let hold_s = $hold
+set probe = tn
+.endc
+.include \"$::root/benches/sample_codes.inc\"
+.control
+set source = \$curplot
+setplot new
+let tn = {\$source}.vout
+print tn > taps.txt
+echo \"DECK DONE\"
+.endc
+.end"
+    run_deck string $text {taps.txt reference.txt}
+
+    set taps [dict get [table taps.txt tn] tn]
+    if {[llength $taps] != 256} {
+        fail "string: [llength $taps] taps read, not 256"
+    }
+    set parameters {}
+    set code 0
+    foreach tap $taps {
+        dict set parameters e$code [expr {($tap - $::vrefl) / $::lsb - $code}]
+        incr code
+    }
+    set current [expr {abs([read_scalar reference.txt reference])}]
+    if {$current <= 0} {
+        fail "string: no reference current"
+    }
+    dict set parameters rstring [expr {($::vrefh - $::vrefl) / $current}]
+    return $parameters
+}
+
+# FIT: FOLLOWER
+# The line from a staircase over the codes' levels, each held 1 us and read as the
+# sweep reads OUT. Then the steps: 4 LSB at mid-scale, which sets the bandwidth,
+# and between the levels of codes 0 and 255, which set the slew rates, each held
+# 2 us. Both are fitted so that the model settles to 0.5 LSB when the follower
+# does; its slow tail after the first fast rise makes a 20 to 80 % fit optimistic.
+proc staircase {hold} {
+    set points {}
+    for {set code 0} {$code < 256} {incr code} {
+        set level [format %.10g [expr {$::vrefl + $code * $::lsb}]]
+        set start [expr {$code == 0 ? 0 : $code * $hold + 1e-9}]
+        lappend points "[format %.10g $start] $level [format %.10g [expr {($code + 1) * $hold}]] $level"
+    }
+    set text {}
+    for {set i 0} {$i < 256} {incr i 8} {
+        lappend text "+ [join [lrange $points $i [expr {$i + 7}]]]"
+    }
+    return "PWL(\n[join $text "\n"])"
+}
+
+proc fit_follower {} {
+    set hold 1e-6
+    set text "[deck_top {gulch-string model: follower line over the codes' levels}]
+.include \"$::root/benches/model_follower.inc\"
+
+VIN IN 0 [staircase $hold]
+
+.option method=gear trtol=200 klu
+
+.control
+save v(in) v(out)
+tran 10n [expr {256 * $hold}] 0 100n
+let hold_s = $hold
+set probe = in
+.endc
+.include \"$::root/benches/sample_codes.inc\"
+.control
+let inputs = vout
+set probe = out
+.endc
+.include \"$::root/benches/sample_codes.inc\"
+.control
+let outputs = vout
+set source = \$curplot
+setplot new
+let inputs = {\$source}.inputs
+let outputs = {\$source}.outputs
+print inputs outputs > line.txt
+echo \"DECK DONE\"
+.endc
+.end"
+    run_deck follower_line $text {line.txt}
+
+    set line [table line.txt {inputs outputs}]
+    set inputs [dict get $line inputs]
+    if {[llength $inputs] != 256} {
+        fail "follower: [llength $inputs] levels on the line, not 256"
+    }
+    if {[catch {fit_line $inputs [dict get $line outputs]} fit]} {
+        fail "follower: $fit"
+    }
+    lassign $fit offset gain residual
+
+    set low $::vrefl
+    set high [expr {$::vrefl + 255 * $::lsb}]
+    set middle [expr {$::vrefl + 128 * $::lsb}]
+    set small [expr {$middle + 4 * $::lsb}]
+    set text "[deck_top {gulch-string model: follower steps}]
+.include \"$::root/benches/model_follower.inc\"
+
+VIN IN 0 PWL(0 $middle 1u $middle 1.001u $small 3u $small 3.001u $low
++ 5u $low 5.001u $high 7u $high 7.001u $low)
+
+* Gear, as in the settle bench: the trapezoidal rule rings round a settled level.
+.option method=gear
+
+.control
+save v(out)
+tran 1n 9u 0 2n
+print v(out) > steps.txt
+echo \"DECK DONE\"
+.endc
+.end"
+    run_deck follower_steps $text {steps.txt}
+
+    set steps [table steps.txt {time v(out)}]
+    set times [dict get $steps time]
+    set values [dict get $steps v(out)]
+    set band [expr {$::lsb / 2}]
+    set fitted [dict create offset $offset gain $gain residual $residual]
+    if {[catch {
+        foreach {name edge end} {small 1e-6 3e-6 rise 5e-6 7e-6 fall 7e-6 9e-6} {
+            lassign [settling $times $values $edge $end $band] time final
+            set swing [expr {abs($final - [value_at $times $values $edge])}]
+            dict set fitted ${name}_ns [expr {$time * 1e9}]
+            if {$name eq "small"} {
+                set bandwidth [bandwidth_for_time $time $swing $band]
+                dict set fitted bandwidth $bandwidth
+            } else {
+                dict set fitted slew_$name [slew_for_time $time $bandwidth $swing $band]
+            }
+        }
+    } problem]} {
+        fail "follower: $problem"
+    }
+    return $fitted
+}
+
+proc fit {} {
+    set string [fit_string]
+    set follower [fit_follower]
+    set parameters [dict create]
+    foreach key {offset gain bandwidth slew_rise slew_fall} {
+        dict set parameters $key [dict get $follower $key]
+    }
+    dict set parameters rstring [dict get $string rstring]
+    for {set code 0} {$code < 256} {incr code} {
+        dict set parameters e$code [dict get $string e$code]
+    }
+
+    set worst 0.0
+    for {set code 0} {$code < 256} {incr code} {
+        set worst [expr {max($worst, abs([dict get $parameters e$code]))}]
+    }
+    puts "offset_mv = [format %.6g [expr {1000 * [dict get $parameters offset]}]]"
+    puts "gain = [format %.8g [dict get $parameters gain]]"
+    puts "line_residual_lsb = [format %.6g [expr {[dict get $follower residual] / $::lsb}]]"
+    puts "bandwidth_mhz = [format %.6g [expr {[dict get $parameters bandwidth] / 1e6}]]"
+    puts "slew_rise_vus = [format %.6g [expr {[dict get $parameters slew_rise] / 1e6}]]"
+    puts "slew_fall_vus = [format %.6g [expr {[dict get $parameters slew_fall] / 1e6}]]"
+    foreach name {small rise fall} {
+        puts "follower_${name}_ns = [format %.6g [dict get $follower ${name}_ns]]"
+    }
+    puts "rstring_kohm = [format %.6g [expr {[dict get $parameters rstring] / 1e3}]]"
+    puts "tap_error_lsb = [format %.6g $worst]"
+    return $parameters
+}
+
+# AGREEMENT
+# The whole DAC on transistors and the model side by side on the same pins, with
+# the sweep's counter, hold, reading time and integration. The DAC's blocks come
+# from the corner's netlist, so the deck takes the top level and the fixture
+# alone.
+proc agreement {parameters library} {
+    set nodes "VREFH VREFL IBIASMODEL D0 D1 D2 D3 D4 D5 D6 D7 TEST OUTMODEL ATEST VDD 0"
+    set text "[deck_top {gulch-string model: model against transistors over the codes}]
+.include \"$::root/benches/code_counter.inc\"
+.include \"$::root/spice/gulch_string.spice\"
+.include \"$::root/benches/dac_fixture.inc\"
+
+* CODE AND MODE, as in the sweep
+XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=2u
+VTEST TESTDRV 0 0
+RTEST TESTDRV TEST 1k
+VATEST ATEST 0 0
+
+* MODEL on the same pins, with its own bias current and load
+[model_instance MODEL $nodes $parameters]
+.model gs_dac_fitted gs_dac
+IBIASMODEL BIASSUP IBIASMODEL 5u
+CLOADMODEL OUTMODEL 0 5p
+RLOADMODEL OUTMODEL 0 50k
+
+.option method=gear trtol=200 klu
+
+.control
+pre_osdi $library
+save v(out) v(outmodel)
+tran 10n 512u 0 100n
+let hold_s = 2e-6
+set probe = out
+.endc
+.include \"$::root/benches/sample_codes.inc\"
+.control
+let transistors = vout
+set probe = outmodel
+.endc
+.include \"$::root/benches/sample_codes.inc\"
+.control
+let model = vout
+set source = \$curplot
+setplot new
+let transistors = {\$source}.transistors
+let model = {\$source}.model
+print transistors model > codes.txt
+echo \"DECK DONE\"
+.endc
+.end"
+    run_deck dac $text {codes.txt}
+
+    set codes [table codes.txt {transistors model}]
+    if {[catch {deviation [dict get $codes model] [dict get $codes transistors] $::lsb} result]} {
+        fail "agreement: $result"
+    }
+    lassign $result dev_lsb code
+    puts "worst_code = $code"
+    puts "dev_lsb = [format %.6g $dev_lsb]"
+}
+
+# RECORDS
+# The string's mismatch: ten decks of ten strings, each deck at a fixed seed of its
+# own set ahead of the corner's. Each string instance draws its own units, and a
+# deck's parse time grows with the square of its strings, so the draws go ten to
+# a deck. A draw's tap errors are the fitted ones moved by its string's taps.
+set draws_per_deck 10
+set mismatch_decks 10
+
+proc string_draws {name seed mismatch count} {
+    set instances {}
+    for {set draw 0} {$draw < $count} {incr draw} {
+        set taps {}
+        for {set k 1} {$k < 256} {incr k} { lappend taps S${draw}_$k }
+        lappend instances "XS$draw VREFH VREFL $taps 0 gs_string"
+    }
+    set seed_line [expr {$seed eq {} ? {} : ".option seed=$seed"}]
+    set text "gulch-string model: string taps, $name
+$seed_line
+.include \"$::header\"
+.param MC_MM_SWITCH=$mismatch
+.include \"$::netlist\"
+VREFH VREFH 0 $::vrefh
+VREFL VREFL 0 $::vrefl
+[join $instances "\n"]
+.control
+op
+print all > taps_$name.txt
+echo \"DECK DONE\"
+.endc
+.end"
+    run_deck string_$name $text [list taps_$name.txt]
+
+    set channel [open taps_$name.txt]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set found [dict create]
+    foreach line $lines {
+        if {[regexp {^s(\d+)_(\d+) = (\S+)\s*$} $line -> draw k value]} {
+            if {![string is double -strict $value]} {
+                fail "string $name: tap $k of draw $draw reads '$value'"
+            }
+            dict set found $draw $k $value
+        }
+    }
+    set result {}
+    for {set draw 0} {$draw < $count} {incr draw} {
+        set taps [list $::vrefl]
+        for {set k 1} {$k < 256} {incr k} {
+            if {![dict exists $found $draw $k]} {
+                fail "string $name: no tap $k in draw $draw"
+            }
+            lappend taps [dict get $found $draw $k]
+        }
+        lappend result $taps
+    }
+    return $result
+}
+
+proc records {parameters library} {
+    set nominal [lindex [string_draws nominal {} 0 1] 0]
+    set draws {}
+    for {set deck 0} {$deck < $::mismatch_decks} {incr deck} {
+        lappend draws {*}[string_draws mismatch$deck [expr {101 + $deck}] 1 $::draws_per_deck]
+    }
+
+    # MODEL OVER THE DRAWS, at DC
+    set instances {}
+    set prints {}
+    set tables {}
+    set columns {}
+    set index 0
+    foreach taps $draws {
+        set drawn $parameters
+        for {set k 0} {$k < 256} {incr k} {
+            dict set drawn e$k [expr {[dict get $parameters e$k]
+                                     + ([lindex $taps $k] - [lindex $nominal $k]) / $::lsb}]
+        }
+        set nodes "VREFH VREFL IBIAS$index D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT$index ATEST VDD 0"
+        lappend instances [model_instance DRAW$index $nodes $drawn]
+        lappend instances "IBIAS$index VDD IBIAS$index 5u\nCLOAD$index OUT$index 0 5p\nRLOAD$index OUT$index 0 50k"
+        lappend prints "print v(out$index) > draw$index.txt"
+        lappend tables draw$index.txt
+        lappend columns v(out$index)
+        incr index
+    }
+    set text "[deck_top {gulch-string model: transfer over the string's mismatch draws} 0]
+.include \"$::root/benches/code_bits.inc\"
+VDD VDD 0 $::vdd
+VREFH VREFH 0 $::vrefh
+VREFL VREFL 0 $::vrefl
+VTEST TEST 0 0
+VATEST ATEST 0 0
+VCODE CODE 0 0
+XCODE CODE D0 D1 D2 D3 D4 D5 D6 D7 0 code_bits
+.model gs_dac_fitted gs_dac
+[join $instances "\n"]
+.control
+pre_osdi $library
+dc vcode 0 255 1
+[join $prints "\n"]
+echo \"DECK DONE\"
+.endc
+.end"
+    run_deck draws $text $tables
+
+    set dnl_values {}
+    set inl_values {}
+    foreach path $tables column $columns {
+        set values [dict get [table $path [list $column]] $column]
+        if {[catch {linearity $values} result]} {
+            fail "records, $path: $result"
+        }
+        lappend dnl_values [lindex $result 0]
+        lappend inl_values [lindex $result 1]
+    }
+
+    # STEP 0 TO 255, the nominal model
+    set nodes "VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0"
+    set text "[deck_top {gulch-string model: step from code 0 to 255} 0]
+VDD VDD 0 $::vdd
+VREFH VREFH 0 $::vrefh
+VREFL VREFL 0 $::vrefl
+VTEST TEST 0 0
+VATEST ATEST 0 0
+VCODE CODE 0 PWL(0 0 1u 0 1.001u $::vdd)
+RB0 CODE D0 1k
+RB1 CODE D1 1k
+RB2 CODE D2 1k
+RB3 CODE D3 1k
+RB4 CODE D4 1k
+RB5 CODE D5 1k
+RB6 CODE D6 1k
+RB7 CODE D7 1k
+.model gs_dac_fitted gs_dac
+[model_instance STEP $nodes $parameters]
+IBIAS VDD IBIAS 5u
+CLOAD OUT 0 5p
+RLOAD OUT 0 50k
+.control
+pre_osdi $library
+tran 1n 3.6u 0 1n
+print v(out) > step.txt
+echo \"DECK DONE\"
+.endc
+.end"
+    run_deck step $text {step.txt}
+    set step [table step.txt {time v(out)}]
+    if {[catch {settling [dict get $step time] [dict get $step v(out)] 1e-6 3.5e-6 [expr {$::lsb / 2}]} result]} {
+        fail "records, step: $result"
+    }
+    set result [lindex $result 0]
+
+    puts "draws = [llength $draws]"
+    puts "dnl_lsb = [format %.6g [percentile $dnl_values 1.0]]"
+    puts "inl_lsb = [format %.6g [percentile $inl_values 1.0]]"
+    puts "dnl_p99_lsb = [format %.6g [percentile $dnl_values 0.99]]"
+    puts "inl_p99_lsb = [format %.6g [percentile $inl_values 0.99]]"
+    puts "step_ns = [format %.6g [expr {$result * 1e9}]]"
+}
+
+# MAIN
+set library [compile_model]
+set parameters [fit]
+if {$mode eq "agreement"} {
+    agreement $parameters $library
+} else {
+    records $parameters $library
+}

@@ -122,20 +122,28 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 every bench at every corner, holds each figure to the specification's locked limits and prints a verdict
 on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`, which CI prints, and the design is not yet signed off. Besides it the project uses
-ngspice 45, Magic, Netgen and KLayout (through `signoff` and `make layout`), Tcl 8.6 and GNU make.
+ngspice 45 (with its d_cosim code model and Icarus's ivlng library), Magic, Netgen and KLayout (through
+`signoff` and `make layout`), OpenVAF (the model), Icarus Verilog (the sequencer's bench and the test-mode
+run), the OpenROAD flow scripts at `$FLOW_HOME` with OpenROAD and Yosys (the sequencer's flow), Tcl 8.6,
+Python 3 and GNU make. `make plots` installs matplotlib into a virtual environment under `build/`.
 
 ## Use
 
 ```
-make layout     # draws the buffer core: build/gds/gs_buffer.gds
-make sweep      # the 256-code sweep at tt: prints DNL, INL and rising steps
-make test       # layout, known-answer cases of the bench measurements, then signoff run on each configuration
-make crossings  # each block's shortest bench at the crossings of the specification's ranges, outside CI
+make layout          # draws the buffer core: build/gds/gs_buffer.gds
+make model           # compiles the Verilog-A model with OpenVAF: build/model/gs_dac.osdi
+make sweep           # the 256-code sweep at tt: prints DNL, INL and rising steps
+make sequencer-bench # the sequencer's self-checking bench and reset test in Icarus
+make sequencer-flow  # the sequencer through the stock OpenROAD flow, slow and fast corners, 5 % derate
+make test            # layout, model, known-answer cases, then signoff run on each configuration
+make crossings       # each block's shortest bench at the crossings of the specification's ranges, outside CI
+make testmode-ramp   # all 256 codes of the test mode through the sequencer at ss_hot, outside CI
+make plots           # the datasheet's curves (doc/plots), outside CI
 ```
 
 `make ramp` runs the 1 us-a-code ramp at tt, and `make plots-layout` renders the layout plot.
-`.ci/run` installs what is missing, rebuilds the generated netlists, fails if they differ from the
-committed ones, prints `signoff/pending` and runs `make test`.
+`.ci/run` installs what is missing, rebuilds the generated netlists and model tables, fails if they differ
+from the committed ones, prints `signoff/pending` and runs `make test`.
 
 ## Layout of the repository
 
@@ -143,7 +151,10 @@ committed ones, prints `signoff/pending` and runs `make test`.
 |---|---|
 | `spice/` | one subcircuit a block, the top level, and the two netlist generators |
 | `layout/` | the Magic Tcl script of the drawn buffer core |
-| `benches/` | one ngspice deck a bench, plus the shared harness, stimulus and measurement includes |
+| `model/` | the Verilog-A model `gs_dac.va` and the generator of its 256 code parameters |
+| `rtl/` | the code-ramp sequencer `gs_sequencer.sv` |
+| `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `constraint.sdc`, the flow script and its timing scripts |
+| `benches/` | one ngspice deck a bench, the model's and the test mode's bench scripts, the sequencer's testbenches, plus the shared harness, stimulus and measurement includes |
 | `signoff/` | locked limits (copied unchanged), the two configurations, the pending list; `crossings/` holds the configuration of `make crossings`, which CI does not run |
-| `tests/` | known-answer decks for the measurement includes (`tests/cases/`), their runner, planted faults (`tests/faults/`) |
-| `doc/` | design review table, design notes, plots |
+| `tests/` | known-answer cases for the measurement includes and the bench scripts (`tests/cases/`), their runner, planted faults (`tests/faults/`) |
+| `doc/` | datasheet, tester procedure, design review table, design notes, plots |

@@ -259,3 +259,21 @@ LVS then found V1 joined to OUT and the Miller capacitor gone: the strap crossed
 which runs on metal 2 across the resistor. The strap now runs on metal 4 from a via stack at the
 resistor's V1 end, LVS matches the patched schematic, and the phase-margin row fails at 31.7 degrees
 (ff_hot, 1.4 V, `signoff sim ... loop` on a patched copy).
+
+## Test-mode run slowed by the bench clock's edges
+
+The first test-mode run fed the sequencer its 10 MHz clock from a pulse source through an ADC bridge.
+Every clock edge was an analog breakpoint, so the whole DAC on transistors stepped in nanoseconds from
+one edge to the next: 110 us of ramp had not finished after 10 minutes at tt. The tester's clock, reset
+and TEST now live in Icarus (`benches/testmode_tester.sv` round the sequencer), and only D, STROBE and
+TEST leave through d_cosim, through the pin drivers; the same 110 us then took 78 s at tt, and ATEST at
+each STROBE read within 0.0001 LSB of the static level at tt and 0.00003 LSB at ss_hot (codes 0 to 8).
+
+## Sequencer bench: an ignored parameter and a masked check
+
+iverilog's `-P` ignores an override whose root name is wrong without a word: the bench's first script
+passed `-Ptb.TAU_NS`, and the bench ran at its default time constant. The bench now prints the time
+constant it used, and `benches/seq_bench.sh` fails if that differs from what it set. In the same bench,
+D_IN at 0xA5 before TEST rose let the two synchroniser clocks charge the model's ATEST toward code 165;
+that hid a STROBE in code 0's first hold from the ATEST check (0.5 LSB off instead of 1.2). D_IN is now 1
+before TEST rises, so such a STROBE fails both the count and the ATEST check.

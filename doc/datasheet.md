@@ -1,0 +1,148 @@
+# gulch-string datasheet
+
+8-bit voltage-output resistor-string DAC for SKY130, with a test mode that brings the string out
+apart from the buffer, and a code-ramp sequencer for the tester.
+
+- 256 res_high_po units between VREFL (0.2 V) and VREFH (1.4 V): 1 LSB = 4.6875 mV, monotonic by
+  construction; code k gives VREFL + k LSB.
+- Eight-level lvt transmission-gate tree; complementary-input two-stage Miller follower whose tail
+  current is handed from the P pair to the N pair over some 230 mV of input, so the two pairs' offset
+  step spreads over many codes.
+- Drives 5 pF in parallel with 50 kOhm; settles full scale in under 1 us at every corner.
+- One supply, 1.62 to 1.98 V, -40 to 125 C; about 115 uA at tt.
+- TEST parks the follower and routes the tree node to ATEST; the sequencer (SystemVerilog) ramps the
+  code with a STROBE a code for the tester.
+
+Every figure below names its run and its tag: **model** (the Verilog-A model), **schematic** (SPICE
+netlists with junction areas and estimated wire loads), or **extracted buffer** (the follower's drawn
+core, extracted with capacitance only, with the other blocks as schematics). The kit's models are used
+throughout (sky130A, ngspice 45).
+
+## Pins
+
+| pin | type | description |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | also the substrate |
+| VREFH | analog in | top of the string, 1.4 V; the string draws about 9 uA (130 kOhm at tt) |
+| VREFL | analog in | bottom of the string, 0.2 V; tap 0 |
+| IBIAS | analog in | 5 uA into the pin from its own supply |
+| D0..D7 | digital in | code, D7 the MSB; 1.8 V CMOS levels (switching near VDD/2) |
+| TEST | digital in | high: follower parked (OUT pulled to VSS, tails and output stage off), tree node to ATEST |
+| OUT | analog out | buffered output, 0.2 to 1.4 V, into up to 5 pF and down to 50 kOhm |
+| ATEST | analog in/out | tree node in test mode; in normal mode the off T-switch isolates it (the tester holds it at 0 V) |
+
+The sequencer (`rtl/gs_sequencer.sv`) is a separate logic block: CLK (10 MHz), RST_N, TEST, HOLD[3:0],
+D_IN[7:0] in; D[7:0] (to the DAC's D pins), STROBE, DONE out. Its timing is under Test mode below.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 125 | C |
+| VREFH | | 1.4 | | V |
+| VREFL | | 0.2 | | V |
+| IBIAS | | 5 | | uA |
+| load on OUT | 50 kOhm | | 5 pF | |
+| load on ATEST in test mode | 100 MOhm | | 20 pF | |
+| process | ss | tt | ff | kit corners, resistors and capacitors high with ss, low with ff |
+
+The specification's corners: tt 1.8 V 27 C; ss 1.62 V at -40 C and at 125 C (ss_cold, ss_hot); ff 1.98
+V at -40 C and at 125 C (ff_cold, ff_hot). Further crossings of these ranges are recorded in the design
+notes (section "Crossings of the specification's ranges"), not in CI.
+
+## Electrical characteristics
+
+<!-- characteristics: typed out by doc/datasheet_table.py, do not edit by hand -->
+<!-- end of characteristics -->
+
+Notes to the table:
+- dnl_mismatch and offset are fixed-seed mismatch runs at tt (16 and 32 samples).
+- model_dnl and model_inl are the model's figures over 100 fixed-seed draws of the string's mismatch
+  at each corner, too long a record for CI on transistors; the model is fitted at that corner to block
+  benches on transistors, and its agreement with the transistors over the 256 codes is row
+  model_agreement.
+- The stretch rows are the project's own aims; transfer_gain and transfer_vos miss theirs at ff_hot
+  (see Limitations).
+
+## Transfer and linearity
+
+![DNL](plots/gulch_string_dnl.png)
+
+![INL](plots/gulch_string_inl.png)
+
+DNL and INL against code from the `sweep` bench (each code held 2 us, OUT read at the end of the
+hold), extracted buffer, made by `make plots` (doc/plots/datasheet_plots.py) on 2026-12-25 with the
+circuits of this release: DNL 0.0006 LSB at tt; INL 0.0043 LSB at tt and 0.251 LSB at ff_hot, where the
+P pair runs in triode near 0.2 V and the offset changes by about 1 mV over the range.
+
+## Dynamic
+
+![settling](plots/gulch_string_settling.png)
+
+The `settle` bench at ss_hot (extracted buffer, same `make plots` run): code 0 to 255 in 322 ns and back
+in 337 ns to 0.5 LSB, driven from real pin edges. The slowest of the steps 0-255-0-127-128-127 is the
+project row settling_steps in the table.
+
+![loop](plots/gulch_string_loop.png)
+
+Loop gain and phase of the follower with 1.4 V in and 5 pF alone (`loop` bench, extracted buffer, same
+run): phase margin 73.1 deg at tt and 63.1 deg at ff_hot, unity gain near 11 to 13 MHz.
+
+## Test mode
+
+With TEST high the follower is parked and the tree node reaches ATEST through a T-switch whose guard
+follows OUT. A tester runs the ramp with the sequencer; the procedure, the sampling rule and the limits
+are in "gulch-string: tester procedure for the test mode", shipped beside this datasheet.
+
+Sequencer timing (10 MHz clock, L = 64 x 2^HOLD clocks, 6.4 us at HOLD = 0):
+
+| event | timing |
+|---|---|
+| TEST to ramp start | two-flop synchroniser; the ramp starts on the third rising CLK edge after TEST rises, at code 0 |
+| code 0 | held 8 L; one STROBE, at the end of the eighth hold; none in the first seven |
+| codes 1 to 255 | held L each, one STROBE each |
+| STROBE | high for the second-last clock of each hold; the tester samples on its rising edge |
+| D around STROBE | stable L - 2 clocks before its rising edge (8 L - 2 for code 0) and 2 clocks after |
+| DONE | rises two clocks after the 256th STROBE; D stays 255 until TEST falls |
+| whole ramp | 263 L clocks: 1.683 ms at HOLD = 0 |
+| TEST low | D follows D_IN one clock later (registered) |
+
+The sequencer through the kit's stock OpenROAD flow (sky130hd, slow and fast Liberty corners, 5 %
+derate, 100 ns clock) and its self-checking bench are rows sequencer_* in the table; the whole DAC run
+in test mode by the sequencer's RTL through d_cosim is row testmode_atest (codes 0 to 8, every corner).
+`make testmode-ramp` reads all 256 codes that way at ss_hot, outside CI: on 2026-12-25 (extracted
+buffer) ATEST at each of the 256 STROBEs sat within 0.0057 LSB of the same code's static level (worst
+near code 155), the STROBEs' codes matched, and the endpoint INL of the samples read 0.258 LSB.
+
+## Views shipped
+
+| view | file | notes |
+|---|---|---|
+| schematic | `spice/gulch_string.spice` and one file a block | ngspice, sky130A devices with junction areas; string and tree typed out by `spice/gen_*.tcl` |
+| layout | `layout/gs_buffer.tcl` | the follower's core only, in Magic (`make layout`); DRC and LVS clean in the buffer's own configuration; about 112 x 113 um (12697 um², reported only) |
+| model | `model/gs_dac.va` | Verilog-A for OpenVAF, same pins as the top level; no events |
+| logic | `rtl/gs_sequencer.sv` | synthesisable SystemVerilog |
+| flow | `flow/` | the sequencer's stock OpenROAD flow script and constraints |
+
+The model's parameters, each from a block bench at the corner (`benches/model.tcl`):
+
+| parameter | meaning | from |
+|---|---|---|
+| e0 .. e255 | tap error of each code, LSB | string, tree and off ATEST switch, each code held 1 us |
+| offset, gain | the follower's straight line over the 256 levels | follower over a 256-step staircase |
+| bandwidth | small-signal corner of the output node | a 4 LSB step, settling time matched |
+| slew_rise, slew_fall | bound of the output node's charging current | 0 to 255 and back, settling time matched |
+| rstring | VREFH to VREFL | the string's reference current |
+| rtest, rout, ropen, rbias | test path, output, ATEST in normal mode, IBIAS pin | fixed, not fitted |
+
+## Limitations
+
+- Row overlap_window (the project's, not the specification's): at ss_cold the handover window does not
+  lie inside the range where both pairs hold 90 % of the tail; the specification's overlap row is met.
+- The project's stretch aims for the follower's incremental gain and offset change miss at ff_hot.
+- At the crossing ff devices, 1.62 V, 125 C the off tree gates and ATEST switch leak more than the
+  project's budgets (design notes); the sweep there still meets the specification's DNL.
+- Only the follower's core is drawn; the string, tree, bias and ATEST switch are schematics with
+  estimated wire loads.

@@ -1,0 +1,65 @@
+# gulch-string: tester procedure for the test mode
+
+The test mode lets a production tester measure the resistor string and its tree apart from the
+follower. With TEST high the follower is parked (its tails and output stage off, OUT pulled to VSS)
+and the tree node TN reaches the ATEST pin through the T-switch. The code-ramp sequencer
+(`rtl/gs_sequencer.sv`) steps the code from 0 to 255 and marks with STROBE the clock at which each
+code has settled at ATEST.
+
+## Pins and set-up
+
+| pin | tester's setting |
+|---|---|
+| VDD, VSS | 1.62 to 1.98 V, 0 V |
+| VREFH, VREFL | 1.4 V and 0.2 V from the tester's references, as in normal use |
+| IBIAS | 5 uA into the pin (the follower is parked, but the bias block stays fed) |
+| CLK | 10 MHz, the sequencer's bench clock |
+| RST_N | high during the test (a low level resets the sequencer: D = 0, STROBE and DONE low) |
+| TEST | high for the whole ramp; it is synchronised by two flip-flops, so the ramp starts on the third rising CLK edge after TEST rises |
+| HOLD[3:0] | hold length, 64 x 2^HOLD clocks a code (0 gives 6.4 us); read once, when the ramp starts |
+| D_IN[7:0] | not used in test mode |
+| STROBE | the tester samples ATEST while STROBE is high |
+| DONE | high after the 256th STROBE, until TEST falls |
+| ATEST | the tester's measuring input: at most 20 pF and at least 100 MOhm to ground |
+| OUT | left to its load; it sits at VSS while parked |
+
+## The ramp
+
+1. Hold RST_N high, set HOLD, and raise TEST. ATEST starts wherever the tester held it in normal use
+   (0 V); the ramp begins two clocks later at code 0.
+2. Code 0 is held for eight holds, so that ATEST charges from its parked level through the path of
+   the tree and the T-switch (about 90 kOhm into the tester's 20 pF, a time constant of about 1.8 us
+   at the slow and hot corner). No STROBE comes during the first seven holds of code 0.
+3. STROBE rises two clocks before the end of each hold and falls one clock before it; D changes on the
+   clock edge that ends the hold, so D is stable for at least one clock after STROBE falls and for
+   the whole hold before it rises. Sample ATEST on STROBE's rising edge (or at any time while
+   STROBE is high). The first STROBE belongs to code 0 and the 256th to code 255: exactly 256.
+4. After the 256th STROBE, DONE rises and D stays at 255. Lower TEST to leave the test mode; D then
+   follows D_IN again and the follower wakes (the start-up row covers the wake, within 10 us).
+
+Test time at HOLD = 0: (7 + 256) holds of 6.4 us, plus three clocks, about 1.68 ms.
+
+HOLD = 0 is the setting for a 20 pF load: a code step of one LSB settles for 6.4 us, some 3.5 time
+constants at the slow and hot corner, to within about 0.03 LSB. A tester with more capacitance on
+ATEST raises HOLD by one for each doubling of it.
+
+## From the samples to the string's linearity
+
+With A(k) the sample for code k (k = 0 to 255), as the project's benches compute it:
+
+- the measured LSB, endpoint: LSB_m = (A(255) - A(0)) / 255;
+- INL(k) = (A(k) - A(0) - k LSB_m) / LSB_m, endpoint INL, in LSB;
+- DNL(k) = (A(k) - A(k-1)) / LSB_m - 1, for k = 1 to 255;
+- monotonic: every step A(k) - A(k-1) positive.
+
+## Limits
+
+| figure | limit | source |
+|---|---|---|
+| endpoint \|INL\| at ATEST, every code | at most 0.5 LSB | the specification's row atest_inl |
+
+The specification sets no DNL limit at ATEST; the buffered output's DNL (at most 0.5 LSB) is
+measured with TEST low. In simulation (CI run recorded in the README), ATEST's endpoint INL over
+256 codes held 10 us each reads 0.250 LSB at worst (ss_hot, transistors, extracted buffer), and
+ATEST at each STROBE of the sequencer's own ramp agrees with the same code's static ATEST to
+within the figure of row testmode_atest (codes 0 to 8).
