@@ -40,12 +40,41 @@ def spice(folder, name, lines):
     bad = [line for line in log.splitlines() if ERROR.search(line) and not EXPECTED.search(line)]
     if done.returncode != 0 or bad:
         fail(f"{name}: ngspice failed ({done.returncode}): {bad[:2]}")
-    readings = {}
+    return readings(log)
+
+
+def readings(log):
+    """The name = number lines of a log."""
+    found = {}
     for line in log.splitlines():
-        match = re.match(r"\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", line)
+        match = re.match(r"\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
         if match:
-            readings[match[1]] = float(match[2])
-    return readings
+            found[match[1]] = float(match[2])
+    return found
+
+
+def deviation(ramp, static, codes, vdd, lsb, stop_s):
+    """Largest |ATEST at STROBE - static ATEST| in LSB over the codes, and a line a code.
+    Raises ValueError for a missing reading, a STROBE with the wrong code on the D pins,
+    or a STROBE more than the codes read within the run."""
+    worst = 0.0
+    lines = []
+    for k in codes:
+        for name in [f"t{k}", f"a{k}"] + [f"d{k}_{bit}" for bit in range(8)]:
+            if name not in ramp:
+                raise ValueError(f"no reading {name}: STROBE {k + 1} or its code is missing")
+        if f"s{k}" not in static:
+            raise ValueError(f"no static reading s{k}")
+        code = sum(1 << bit for bit in range(8) if ramp[f"d{k}_{bit}"] > vdd / 2)
+        if code != k:
+            raise ValueError(f"STROBE {k + 1} came with code {code} on the D pins, not {k}")
+        error = (ramp[f"a{k}"] - static[f"s{k}"]) / lsb
+        lines.append(f"code {k}: STROBE at {ramp[f't{k}'] * 1e6:.3f} us, ATEST {ramp[f'a{k}']:.6f} V, "
+                     f"static {static[f's{k}']:.6f} V, {error:+.4f} LSB")
+        worst = max(worst, abs(error))
+    if "extra" in ramp and ramp["extra"] < stop_s:
+        raise ValueError(f"a STROBE more at {ramp['extra'] * 1e6:.3f} us: the ramp ran ahead of its holds")
+    return worst, lines
 
 
 def main():
@@ -92,20 +121,11 @@ def main():
     static = spice(folder, "static", lines + [".endc"])
 
     # COMPARISON
-    worst = 0.0
-    for k in CODES:
-        for name in [f"t{k}", f"a{k}", f"s{k}"] + [f"d{k}_{bit}" for bit in range(8)]:
-            if name not in ramp and name not in static:
-                fail(f"no reading {name}: STROBE {k + 1} or its code is missing")
-        code = sum(1 << bit for bit in range(8) if ramp[f"d{k}_{bit}"] > vdd / 2)
-        if code != k:
-            fail(f"STROBE {k + 1} came with code {code} on the D pins, not {k}")
-        error = (ramp[f"a{k}"] - static[f"s{k}"]) / lsb
-        print(f"code {k}: STROBE at {ramp[f't{k}'] * 1e6:.3f} us, ATEST {ramp[f'a{k}']:.6f} V, "
-              f"static {static[f's{k}']:.6f} V, {error:+.4f} LSB")
-        worst = max(worst, abs(error))
-    if "extra" in ramp and ramp["extra"] < STOP_US * 1e-6:
-        fail(f"a tenth STROBE at {ramp['extra'] * 1e6:.3f} us: the ramp ran ahead of its holds")
+    try:
+        worst, lines = deviation(ramp, static, CODES, vdd, lsb, STOP_US * 1e-6)
+    except ValueError as problem:
+        fail(str(problem))
+    print("\n".join(lines))
     print(f"err_lsb = {worst:.5f}")
 
 

@@ -62,8 +62,10 @@ other blocks as schematics.
      - ATEST sampled before it settles
      - high
      - least hold 6.4 us, code 0 held 8 holds, STROBE at the end of a hold
-     - needs the sequencer
-     - none yet; waits for the sequencer (pending)
+     - ``testmode`` at five corners (the sequencer's RTL through d_cosim, codes 0 to 8);
+       ``make testmode-ramp`` at ss_hot (all 256 codes), outside CI
+     - testmode: see row testmode_atest in the README; all 256 codes at ss_hot: within
+       0.0057 LSB of the static level at each STROBE (worst near code 155), extracted buffer; shown
    * - R8
      - guard leakage in test mode and TEST-edge overlap
      - medium
@@ -121,8 +123,11 @@ other blocks as schematics.
      - high
      - exactly 256 STROBEs, one a code, none in the first seven holds of code 0, a defined
        sampling edge with D stable around it, counted by the bench
-     - needs the sequencer
-     - none yet; waits for the sequencer (pending)
+     - ``seq_bench`` (Icarus, HOLD 0 and 1 whole ramps, HOLD 4 cut short, TEST falling
+       mid-ramp); known-answer cases with STROBE early, late, in code 0's first and seventh holds
+     - 0 failures over 67,002 checks, 0 unknown outputs after reset; STROBE high for the
+       second-last clock of each hold, sampled on its rising edge, D stable 2 clocks after it;
+       the planted off-by-one hold counter reads 516 failures; shown
    * - S2
      - the overlap bench measured the handover's width, not the pairs' common range
      - high

@@ -1,14 +1,16 @@
 #!/usr/bin/env tclsh
-# Runs the known-answer decks of the bench measurements in tests/cases, and the
-# Tcl cases of the model bench's figures (model_check.tcl is their helper).
+# Runs the known-answer decks of the bench measurements in tests/cases, the
+# Tcl cases of the model bench's figures (model_check.tcl is their helper) and the
+# Python cases of the test-mode bench's comparison.
 
-# A deck passes when ngspice (tclsh for a .tcl case) finishes it (CASE DONE),
-# every CHECK line in its output says PASS, each "* expect:" text of its header
-# ("# expect:" in a .tcl case) is printed and no "* reject:" text is. A deck with
-# no CHECK line and no expect line proves nothing and fails.
+# A deck passes when ngspice (tclsh for a .tcl case, python3 for a .py case)
+# finishes it (CASE DONE), every CHECK line in its output says PASS, each
+# "* expect:" text of its header ("# expect:" in a .tcl or .py case) is printed and
+# no "* reject:" text is. A deck with no CHECK line and no expect line proves
+# nothing and fails.
 
 set here [file dirname [file normalize [info script]]]
-set cases [lsort [glob -directory [file join $here cases] *.sp *.tcl]]
+set cases [lsort [glob -directory [file join $here cases] *.sp *.tcl *.py]]
 set cases [lsearch -all -inline -not -exact $cases [file join $here cases model_check.tcl]]
 if {[llength $cases] == 0} {
     puts "no cases in [file join $here cases]"
@@ -29,7 +31,7 @@ foreach deck $cases {
     }
 
     cd [file dirname $deck]
-    set simulator [expr {[file extension $name] eq ".tcl" ? "tclsh" : "ngspice -b"}]
+    set simulator [dict get {.sp {ngspice -b} .tcl tclsh .py python3} [file extension $name]]
     if {[catch {exec timeout 300 {*}$simulator $name 2>@1} output]} {
         # ngspice returns non-zero after some warnings; the output is judged below
         set output $::errorInfo

@@ -277,3 +277,38 @@ constant it used, and `benches/seq_bench.sh` fails if that differs from what it 
 D_IN at 0xA5 before TEST rose let the two synchroniser clocks charge the model's ATEST toward code 165;
 that hid a STROBE in code 0's first hold from the ATEST check (0.5 LSB off instead of 1.2). D_IN is now 1
 before TEST rises, so such a STROBE fails both the count and the ATEST check.
+
+## Fitting the model: what went wrong first
+
+- The follower's offset and gain were first read from a DC sweep of its input. ngspice in HSPICE mode
+  solves every point afresh with gmin stepping, and the sweep took 60 s a corner. A 256-step staircase
+  read at the end of each step, as the sweep bench reads OUT, takes about 5 s and agrees with the DC
+  points to within 0.003 LSB.
+- The bandwidth was first fitted on the 20 to 80 % rise of a small step. That gave 18 MHz and a model
+  that settled twice as fast as the follower, whose fast first rise ends in a slow tail. Bandwidth and
+  both slew rates are now fitted so that the model settles to 0.5 LSB when the follower does (a 4 LSB
+  step; 0 to 255 and back).
+- OpenVAF passes a parameter from the instance line only when it is marked `(* type="instance" *)`;
+  unmarked, the 256 tap errors silently kept their defaults. `slew` is a keyword in Verilog-AMS and
+  can't name a parameter (slew_rise, slew_fall).
+- The string's mismatch run first put 100 strings in one deck, which took 158 s to parse alone; it now
+  runs 10 decks of 10 strings at fixed seeds 101 to 110. A seed given after the header's
+  `.option seed` was ignored, so each deck puts its own seed ahead of the header.
+- The model bench at ff_cold took 18.4 minutes (string deck 458 s, whole-DAC deck 631 s, against about
+  4 minutes at tt): the tree needs about 11 Newton iterations a time point there, against 4 at tt.
+  Turning KLU off, a 20 ns step limit, rshunt, abstol, maxord and slower code edges did not help; the
+  bench's time-out is 45 minutes.
+
+## Tap errors bow at the hot corners
+
+The model bench's tap errors (string, tree and off ATEST switch) bow by up to -0.19 LSB round mid-scale at
+ss_hot and ff_hot; the string alone is exact there, so the bow is the tree's leakage into the path. The
+model carries it code by code, and its INL over the string's mismatch reads 0.86 LSB at worst at the hot
+corners against 0.70 at tt (row model_inl, 1 LSB): the leakage takes most of the INL margin there.
+
+## Planted string fault
+
+The circuit fault that moves a model figure is a slip in the string's generator: the unit from T128 to
+T129 typed with l = 3 um instead of 1 um, some 1.9 times the unit's resistance. On a patched copy the
+model's DNL over the string's mismatch read 0.973 LSB against 0.110 LSB clean (`signoff sim ...
+model_records` at tt); its INL read 0.914 LSB, so the INL row alone would not catch it.
