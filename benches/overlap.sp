@@ -17,7 +17,13 @@ VDD VDD 0 {vdd}
 VBIASSUP BIASSUP 0 {vdd}
 IBIAS BIASSUP IBIAS 5u
 VTEST TEST 0 0
-VIN INP 0 0.8
+* The input is ramped at 1 V/s in a transient rather than swept by .dc, and the
+* ramp is the time itself from 0.05 to 1.75 s, so that a crossing's time reads as
+* the input voltage: ngspice in HSPICE mode solves each point of a .dc afresh,
+* with gmin stepping at every point on the extracted followers, while the
+* transient starts each point from the last. The currents that charge the
+* inputs at 1 V/s are picoamperes, against tails of microamperes.
+VIN INP 0 PWL(0 0.05 0.05 0.05 1.75 1.75)
 VSWOFF SWOFF 0 {vdd}
 VSWON SWON 0 0
 
@@ -103,10 +109,8 @@ XRND8 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=
 
 .control
 save i(vptail) i(vntail) i(vtail) i(vswitch) i(vdiode)
-* 10 mV steps: every point is solved afresh with gmin stepping, some 0.7 s on the
-* extracted followers; the edges are interpolated, and 5 mV steps read the same
-* to 0.1 mV at tt
-dc VIN 0.05 1.75 10m
+* 10 ms steps are 10 mV of input; points from 0.05 s on
+tran 10m 1.75 0.05 10m
 let ip = i(vptail)
 let in = i(vntail)
 let itail = i(vtail)

@@ -1,5 +1,6 @@
-* Edges of the two pairs' ranges and of the handover window, over a .dc sweep of
-* the follower's input. Needs the vectors ip (P tail, switch held off), in (N tail,
+* Edges of the two pairs' ranges and of the handover window, over a transient in
+* which the follower's input equals the time (1 V/s), so that the time of a
+* crossing is its input voltage. Needs the vectors ip (P tail, switch held off), in (N tail,
 * switch held on), itail and isw (tail and switch as in the DAC). The full tail is
 * the P tail's current at the first point of the sweep, where it is saturated.
 * An edge that the sweep never reaches prints no figure.
@@ -13,10 +14,10 @@ let p_hi = -1
 let n_lo = -1
 let h_lo = -1
 let h_hi = -1
-meas dc p_hi when pfrac=0.9 fall=LAST
-meas dc n_lo when nfrac=0.9 rise=1
-meas dc h_lo when share=0.1 rise=1
-meas dc h_hi when share=0.9 rise=1
+meas tran p_hi when pfrac=0.9 fall=LAST
+meas tran n_lo when nfrac=0.9 rise=1
+meas tran h_lo when share=0.1 rise=1
+meas tran h_hi when share=0.9 rise=1
 
 if (p_hi = -1) or (n_lo = -1) or (h_lo = -1) or (h_hi = -1)
   echo "overlap: an edge lies outside the sweep (p_hi $&p_hi, n_lo $&n_lo, h_lo $&h_lo, h_hi $&h_hi)"

@@ -13,7 +13,12 @@ gulch-string: ATEST switch resistance in test mode, leakage into TN in normal mo
 
 VDD VDD 0 {vdd}
 VBIASSUP BIASSUP 0 {vdd}
-VTN TNS 0 0.8
+* TN is ramped slowly in a transient rather than swept by .dc: ngspice in HSPICE
+* mode solves each point of a .dc afresh, with gmin stepping at every point here
+* (some 400 s a corner), while the transient starts each point from the last (some
+* 7 s). At 0.01 V/s the current that charges TN's picofarad is some 10 fA, against
+* leakage of 5 to 70 pA; the figures match the .dc sweep's to 0.1 %.
+VTN TNS 0 PWL(0 0.2 120 1.4)
 VTESTHI TESTHI 0 {vdd}
 VTESTLO TESTLO 0 0
 
@@ -45,7 +50,7 @@ RLOADH OUTH 0 50k
 
 .control
 save v(tns) v(att) i(vforce) i(vaml) i(vamh)
-dc VTN 0.2 1.4 0.01
+tran 1 120 0 1
 .endc
 .include "tswitch_measure.inc"
 .end

@@ -2,10 +2,10 @@ overlap measure: pairs whose ranges do not meet
 * The P tail falls through 90 % at 0.7 - 0.02 ln 9 = 0.656056 V, below the N tail's
 * rise at 0.8 + 0.02 ln 9 = 0.843944 V, so the overlap is -187.889 mV and fails the
 * row by its sign. The window, 0.640139 to 0.859861 V, lies inside neither edge.
-VIN INP 0 0
+VIN INP 0 PWL(0 0.05 0.05 0.05 1.75 1.75)
 RIN INP 0 1k
 .control
-dc VIN 0.05 1.75 1m
+tran 1m 1.75 0.05 1m
 let vin = v(inp)
 let ip = 10u / (1 + exp((vin - 0.7) / 0.02))
 let in = 10u / (1 + exp(-(vin - 0.8) / 0.02))

@@ -5,10 +5,10 @@ overlap measure: both pairs' edges and a window inside the common range
 * 10 % and 90 % of a tail that droops 5 % over the sweep at 0.8 -+ 0.05 ln 9,
 * 0.690139 and 0.909861 V, inside that range. The P tail also dips to 80 % near
 * 0.3 V and recovers, so only its last fall is the edge.
-VIN INP 0 0
+VIN INP 0 PWL(0 0.05 0.05 0.05 1.75 1.75)
 RIN INP 0 1k
 .control
-dc VIN 0.05 1.75 1m
+tran 1m 1.75 0.05 1m
 let vin = v(inp)
 let ip = 10u / (1 + exp((vin - 1.0) / 0.02)) * (1 - 0.2 * exp(-((vin - 0.3) / 0.03)^2))
 let in = 10u / (1 + exp(-(vin - 0.6) / 0.02))

@@ -4,10 +4,10 @@ overlap measure: an N tail that never reaches 90 %
 * expect: overlap: an edge lies outside the sweep
 * reject: overlap_mv =
 * reject: window_inside =
-VIN INP 0 0
+VIN INP 0 PWL(0 0.05 0.05 0.05 1.75 1.75)
 RIN INP 0 1k
 .control
-dc VIN 0.05 1.75 1m
+tran 1m 1.75 0.05 1m
 let vin = v(inp)
 let ip = 10u / (1 + exp((vin - 1.0) / 0.02))
 let in = 8.5u / (1 + exp(-(vin - 0.6) / 0.02))

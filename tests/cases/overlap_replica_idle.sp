@@ -3,10 +3,10 @@ overlap replica check: a switch that never carries
 * the check has nothing to compare and prints no figure.
 * expect: overlap: the switch replica never carries
 * reject: replica_error_pct =
-VIN INP 0 0
+VIN INP 0 PWL(0 0.05 0.05 0.05 1.75 1.75)
 RIN INP 0 1k
 .control
-dc VIN 0.05 1.75 1m
+tran 1m 1.75 0.05 1m
 let vin = v(inp)
 let itail = 10u + 0 * vin
 let isw = 0.5u + 0 * vin

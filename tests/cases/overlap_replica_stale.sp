@@ -5,10 +5,10 @@ overlap replica check: a diode replica one finger short
 * 100 x 1.25 uA x (1 / (1 + exp(-0.95 / 0.05))) / 10 uA = 12.5 %. Below 0.69 V,
 * where the switch carries less than a tenth, a larger stray current on the diode
 * must not count.
-VIN INP 0 0
+VIN INP 0 PWL(0 0.05 0.05 0.05 1.75 1.75)
 RIN INP 0 1k
 .control
-dc VIN 0.05 1.75 1m
+tran 1m 1.75 0.05 1m
 let vin = v(inp)
 let itail = 10u + 0 * vin
 let isw = itail / (1 + exp(-(vin - 0.8) / 0.05))

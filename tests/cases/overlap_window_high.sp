@@ -3,10 +3,10 @@ overlap measure: a window that runs past the P pair's edge
 * 10 uA at 1.0 - 0.02 ln 9 = 0.956056 V and the N tail rises through it at
 * 0.6 + 0.02 ln 9 = 0.643944 V, as in overlap_edges. The window is centred at
 * 0.85 V, so its top, 0.959861 V, lies 3.8 mV above the P pair's edge.
-VIN INP 0 0
+VIN INP 0 PWL(0 0.05 0.05 0.05 1.75 1.75)
 RIN INP 0 1k
 .control
-dc VIN 0.05 1.75 1m
+tran 1m 1.75 0.05 1m
 let vin = v(inp)
 let ip = 10u / (1 + exp((vin - 1.0) / 0.02))
 let in = 10u / (1 + exp(-(vin - 0.6) / 0.02))

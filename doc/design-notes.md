@@ -312,3 +312,30 @@ The circuit fault that moves a model figure is a slip in the string's generator:
 T129 typed with l = 3 um instead of 1 um, some 1.9 times the unit's resistance. On a patched copy the
 model's DNL over the string's mismatch read 0.973 LSB against 0.110 LSB clean (`signoff sim ...
 model_records` at tt); its INL read 0.914 LSB, so the INL row alone would not catch it.
+
+## CI time on this machine
+
+The clean-clone CI run of the commit "Test-mode bench reads split for known-answer cases, ..." took
+79 min 55 s of wall time and 518.6 CPU-minutes on 8 cores (`time` around `.ci/run`), against the
+30 minutes that the specification aims at. The same benches had taken 125.6 CPU-minutes on an
+earlier session's machine; a sweep run at tt takes 309 s here alone on the machine, so most of the
+growth is this machine's speed, and about a third is the model, its records, the test-mode run and
+the planted string fault, which reruns model_records at the five corners.
+
+- Runs of the whole DAC or of the tree over 256 codes are most of it: the sweep (5 corners and 16
+  mismatch samples, some 5 minutes each), the model bench (string deck and whole-DAC deck, 30
+  minutes at ff_cold under load), atest, tree, model_records. At ff_cold the tree's code changes
+  take about 10 Newton iterations a time point against 3.5 at ff and 27 C; a constant code takes 2
+  at both, so the cost is in the transitions. Holding each code 1 us instead of 2 us in the sweep,
+  with a 250 ns step limit, saved only 27 % and moved DNL at tt from 0.0006 to 0.18 LSB, so it
+  was not taken.
+- signoff's ngspice start-up file sets HSPICE compatibility, in which ngspice solves every point
+  of a .dc afresh from its operating-point ladder, with gmin stepping at every point on the
+  followers (some 800 iterations a point). The overlap and tswitch benches were such sweeps, some
+  400 to 700 s a corner. They now ramp their input slowly in a transient, in which each point
+  starts from the last: both benches at all five corners take 19 s of wall time on 8 cores, and
+  their figures match the sweeps' to 0.1 mV and 0.1 % (`signoff sim ... overlap tswitch`,
+  extracted buffer). The tree bench stays a .dc over the codes: its code stimulus is a step
+  function of the sweep variable, and in a transient the taps' currents ring (the tree bench's header).
+- In that run signoff started the runs in the order of the rows that read them, not in the order
+  of the [[bench]] list, so the list's order does not bring the ff_cold runs forward.
