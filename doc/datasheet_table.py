@@ -48,6 +48,7 @@ def main():
              "|---|---|---|---|---|---|---|---|"]
     for spec in rows("signoff/gulch_string.toml"):
         name = spec["name"]
+        about = spec.get("about", "").replace("|", "\\|")
         bench = spec["figure"].split(".")[0]
         if bench not in TAGS:
             sys.exit(f"datasheet_table: no tag for bench {bench}")
@@ -55,11 +56,11 @@ def main():
                              if key in spec) + (" (stretch)" if spec.get("stretch") else "")
         found = readings.get(name)
         if not found:
-            table.append(f"| {name} | {spec.get('about', '')} | {limit} | not read | | | {spec.get('unit', '')} | |")
+            table.append(f"| {name} | {about} | {limit} | not read | | | {spec.get('unit', '')} | |")
             continue
         values = [value for _, value, _ in found]
         typical = [value for where, value, _ in found if where == "tt"]
-        table.append(f"| {name} | {spec.get('about', '')} | {limit} | {number(min(values))} | "
+        table.append(f"| {name} | {about} | {limit} | {number(min(values))} | "
                      f"{number(typical[0]) if typical else '-'} | {number(max(values))} | {found[0][2]} | "
                      f"{TAGS[bench]} |")
     datasheet = Path("doc/datasheet.md")

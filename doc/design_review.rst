@@ -5,9 +5,9 @@ The plan's review found R1 to R11 before any circuit existed, a second review of
 added S1 and S2, and a review of the first circuit added R12 to R14. Each row gives the
 failing case in short, its severity, the fix (or the reason for none) and the run and figure
 that show it. Unless a row says otherwise, figures come from the CI run recorded in the README's results table
-(``signoff run signoff/gulch_string.toml`` on the commit "Gear integration in the start-up,
-settle and ramp benches ..."), with the buffer core extracted (capacitance only) and the
-other blocks as schematics.
+(``signoff run signoff/gulch_string.toml`` on the commit "Overlap and tswitch benches ramp
+their input in a transient instead of a .dc sweep ..."), with the buffer core extracted
+(capacitance only) and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -83,9 +83,12 @@ other blocks as schematics.
      - buffer nonlinearity beyond a linear model
      - medium
      - loop gain 70 dB and offset change 0.3 mV as aims
-     - ``transfer`` and ``loop`` at five corners
+     - ``transfer`` and ``loop`` at five corners; ``model`` at five corners (the Verilog-A
+       model, whose follower is offset and gain alone, against the whole DAC on transistors)
      - loop gain 71.9 dB worst (ff_hot, 0.2 V); incremental gain 34.7 dB and offset change 1.07 mV miss the
-       aims at ff_hot (stretch rows, pending after three attempts)
+       aims at ff_hot (stretch rows, pending after three attempts); the linear follower of the
+       model still agrees with the transistors within 0.160 LSB over the 256 codes at worst
+       (ff_hot, row model_agreement, 0.25 LSB), so the nonlinearity left is inside the model's budget
    * - R11
      - the 256 us ramp may pass the CI time
      - low

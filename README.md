@@ -51,14 +51,18 @@ Simulations with the kit's models at the five corners of the specification (tt 1
 at 1.62 V and 1.98 V, -40 C and 125 C). The buffer core is its extracted layout (capacitance only, tag
 "extracted buffer"); the string, tree, bias and ATEST switch are schematics with junction areas and
 estimated wire loads (a bench without the buffer is tagged "schematic"). Rows at every corner give the worst of the five corners, the mismatch rows the worst
-fixed-seed sample at tt. Nothing here comes from a model yet.
+fixed-seed sample at tt. The Verilog-A model is fitted at each corner to block benches that its bench
+runs there, and model_agreement compares it with the whole DAC on transistors at the same corner (tag
+"model and extracted buffer"); model_dnl, model_inl and model_settling are the model's own records,
+too long for CI on transistors (tag "model"). The sequencer's rows come from its RTL in Icarus and
+from its routed layout in the stock OpenROAD flow.
 
-The figures come from one run of `.ci/run` on a clean clone of the commit "Gear integration in the
-start-up, settle and ramp benches; crossings with the ATEST bench; ..." on 2026-12-25, with an empty
-HOME: `signoff run signoff/gulch_string.toml` gave SIGNOFF OPEN (spec group 1180 s, every failure on
-`signoff/pending`) and `signoff run signoff/gs_buffer.toml` SIGNOFF PASS. signoff's own table words
-these rows "on the schematic", because the string, tree, bias and ATEST switch have no layout; the tag
-below says "extracted buffer" where the bench holds the drawn follower.
+The figures come from one run of `.ci/run` on a clean clone of the commit "Overlap and tswitch
+benches ramp their input in a transient instead of a .dc sweep ..." on 2026-12-25, with an empty HOME:
+`signoff run signoff/gulch_string.toml` gave SIGNOFF OPEN (spec group 4025 s, 25 of 26 items, the one
+failure on `signoff/pending`; faults 2 of 2) and `signoff run signoff/gs_buffer.toml` SIGNOFF PASS.
+signoff's own table words these rows "on the schematic", because the string, tree, bias and ATEST
+switch have no layout; the tag below says "extracted buffer" where the bench holds the drawn follower.
 
 | row | what | limit | worst | where | bench | tag |
 |---|---|---|---|---|---|---|
@@ -73,11 +77,15 @@ below says "extracted buffer" where the bench holds the drawn follower.
 | phase_margin | follower PM at 0.2, 0.8, 1.4 V, 5 pF alone and with 50 kOhm | ≥ 50 deg | 63.1 deg | ff_hot, 1.4 V | `loop` | extracted buffer |
 | atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.250 LSB | ss_hot | `atest` | extracted buffer |
 | idd | VDD current at code 255 | ≤ 200 uA | 115.1 uA | tt (row at tt only) | `supply` | extracted buffer |
-| overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 56.6 mV | ss_cold | `overlap` | extracted buffer |
+| overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 56.7 mV | ss_cold | `overlap` | extracted buffer |
 | ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.016 LSB | tt (row at tt only) | `ramp` | extracted buffer |
 | startup | power-up (TEST low, high), late IBIAS, wake; codes 0, 128, 255 | ≤ 10 us | 1.43 us | ss_cold | `startup` | extracted buffer |
-| model_agreement | \|model − transistors\| | ≤ 0.25 LSB | not built | — | — | — |
-| sequencer_* | sequencer bench, reset, setup, hold, route | as locked | not built | — | — | — |
+| model_agreement | \|model − transistors\|, 256 codes | ≤ 0.25 LSB | 0.160 LSB | ff_hot | `model` | model and extracted buffer |
+| sequencer_bench | failed checks of the sequencer's self-checking bench | = 0 | 0 (67,002 checks) | (no corner) | `seq_bench` | RTL |
+| sequencer_reset | X or Z outputs after reset | = 0 | 0 | (no corner) | `seq_bench` | RTL |
+| sequencer_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 77.148 ns | (flow) | `seq_flow` | routed sequencer |
+| sequencer_hold | hold slack, the same | ≥ 0 ns | 0.099 ns | (flow) | `seq_flow` | routed sequencer |
+| sequencer_route | detailed-route violations | = 0 | 0 | (flow) | `seq_flow` | routed sequencer |
 | settling_steps (project) | slowest of 0→255, 255→0, 0→127, 127→128, 128→127 | ≤ 1000 ns | 660 ns | ss_hot | `settle` | extracted buffer |
 | startup_level (project) | \|OUT − ideal\| at the end of each start-up case | ≤ 12 mV | 1.42 mV | ff_hot | `startup` | extracted buffer |
 | overlap_window (project) | handover window inside the common range | = 1 | 0: missed | ss_cold (met at the other four) | `overlap` | extracted buffer |
@@ -87,8 +95,12 @@ below says "extracted buffer" where the bench holds the drawn follower.
 | loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 71.9 dB | ff_hot, 0.2 V | `loop` | extracted buffer |
 | transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.7 dB: missed | ff_hot, 0.2 V | `transfer` | extracted buffer |
 | transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.07 mV: missed | ff_hot | `transfer` | extracted buffer |
-| tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 2.81 kOhm | ss_cold | `tswitch` | extracted buffer |
+| tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 2.82 kOhm | ss_cold | `tswitch` | extracted buffer |
 | tswitch_leak (project, stretch) | off ATEST switch leakage into TN | ≤ 1 nA | 0.067 nA | ss_hot | `tswitch` | extracted buffer |
+| testmode_atest (project) | \|ATEST at STROBE − static ATEST\|, code 0's eight holds and codes 1 to 8, sequencer RTL through d_cosim | ≤ 0.5 LSB | 0.00012 LSB | ss_cold | `testmode` | extracted buffer |
+| model_dnl (project) | the model's \|DNL\| over 100 fixed-seed draws of the string's mismatch | ≤ 0.5 LSB | 0.112 LSB | ff_cold | `model_records` | model |
+| model_inl (project) | the model's endpoint \|INL\|, the same draws | ≤ 1 LSB | 0.866 LSB | ff_hot | `model_records` | model |
+| model_settling (project) | the model's 0→255 step to 0.5 LSB | ≤ 1000 ns | 315 ns | ss_hot | `model_records` | model |
 
 The transient benches (sweep, atest, ramp, settle, startup) integrate with Gear: with the trapezoidal
 rule they read up to 0.03 LSB of numerical error in a settled level, and the start-up bench read 6.39 us
@@ -106,15 +118,28 @@ is `doc/plots/gs_buffer_layout.png` (`make plots-layout`).
 
 ![buffer layout](doc/plots/gs_buffer_layout.png)
 
+The DAC's own planted faults, from `signoff run signoff/gulch_string.toml` in the same CI run, are both
+caught: one unit of the string typed with l = 3 um instead of 1 um by the string's generator (row
+model_dnl read 0.954 to 0.987 LSB over the five corners against 0.110 to 0.112 clean) and the
+sequencer's hold counter one clock short (row sequencer_bench, 516 failures). The test-mode run over all 256 codes at ss_hot (`make
+testmode-ramp`, outside CI, extracted buffer) put ATEST at each STROBE within 0.0057 LSB of the same
+code's static level (worst near code 155).
+
 Everything that fails stands in `signoff/pending` with its reason. The design review and its status are
 in `doc/design_review.rst`, and each design failure with its cause and fix in `doc/design-notes.md`.
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on 8 cores: 21 min 14 s of wall time and 125.6 CPU-minutes
-(user and system, from `time`), of which `signoff run signoff/gulch_string.toml` is most. The longest
-single runs are the tree bench at ff_cold (about 8 minutes, gmin stepping at each code) and the overlap
-bench on three extracted followers (about 2 minutes a corner).
+`.ci/run` on a clean clone with an empty HOME, on 8 cores: 86 min 21 s of wall time and 504.8
+CPU-minutes (user and system, from `time`), of which `signoff run signoff/gulch_string.toml` is most
+(spec 4025 s, faults 819 s); the 89 known-answer cases and `signoff run signoff/gs_buffer.toml` take
+some 6 minutes. This is far over the 30 minutes that the specification aims at, and a machine with
+fewer cores would take longer than CI's 120 minutes. The longest single runs are at ff_cold, where
+the tree's code changes need about 10 Newton iterations a time point: the model bench (39 minutes,
+against its 45-minute time-out), the tree bench (30 minutes), the atest bench (20 minutes) and the
+model's records (20 minutes, and again under the planted string fault). The sweep's 21 runs of
+about 5 minutes each are the largest share. The design notes (CI time) give the breakdown and what
+was tried.
 
 ## Tools
 

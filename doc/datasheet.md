@@ -55,6 +55,46 @@ notes (section "Crossings of the specification's ranges"), not in CI.
 ## Electrical characteristics
 
 <!-- characteristics: typed out by doc/datasheet_table.py, do not edit by hand -->
+From the clean-clone CI run of the commit "Overlap and tswitch benches ramp their input in a transient instead of a .dc sweep ..." (`signoff run signoff/gulch_string.toml`, 2026-12-25). Least and greatest are over the corners of the row (the worst sample for a
+mismatch row); typical is tt where the row is read there.
+
+| row | what | limit | least | typical (tt) | greatest | unit | tag |
+|---|---|---|---|---|---|---|---|
+| dnl | \|DNL\|, buffered output, all 256 codes, transistors | at most 0.5 | 0.0005891 | 0.0005891 | 0.03145 | LSB | extracted buffer |
+| dnl_mismatch | \|DNL\|, buffered output, all 256 codes, fixed-seed mismatch run | at most 0.5 | 0.05895 | - | 0.08542 | LSB | extracted buffer |
+| inl | endpoint \|INL\|, buffered output, all 256 codes, transistors | at most 1.0 | 0.004322 | 0.004322 | 0.2506 | LSB | extracted buffer |
+| offset | \|output - 0.8 V\| at code 128, untrimmed, fixed-seed mismatch run | at most 12 | 0.1249 | - | 6.679 | mV | extracted buffer |
+| settling | code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 277 | 283.6 | 380.1 | ns | extracted buffer |
+| phase_margin | buffer loop phase margin as a follower, 5 pF load, inputs 0.2, 0.8 and 1.4 V | at least 50 | 63.14 | - | 96.83 | deg | extracted buffer |
+| atest_inl | endpoint \|INL\| at ATEST with TEST high, into 100 MOhm and 20 pF, all 256 codes | at most 0.5 | 0.04524 | 0.06213 | 0.2497 | LSB | extracted buffer |
+| idd | VDD current at code 255 into 50 kOhm, bench reference and bias currents excluded | at most 200 | 115.1 | 115.1 | 115.1 | uA | extracted buffer |
+| overlap | input range where both complementary pairs conduct (at least one LSB wide) | at least 4.6875 | 56.68 | 503.3 | 1034 | mV | extracted buffer |
+| dnl_mismatch_stretch | \|DNL\| over the mismatch run, stretch goal | at most 0.25 (stretch) | 0.05895 | - | 0.08542 | LSB | extracted buffer |
+| settling_stretch | code 0 to 255 settling, stretch goal | at most 500 (stretch) | 277 | 283.6 | 380.1 | ns | extracted buffer |
+| monotonic | rising steps of the buffered output over the 256-code sweep | at least 255 | 255 | 255 | 255 | steps | extracted buffer |
+| ramp | \|DNL\| of the buffered output sampled in a transient that holds each code for 1 us | at most 0.5 | 0.01616 | 0.01616 | 0.01616 | LSB | extracted buffer |
+| startup | after VDD rises, and after TEST falls, OUT within 0.5 LSB of its final value | at most 10 | 0.7403 | 1.079 | 1.435 | us | extracted buffer |
+| model_agreement | largest \|model - transistors\| over all 256 output codes at the same corner | at most 0.25 | 0.007893 | 0.007893 | 0.1597 | LSB | model and extracted buffer |
+| sequencer_bench | self-checking bench of the code-ramp sequencer | at most 0 | 0 | 0 | 0 | failures | RTL |
+| sequencer_reset | sequencer outputs unknown after reset, in Icarus | at most 0 | 0 | 0 | 0 | outputs | RTL |
+| sequencer_setup | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 77.15 | 77.15 | 77.15 | ns | routed sequencer |
+| sequencer_hold | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.099 | 0.099 | 0.099 | ns | routed sequencer |
+| sequencer_route | detailed-route violations of the sequencer | at most 0 | 0 | 0 | 0 | violations | routed sequencer |
+| tree_ron | largest path resistance from tap to TN over the codes, at mid-rail and both ends | at most 40 (stretch) | 5.194 | 8.532 | 26.44 | kOhm | schematic |
+| tree_leak | largest leakage of the off gates into the selected path | at most 2 (stretch) | 0.02928 | 0.03356 | 1.993 | nA | schematic |
+| transfer_gain | least incremental gain 1/(de/dvin) of the closed follower over 0.2 to 1.4 V with 50 kOhm and 5 pF: loop gain and the offset's change with input together | at least 70 (stretch) | 34.74 | 76.77 | 76.77 | dB | extracted buffer |
+| loop_gain | the follower's open-loop gain at 10 Hz, loop opened between OUT and INN, at inputs of 0.2, 0.8 and 1.4 V | at least 70 (stretch) | 71.86 | - | 91.6 | dB | extracted buffer |
+| transfer_vos | change of the follower's systematic offset over 0.2 to 1.4 V | at most 0.3 (stretch) | 0.0276 | 0.0276 | 1.067 | mV | extracted buffer |
+| tswitch_ron | ATEST switch resistance, TN to ATEST, test mode, 0.2 to 1.4 V | at most 5 (stretch) | 0.5003 | 0.8367 | 2.818 | kOhm | extracted buffer |
+| tswitch_leak | leakage of the off ATEST switch into TN in normal mode, ATEST at 0 V or VDD | at most 1 (stretch) | 0.00528 | 0.005994 | 0.0671 | nA | extracted buffer |
+| overlap_window | the follower's tail handover, 10 to 90 %, lies inside the range where both pairs hold 90 % of the full tail | at least 1 | 0 | 1 | 1 | flag | extracted buffer |
+| tedge_bbm | time the ATEST switch's guard and series gates are both off, on each TEST edge, 10 % of the swing from the off rail | at least 1 | 7.625 | 12.03 | 17.98 | ns | extracted buffer |
+| settling_steps | slowest of the steps 0 to 255, 255 to 0, 0 to 127, 127 to 128 and 128 to 127 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 421.9 | 517.2 | 660.3 | ns | extracted buffer |
+| model_dnl | the model's figure: worst \|DNL\| over 100 fixed-seed draws of the string's mismatch, with the model fitted to the block benches at the corner | at most 0.5 | 0.1098 | 0.1103 | 0.1124 | LSB | model |
+| model_inl | the model's figure: worst endpoint \|INL\| over the same 100 draws of the string's mismatch | at most 1 | 0.7006 | 0.7006 | 0.8657 | LSB | model |
+| model_settling | the model's figure: code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 218.2 | 265.3 | 314.8 | ns | model |
+| testmode_atest | whole DAC in test mode, driven by the sequencer's RTL through d_cosim: largest \|ATEST at STROBE - static ATEST\| over code 0 after its eight holds and codes 1 to 8 at the least hold | at most 0.5 | 2e-05 | 0.0001 | 0.00012 | LSB | extracted buffer |
+| startup_level | worst \|OUT - (VREFL + code LSB)\| at the end of the six start-up cases | at most 12 | 0.1254 | 0.1254 | 1.419 | mV | extracted buffer |
 <!-- end of characteristics -->
 
 Notes to the table:

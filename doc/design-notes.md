@@ -339,3 +339,9 @@ the planted string fault, which reruns model_records at the five corners.
   function of the sweep variable, and in a transient the taps' currents ring (the tree bench's header).
 - In that run signoff started the runs in the order of the rows that read them, not in the order
   of the [[bench]] list, so the list's order does not bring the ff_cold runs forward.
+- The clean-clone CI run after that change took 86 min 21 s and 504.8 CPU-minutes: the overlap and
+  tswitch benches fell from some 93 CPU-minutes to under one, but the ff_cold runs were slower than
+  in the run before (model bench 39 minutes against 30, tree bench 30 against 26, model_records 20
+  against 14), and the wall time is set by that chain of ff_cold runs and the planted string fault's
+  rerun of model_records after the spec group. The model bench's time-out of 45 minutes is close;
+  the CI time stays far over the specification's aim, and is an open item.
