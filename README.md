@@ -121,7 +121,7 @@ is `doc/plots/gs_buffer_layout.png` (`make plots-layout`).
 The DAC's own planted faults, from `signoff run signoff/gulch_string.toml` in the same CI run, are both
 caught: one unit of the string typed with l = 3 um instead of 1 um by the string's generator (row
 model_dnl read 0.954 to 0.987 LSB over the five corners against 0.110 to 0.112 clean) and the
-sequencer's hold counter one clock short (row sequencer_bench, 516 failures). The test-mode run over all 256 codes at ss_hot (`make
+sequencer's hold counter reloaded one clock too long (row sequencer_bench, 516 failures). The test-mode run over all 256 codes at ss_hot (`make
 testmode-ramp`, outside CI, extracted buffer) put ATEST at each STROBE within 0.0057 LSB of the same
 code's static level (worst near code 155).
 
