@@ -11,6 +11,8 @@ gulch-string: ATEST transfer over all 256 codes in test mode
 XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=10u
 VTEST TESTDRV 0 {vdd}
 RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 
 * tester load
 CTESTER ATEST 0 20p

@@ -329,6 +329,8 @@ proc agreement {parameters library} {
 XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=2u
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
 * MODEL on the same pins, with its own bias current and load
@@ -386,8 +388,8 @@ proc string_draws {name seed mismatch count} {
     set instances {}
     for {set draw 0} {$draw < $count} {incr draw} {
         set taps {}
-        for {set k 1} {$k < 256} {incr k} { lappend taps S${draw}_$k }
-        lappend instances "XS$draw VREFH VREFL $taps 0 gs_string"
+        for {set k 0} {$k < 256} {incr k} { lappend taps S${draw}_$k }
+        lappend instances "XS$draw VREFH VREFL 0 VDD 0 $taps gs_string"
     }
     set seed_line [expr {$seed eq {} ? {} : ".option seed=$seed"}]
     set text "gulch-string model: string taps, $name
@@ -397,6 +399,7 @@ $seed_line
 .include \"$::netlist\"
 VREFH VREFH 0 $::vrefh
 VREFL VREFL 0 $::vrefl
+VDD VDD 0 $::vdd
 [join $instances "\n"]
 .control
 op
@@ -420,8 +423,8 @@ echo \"DECK DONE\"
     }
     set result {}
     for {set draw 0} {$draw < $count} {incr draw} {
-        set taps [list $::vrefl]
-        for {set k 1} {$k < 256} {incr k} {
+        set taps {}
+        for {set k 0} {$k < 256} {incr k} {
             if {![dict exists $found $draw $k]} {
                 fail "string $name: no tap $k in draw $draw"
             }

@@ -9,12 +9,13 @@ VDD VDD 0 {vdd}
 VBIASSUP BIASSUP 0 {vdd}
 IBIAS BIASSUP IBIAS 5u
 VTEST TEST 0 0
+VPD PD 0 0
 
 * FOLLOWER AND LOAD
 RSOURCE IN INP 10k
 CWINP INP 0 20f
-XBIAS IBIAS VBN VBP VCN VCP VSW TEST VDD 0 gs_bias
-XBUF INP OUT OUT VBN VBP VCN VCP VSW TEST VDD 0 gs_buffer
+XBIAS IBIAS VBN VBP VCN VCP VSW PARK TEST PD VDD 0 gs_bias
+XBUF INP OUT OUT VBN VBP VCN VCP VSW PARK VDD 0 gs_buffer
 CWOUT OUT 0 30f
 CLOAD OUT 0 5p
 RLOAD OUT 0 50k

@@ -10,10 +10,12 @@ VREFL VREFL 0 {vrefl}
 * MODE: TEST low through 1 kOhm, ATEST held at 0 V as a tester does
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
 * STRING AND TREE
-XSTRING VREFH VREFL
+XSTRING VREFH VREFL PD VDD 0 SB
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
 + T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32
 + T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48
@@ -30,9 +32,9 @@ XSTRING VREFH VREFL
 + T209 T210 T211 T212 T213 T214 T215 T216 T217 T218 T219 T220 T221 T222 T223 T224
 + T225 T226 T227 T228 T229 T230 T231 T232 T233 T234 T235 T236 T237 T238 T239 T240
 + T241 T242 T243 T244 T245 T246 T247 T248 T249 T250 T251 T252 T253 T254 T255
-+ 0 gs_string
++ gs_string
 XTREE D0 D1 D2 D3 D4 D5 D6 D7 TN VDD 0
-+ VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ SB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
@@ -52,5 +54,5 @@ XTREE D0 D1 D2 D3 D4 D5 D6 D7 TN VDD 0
 * ATEST SWITCH
 * Its guard pin sits on TN: in the DAC the follower holds OUT there within its
 * offset, so the series gate at TN sees no voltage either way.
-XATEST TN ATEST TN TEST VDD 0 gs_atest
+XATEST TN ATEST TN TEST PD VDD 0 gs_atest
 CWTN TN 0 20f

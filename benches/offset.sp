@@ -10,6 +10,8 @@ gulch-string: output offset at code 128
 XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 static_code b7=1
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
 .control

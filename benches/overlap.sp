@@ -17,6 +17,7 @@ VDD VDD 0 {vdd}
 VBIASSUP BIASSUP 0 {vdd}
 IBIAS BIASSUP IBIAS 5u
 VTEST TEST 0 0
+VPD PD 0 0
 * The input is ramped at 1 V/s in a transient rather than swept by .dc, and the
 * ramp is the time itself from 0.05 to 1.75 s, so that a crossing's time reads as
 * the input voltage: ngspice in HSPICE mode solves each point of a .dc afresh,
@@ -27,10 +28,10 @@ VIN INP 0 PWL(0 0.05 0.05 0.05 1.75 1.75)
 VSWOFF SWOFF 0 {vdd}
 VSWON SWON 0 0
 
-XBIAS IBIAS VBN VBP VCN VCP VSW TEST VDD 0 gs_bias
-XBUFP INP OUTP OUTP VBN VBP VCN VCP SWOFF TEST VDD 0 gs_buffer
-XBUFN INP OUTN OUTN VBN VBP VCN VCP SWON TEST VDD 0 gs_buffer
-XBUF INP OUT OUT VBN VBP VCN VCP VSW TEST VDD 0 gs_buffer
+XBIAS IBIAS VBN VBP VCN VCP VSW PARK TEST PD VDD 0 gs_bias
+XBUFP INP OUTP OUTP VBN VBP VCN VCP SWOFF PARK VDD 0 gs_buffer
+XBUFN INP OUTN OUTN VBN VBP VCN VCP SWON PARK VDD 0 gs_buffer
+XBUF INP OUT OUT VBN VBP VCN VCP VSW PARK VDD 0 gs_buffer
 CLOADP OUTP 0 5p
 RLOADP OUTP 0 50k
 CLOADN OUTN 0 5p

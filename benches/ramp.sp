@@ -25,10 +25,12 @@ IBIAS BIASSUP IBIAS 5u
 XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=1u
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
 * DAC AND LOAD
-XDAC VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0 gulch_string
+XDAC VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUT ATEST VDD 0 gulch_string
 CLOAD OUT 0 5p
 RLOAD OUT 0 50k
 

@@ -27,6 +27,8 @@ RB7 BMSB D7 1k
 * MODE: TEST low, ATEST held at 0 V as a tester does
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
 * Gear integration, as in the other code benches: the trapezoidal rule rings by a

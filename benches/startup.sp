@@ -31,6 +31,8 @@ RB6 B6 D6 1k
 RB7 B7 D7 1k
 VTEST TESTDRV 0 PWL(0 0 0.1u 0 1.1u {wake * vdd} 10u {wake * vdd} 10.001u 0)
 RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
 * Gear integration: with the trapezoidal rule at the 100 ns step OUT rang by about

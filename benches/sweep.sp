@@ -11,6 +11,8 @@ gulch-string: buffered transfer over all 256 codes
 XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=2u
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
 * Gear integration: with the trapezoidal rule OUT sat up to 0.03 LSB off its

@@ -26,10 +26,11 @@ CATEST ATEST 0 20p
 
 VTESTS TESTS 0 PULSE(0 {vdd} 200n 100p 100p 1u 10u)
 XDT TESTS TEST VDD 0 pin_driver
+VPD PD 0 0
 
-XBIAS IBIAS VBN VBP VCN VCP VSW TEST VDD 0 gs_bias
-XBUF TN OUT OUT VBN VBP VCN VCP VSW TEST VDD 0 gs_buffer
-XAT TN ATEST OUT TEST VDD 0 gs_atest
+XBIAS IBIAS VBN VBP VCN VCP VSW PARK TEST PD VDD 0 gs_bias
+XBUF TN OUT OUT VBN VBP VCN VCP VSW PARK VDD 0 gs_buffer
+XAT TN ATEST OUT TEST PD VDD 0 gs_atest
 CLOAD OUT 0 5p
 RLOAD OUT 0 50k
 

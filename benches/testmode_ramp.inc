@@ -16,6 +16,8 @@ AOUT [Q7 Q6 Q5 Q4 Q3 Q2 Q1 Q0 STROBE_D TEST_D] [B7 B6 B5 B4 B3 B2 B1 B0 STROBE B
 
 * PIN DRIVERS
 XPTEST BTEST TEST VDD 0 pin_driver
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 XP0 B0 D0 VDD 0 pin_driver
 XP1 B1 D1 VDD 0 pin_driver
 XP2 B2 D2 VDD 0 pin_driver

@@ -3,6 +3,7 @@
 * tester's 100 MOhm.
 
 VTEST TEST 0 {vdd}
+VPD PD 0 0
 VD0 D0 0 0
 VD1 D1 0 0
 VD2 D2 0 0

@@ -13,10 +13,11 @@ VDD VDD 0 {vdd}
 VBIASSUP BIASSUP 0 {vdd}
 IBIAS BIASSUP IBIAS 5u
 VTEST TEST 0 0
+VPD PD 0 0
 VIN IN 0 0.8
 
-XBIAS IBIAS VBN VBP VCN VCP VSW TEST VDD 0 gs_bias
-XBUF IN OUT OUT VBN VBP VCN VCP VSW TEST VDD 0 gs_buffer
+XBIAS IBIAS VBN VBP VCN VCP VSW PARK TEST PD VDD 0 gs_bias
+XBUF IN OUT OUT VBN VBP VCN VCP VSW PARK VDD 0 gs_buffer
 CLOAD OUT 0 5p
 RLOAD OUT 0 50k
 

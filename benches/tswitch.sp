@@ -21,30 +21,31 @@ VBIASSUP BIASSUP 0 {vdd}
 VTN TNS 0 PWL(0 0.2 120 1.4)
 VTESTHI TESTHI 0 {vdd}
 VTESTLO TESTLO 0 0
+VPD PD 0 0
 
 * TEST MODE
 IBIAST BIASSUP IBT 5u
 VAMT TNS TNT 0
 VFORCE TNS ATT 10m
-XBIAST IBT VBNT VBPT VCNT VCPT VSWT TESTHI VDD 0 gs_bias
-XBUFT TNT OUTT OUTT VBNT VBPT VCNT VCPT VSWT TESTHI VDD 0 gs_buffer
-XATT TNT ATT OUTT TESTHI VDD 0 gs_atest
+XBIAST IBT VBNT VBPT VCNT VCPT VSWT PARKT TESTHI PD VDD 0 gs_bias
+XBUFT TNT OUTT OUTT VBNT VBPT VCNT VCPT VSWT PARKT VDD 0 gs_buffer
+XATT TNT ATT OUTT TESTHI PD VDD 0 gs_atest
 
 * NORMAL MODE, ATEST AT 0 V
 IBIASL BIASSUP IBL 5u
 VAML TNS TNL 0
-XBIASL IBL VBNL VBPL VCNL VCPL VSWL TESTLO VDD 0 gs_bias
-XBUFL TNL OUTL OUTL VBNL VBPL VCNL VCPL VSWL TESTLO VDD 0 gs_buffer
-XATL TNL 0 OUTL TESTLO VDD 0 gs_atest
+XBIASL IBL VBNL VBPL VCNL VCPL VSWL PARKL TESTLO PD VDD 0 gs_bias
+XBUFL TNL OUTL OUTL VBNL VBPL VCNL VCPL VSWL PARKL VDD 0 gs_buffer
+XATL TNL 0 OUTL TESTLO PD VDD 0 gs_atest
 CLOADL OUTL 0 5p
 RLOADL OUTL 0 50k
 
 * NORMAL MODE, ATEST AT VDD
 IBIASH BIASSUP IBH 5u
 VAMH TNS TNH 0
-XBIASH IBH VBNH VBPH VCNH VCPH VSWH TESTLO VDD 0 gs_bias
-XBUFH TNH OUTH OUTH VBNH VBPH VCNH VCPH VSWH TESTLO VDD 0 gs_buffer
-XATH TNH VDD OUTH TESTLO VDD 0 gs_atest
+XBIASH IBH VBNH VBPH VCNH VCPH VSWH PARKH TESTLO PD VDD 0 gs_bias
+XBUFH TNH OUTH OUTH VBNH VBPH VCNH VCPH VSWH PARKH VDD 0 gs_buffer
+XATH TNH VDD OUTH TESTLO PD VDD 0 gs_atest
 CLOADH OUTH 0 5p
 RLOADH OUTH 0 50k
 

@@ -137,7 +137,7 @@ proc tie {name side} {
 # nets run on metal 2 tracks from the trunk to the farthest via they serve: body
 # tracks over the devices, gate tracks in the channel beside the gate pads. Nets that
 # carry signal sit between supply or bias trunks.
-set nets {NTG TESTB SP TEST INP VSW INN SN VSS C1 VCN C2 VDD A1 VBP A2 VCP B1 VBN V1 OUT}
+set nets {NTG PARKB SP PARK INP VSW INN SN VSS C1 VCN C2 VDD A1 VBP A2 VCP B1 VBN V1 OUT}
 set index 0
 foreach net $nets {
     set trunk($net) [expr {34.0 + 0.9 * $index}]
@@ -304,15 +304,15 @@ set ytop [expr {$yc + 7.7}]
 ring psd $edge $y0 [at 19.4] $ytop
 via1 $edge $ybody(VSS)
 
-# park switches, N side: drains on tracks below, gates on TEST above
+# park switches, N side: drains on tracks below, gates on PARK above
 set y0 [expr {$ytop + 2.5}]
 set yc [expr {$y0 + 3.8}]
-set ygate(TEST) [expr {$yc + 2.0}]
+set ygate(PARK) [expr {$yc + 2.0}]
 foreach {offset device w drain ydrain} [list 1.5 XMNTK 0.5 NTG [expr {$y0 + 2.4}] \
-                                             3.5 XMTI2 0.5 TESTB [expr {$y0 + 1.6}] \
+                                             3.5 XMTI2 0.5 PARKB [expr {$y0 + 1.6}] \
                                              5.5 XMNK 2 OUT [expr {$y0 + 0.8}]] {
     device $device nfet_01v8 [at $offset] $yc $w 0.15 1
-    gate $device 1 TEST
+    gate $device 1 PARK
     park_switch $device $ydrain $drain $y0
 }
 gate_tracks
@@ -323,9 +323,9 @@ ring_tap VSS $edge $yc
 # park switches, P side
 set y0 [expr {$ytop + 2.5}]
 set yc [expr {$y0 + 3.2}]
-array set ygate [list TEST [expr {$yc + 1.7}] TESTB [expr {$yc + 2.5}]]
-foreach {offset device gate_net drain ydrain} [list 1.5 XMTI1 TEST TESTB [expr {$yc - 1.6}] \
-                                                   3.5 XMPK TESTB V1 [expr {$yc - 2.4}]] {
+array set ygate [list PARK [expr {$yc + 1.7}] PARKB [expr {$yc + 2.5}]]
+foreach {offset device gate_net drain ydrain} [list 1.5 XMTI1 PARK PARKB [expr {$yc - 1.6}] \
+                                                   3.5 XMPK PARKB V1 [expr {$yc - 2.4}]] {
     device $device pfet_01v8 [at $offset] $yc 1 0.15 1
     gate $device 1 $gate_net
     park_switch $device $ydrain $drain $y0
@@ -490,7 +490,7 @@ ring psd $sink_edge [expr {$ygate(VBN) - 0.8}] [at 22.32] [expr {$yc + $half_no 
 set ytop [expr {max($yc + $half_cc, $yc + $ring_po + 0.3, $yc + $half_no + 1.325, $ymz + 1.2, $yc + $half_rz)}]
 
 # TRUNKS AND LABELS
-set ports {INP INN OUT VBN VBP VCN VCP VSW TEST VDD VSS}
+set ports {INP INN OUT VBN VBP VCN VCP VSW PARK VDD VSS}
 foreach net $nets {
     set x $trunk($net)
     set ylow [expr {[tcl::mathfunc::min {*}$span($net)] - 0.2}]

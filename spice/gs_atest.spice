@@ -1,9 +1,19 @@
 * ATEST T-switch: TN -> M -> ATEST, guard holds M at OUT while TEST = 0.
-.subckt gs_atest TN ATEST OUT TEST VDD VSS
+.subckt gs_atest TN ATEST OUT TEST PD VDD VSS
 
 * TEST COMPLEMENT
 XMTI1 TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMTI2 TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* TEST ENABLE
+* TE = TEST and not PD = not (TESTB or PD): power-down keeps the path off
+* whatever TEST is, through the same break-before-make pair
+XMEP1 TEX TESTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEP2 TE PD TEX VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEN1 TE TESTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEN2 TE PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEI1 TEB TE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEI2 TEB TE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NON-OVERLAP GENERATOR
 * Two cross-coupled NORs, each fed back through two long-L delay inverters
@@ -13,10 +23,10 @@ XMTI2 TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 * tedge bench reads 7.6 to 18 ns of gap (ff_cold to ss_hot, 10 % of the
 * swing from the off rail).
 
-* guard NOR: GUARD0 = not (TEST or SERD)
-XMGN1 GUARD0 TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* guard NOR: GUARD0 = not (TE or SERD)
+XMGN1 GUARD0 TE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGN2 GUARD0 SERD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMGP1 GUARDP TEST VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMGP1 GUARDP TE VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMGP2 GUARD0 SERD GUARDP VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * guard drivers: a few fF of guard gates, minimum size
@@ -31,10 +41,10 @@ XMGD2 GRDX GRD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd
 XMGD3 GRDD GRDX VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGD4 GRDD GRDX VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* series NOR: SER0 = not (TESTB or GRDD)
-XMSN1 SER0 TESTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series NOR: SER0 = not (TEB or GRDD)
+XMSN1 SER0 TEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSN2 SER0 GRDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSP1 SERP TESTB VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSP1 SERP TEB VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMSP2 SER0 GRDD SERP VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * series drivers: SERB drives 40 um of PMOS gate (about 0.1 pF), SER 20 um of NMOS

@@ -1,11 +1,11 @@
 * Complementary-input two-stage Miller follower with tail-current handover.
-.subckt gs_buffer INP INN OUT VBN VBP VCN VCP VSW TEST VDD VSS
+.subckt gs_buffer INP INN OUT VBN VBP VCN VCP VSW PARK VDD VSS
 * One instance a drawn finger: the kit's Vth shift depends on a finger's W, and in weak
 * inversion 120 um drawn as one device read 2 % off eight fingers of 15 um
 
 * PARK CONTROL
-XMTI1 TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTI2 TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMTI1 PARKB PARK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTI2 PARKB PARK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT STAGE
 * P tail: 4x VBP diode, W/L = 50 keeps V_DS,sat near 0.1 V at 10 uA
@@ -63,7 +63,7 @@ XMNTE SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.
 XMNTF SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMNTG SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMNTH SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XMNTK NTG TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNTK NTG PARK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair, N side: W*L = 30 um^2 a device, sigma(Vos) 1.0 mV. Body on SN, in its own
 * p-well over deep n-well: without body effect the lower edge drops some 30 mV
@@ -139,7 +139,7 @@ XRZ V1 MZ VSS sky130_fd_pr__res_high_po_1p41 l=32
 XCC MZ OUT sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * park switches
-XMPK V1 TESTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNK OUT TEST VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPK V1 PARKB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNK OUT PARK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends gs_buffer

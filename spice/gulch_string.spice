@@ -1,8 +1,8 @@
-.subckt gulch_string VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD VSS
+.subckt gulch_string VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUT ATEST VDD VSS
 
 * STRING AND TREE
-* Tap 0 of the tree is VREFL itself.
-XSTRING VREFH VREFL
+* Tap 0 is the string's foot SB, above its power-down switch.
+XSTRING VREFH VREFL PD VDD VSS SB
 + T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16
 + T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 T32
 + T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48
@@ -19,9 +19,9 @@ XSTRING VREFH VREFL
 + T209 T210 T211 T212 T213 T214 T215 T216 T217 T218 T219 T220 T221 T222 T223 T224
 + T225 T226 T227 T228 T229 T230 T231 T232 T233 T234 T235 T236 T237 T238 T239 T240
 + T241 T242 T243 T244 T245 T246 T247 T248 T249 T250 T251 T252 T253 T254 T255
-+ VSS gs_string
++ gs_string
 XTREE D0 D1 D2 D3 D4 D5 D6 D7 TN VDD VSS
-+ VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
++ SB T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47
 + T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
@@ -40,9 +40,9 @@ XTREE D0 D1 D2 D3 D4 D5 D6 D7 TN VDD VSS
 
 * BIAS, FOLLOWER AND TEST PATH
 * The follower's feedback wire OUT to INN is drawn here, so a bench can open it.
-XBIAS IBIAS VBN VBP VCN VCP VSW TEST VDD VSS gs_bias
-XBUF TN OUT OUT VBN VBP VCN VCP VSW TEST VDD VSS gs_buffer
-XATEST TN ATEST OUT TEST VDD VSS gs_atest
+XBIAS IBIAS VBN VBP VCN VCP VSW PARK TEST PD VDD VSS gs_bias
+XBUF TN OUT OUT VBN VBP VCN VCP VSW PARK VDD VSS gs_buffer
+XATEST TN ATEST OUT TEST PD VDD VSS gs_atest
 
 * wire load
 * TN runs from the tree's root to the buffer and the test switch, OUT to the pin
