@@ -126,7 +126,7 @@ def main():
     except ValueError as problem:
         fail(str(problem))
     print("\n".join(lines))
-    print(f"err_lsb = {worst:.5f}")
+    print(f"err_lsb = {worst:.6g}")
 
 
 if __name__ == "__main__":

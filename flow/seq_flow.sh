@@ -3,7 +3,8 @@ set -eu
 
 root=$(pwd)
 work=${SIGNOFF_DIR:-$root/build/seq/flow}
-cores=${NUM_CORES:-$(nproc)}
+# one core: signoff runs other benches beside the flow
+cores=1
 design=gs_sequencer
 
 # FRESH COPY OUTSIDE THE SOURCE TREE

@@ -25,7 +25,8 @@ module gs_sequencer (
     logic [3:0]  hold_exponent;
 
     // HOLD LENGTH
-    // A hold is 64 * 2^HOLD clocks, so the load value is a run of ones.
+    // A hold is 64 * 2^HOLD clocks, so the load value is a run of ones. HOLD is taken
+    // while TEST is low and kept through the ramp, so the tester sets it before TEST.
     always_comb hold_last = (21'd64 << hold_exponent) - 21'd1;
 
     // TEST SYNCHRONISER
@@ -54,13 +55,13 @@ module gs_sequencer (
             DONE          <= 1'b0;
             remaining     <= 21'd0;
             zero_holds    <= 3'd0;
+            hold_exponent <= HOLD;
         end else begin
             case (state)
                 PASS: begin
                     state         <= RAMP;
                     D             <= 8'd0;
-                    hold_exponent <= HOLD;
-                    remaining     <= (21'd64 << HOLD) - 21'd1;
+                    remaining     <= hold_last;
                     zero_holds    <= 3'd0;
                 end
 
