@@ -30,4 +30,5 @@ set probe = out
 .endc
 .include "sample_codes.inc"
 .include "linearity.inc"
+.include "endpoints.inc"
 .end
