@@ -95,7 +95,7 @@ plots-layout: layout
 # The shortest bench of each block at the crossings of the specification's ranges,
 # outside CI. The runs and their figures are left in build/crossings, and the target
 # fails when a row is missed there.
-CROSSING_BENCHES := tree overlap transfer loop tswitch tedge offset settle sweep atest
+CROSSING_BENCHES := tree overlap transfer loop peaking tswitch tedge offset settle sweep atest
 CROSSING_JOBS ?= 2
 crossings: netlists
 	rm -rf build/crossings
