@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] model_figures.tcl]
+source [file join [file dirname [file normalize [info script]]] spectrum_figures.tcl]
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -15,8 +16,8 @@ proc setting {name} {
 }
 
 set mode [lindex $argv 0]
-if {$argc != 1 || $mode ni {agreement records}} {
-    fail "usage: tclsh benches/model.tcl agreement|records"
+if {$argc != 1 || $mode ni {agreement records spectrum spectrum_check}} {
+    fail "usage: tclsh benches/model.tcl agreement|records|spectrum|spectrum_check"
 }
 
 set root [pwd]
@@ -537,11 +538,145 @@ echo \"DECK DONE\"
     puts "step_ns = [format %.6g [expr {$result * 1e9}]]"
 }
 
+# SPECTRUM
+# A coherent full-scale sine of count samples and cycles periods, one code a
+# microsecond (1 MHz updates) on pin drivers with 1 ns edges behind 1 kOhm. OUT is
+# read 20 ns before each update, as the sweep reads a hold.
+set update 1e-6
+
+proc code_sources {codes} {
+    set lines {}
+    for {set bit 0} {$bit < 8} {incr bit} {
+        set points "0 [expr {(([lindex $codes 0] >> $bit) & 1) * $::vdd}]"
+        set level [expr {([lindex $codes 0] >> $bit) & 1}]
+        set n 0
+        foreach code $codes {
+            set next [expr {($code >> $bit) & 1}]
+            if {$next != $level} {
+                set edge [expr {$n * $::update}]
+                append points " [format %.10g $edge] [expr {$level * $::vdd}]"
+                append points " [format %.10g [expr {$edge + 1e-9}]] [expr {$next * $::vdd}]"
+                set level $next
+            }
+            incr n
+        }
+        lappend lines "VB$bit B$bit 0 PWL($points)" "RB$bit B$bit D$bit 1k"
+    }
+    return [join $lines "\n"]
+}
+
+proc sample_lines {count probe table} {
+    return "let vout = vector($count)
+let k = 0
+repeat $count
+  let tk = (k + 1) * $::update - 20e-9
+  meas tran vk find v($probe) at=\$&tk
+  let vout\[k\] = vk
+  let k = k + 1
+end
+set source = \$curplot
+setplot new
+let vout = {\$source}.vout
+print vout > $table
+setplot \$source"
+}
+
+proc samples {table} {
+    set values [dict get [table $table vout] vout]
+    return $values
+}
+
+proc spectrum {parameters library} {
+    set count 1024
+    set cycles 31
+    set codes [sine_codes $count $cycles]
+    set stop [expr {$count * $::update}]
+    set nodes "VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0"
+    set text "[deck_top {gulch-string model: coherent sine at 1 MHz updates} 0]
+VDD VDD 0 $::vdd
+VREFH VREFH 0 $::vrefh
+VREFL VREFL 0 $::vrefl
+VTEST TEST 0 0
+VATEST ATEST 0 0
+[code_sources $codes]
+.model gs_dac_fitted gs_dac
+[model_instance SINE $nodes $parameters]
+IBIAS VDD IBIAS 5u
+CLOAD OUT 0 5p
+RLOAD OUT 0 50k
+.control
+pre_osdi $library
+set nobreak
+tran 1n $stop 0 20n
+[sample_lines $count out model_samples.txt]
+echo \"DECK DONE\"
+.endc
+.end"
+    run_deck sine $text {model_samples.txt}
+    if {[catch {sine_figures [samples model_samples.txt] $cycles} result]} {
+        fail "spectrum: $result"
+    }
+    lassign $result sndr sfdr
+    puts "samples = $count"
+    puts "sndr_db = [format %.6g $sndr]"
+    puts "sfdr_db = [format %.6g $sfdr]"
+    puts "enob_bits = [format %.6g [expr {($sndr - 1.76) / 6.02}]]"
+}
+
+# The same sine, 64 samples and 5 periods, on the whole DAC on transistors and on
+# the model side by side: the model's spectrum checked against the transistors'.
+proc spectrum_check {parameters library} {
+    set count 64
+    set cycles 5
+    set codes [sine_codes $count $cycles]
+    set stop [expr {$count * $::update}]
+    set nodes "VREFH VREFL IBIASMODEL D0 D1 D2 D3 D4 D5 D6 D7 TEST OUTMODEL ATEST VDD 0"
+    set text "[deck_top {gulch-string model: coherent sine, model against transistors}]
+.include \"$::root/spice/gulch_string.spice\"
+.include \"$::root/benches/dac_fixture.inc\"
+[code_sources $codes]
+VTEST TESTDRV 0 0
+RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
+VATEST ATEST 0 0
+[model_instance MODEL $nodes $parameters]
+.model gs_dac_fitted gs_dac
+IBIASMODEL BIASSUP IBIASMODEL 5u
+CLOADMODEL OUTMODEL 0 5p
+RLOADMODEL OUTMODEL 0 50k
+
+* Gear integration, as in the sweep
+.option method=gear trtol=200 klu
+.control
+pre_osdi $library
+set nobreak
+save v(out) v(outmodel)
+tran 10n $stop 0 100n
+[sample_lines $count out transistor_samples.txt]
+[sample_lines $count outmodel model_samples.txt]
+echo \"DECK DONE\"
+.endc
+.end"
+    run_deck sine_check $text {transistor_samples.txt model_samples.txt}
+    foreach source {transistor model} {
+        if {[catch {sine_figures [samples ${source}_samples.txt] $cycles} result]} {
+            fail "spectrum check, $source: $result"
+        }
+        lassign $result sndr($source) sfdr($source)
+        puts "${source}_sndr_db = [format %.6g $sndr($source)]"
+        puts "${source}_sfdr_db = [format %.6g $sfdr($source)]"
+    }
+    puts "sndr_difference_db = [format %.6g [expr {abs($sndr(model) - $sndr(transistor))}]]"
+    puts "sfdr_difference_db = [format %.6g [expr {abs($sfdr(model) - $sfdr(transistor))}]]"
+}
+
 # MAIN
 set library [compile_model]
 set parameters [fit]
-if {$mode eq "agreement"} {
-    agreement $parameters $library
-} else {
-    records $parameters $library
+switch $mode {
+    agreement { agreement $parameters $library }
+    records { records $parameters $library }
+    spectrum { spectrum $parameters $library }
+    spectrum_check { spectrum_check $parameters $library }
 }
