@@ -26,7 +26,11 @@ set drivers {
     6 0.84 0.09
     7 0.84 0.05
 }
-set pratio 2.5
+# Driver PMOS at L = 0.2 um: at L = 0.15 um the kit's pfet_01v8 leaks some 200 nA/um at
+# ff, 125 C, 1.98 V (19 uA from these drivers in power-down), at 0.2 um about 1 nA a device.
+# P/N = 3.75 keeps the P drive of 2.5 at 0.15 um (ss, 125 C: 91 against 135 uA/um).
+set pratio 3.75
+set plogic 0.2
 set widest 12.0
 
 # wire load in fF: tree node at each level (TN last), and each select line
@@ -56,7 +60,7 @@ proc device {out name d g s b model w l} {
 
 proc inverter {out name in output nw pw} {
     device $out XN$name $output $in VSS VSS nfet_01v8 $nw 0.15
-    device $out XP$name $output $in VDD VDD pfet_01v8 $pw 0.15
+    device $out XP$name $output $in VDD VDD pfet_01v8 $pw $::plogic
 }
 
 proc node {level index} {
@@ -86,12 +90,12 @@ foreach {level nfinal load} $drivers {
     set pmiddle [expr {$pratio * $nmiddle}]
     puts $out ""
     puts $out "* bit $level, lines load [num $load] pF each"
-    inverter $out FRONT$level D$level FB$level 0.42 1.05
+    inverter $out FRONT$level D$level FB$level 0.42 1.6
     device $out XNPASS$level D$level VDD F$level VSS nfet_01v8 0.42 0.15
-    device $out XPPASS$level D$level VSS F$level VDD pfet_01v8 1.05 0.15
+    device $out XPPASS$level D$level VSS F$level VDD pfet_01v8 1.6 $plogic
     foreach {name in} [list TRUE FB$level COMPLEMENT F$level] {
         set line [expr {$name eq "TRUE" ? "SEL$level" : "SELB$level"}]
-        inverter $out ${name}A$level $in ${line}_A 0.42 1.05
+        inverter $out ${name}A$level $in ${line}_A 0.42 1.6
         puts $out "* middle stage: fan-out near 4 into the final stage"
         inverter $out ${name}B$level ${line}_A ${line}_B [num $nmiddle] [num $pmiddle]
         puts $out "* final stage: W/L $nfinal/0.15 N for edges under 2 ns at ss, 125 C into [num $load] pF"

@@ -1,18 +1,20 @@
 * ATEST T-switch: TN -> M -> ATEST, guard holds M at OUT while TEST = 0.
 .subckt gs_atest TN ATEST OUT TEST PD VDD VSS
+* Logic PMOS at L = 0.2 um, 1.5 times as wide as at 0.15 um for the same drive: at
+* 0.15 um the kit's pfet_01v8 leaks some 200 nA/um at ff, 125 C, at 0.2 um about 1 nA.
 
 * TEST COMPLEMENT
-XMTI1 TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMTI1 TESTB TEST VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMTI2 TESTB TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * TEST ENABLE
 * TE = TEST and not PD = not (TESTB or PD): power-down keeps the path off
 * whatever TEST is, through the same break-before-make pair
-XMEP1 TEX TESTB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMEP2 TE PD TEX VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEP1 TEX TESTB VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMEP2 TE PD TEX VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMEN1 TE TESTB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEN2 TE PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMEI1 TEB TE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMEI1 TEB TE VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMEI2 TEB TE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * NON-OVERLAP GENERATOR
@@ -26,13 +28,13 @@ XMEI2 TEB TE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 * guard NOR: GUARD0 = not (TE or SERD)
 XMGN1 GUARD0 TE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMGN2 GUARD0 SERD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMGP1 GUARDP TE VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMGP2 GUARD0 SERD GUARDP VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMGP1 GUARDP TE VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMGP2 GUARD0 SERD GUARDP VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * guard drivers: a few fF of guard gates, minimum size
-XMGB1 GRDB GUARD0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGB1 GRDB GUARD0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMGB2 GRDB GUARD0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMGT1 GRD GRDB VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMGT1 GRD GRDB VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.2 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMGT2 GRD GRDB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * guard delay: L = 4 um, about 1 ns a stage at ff_cold into the next stage's gate
@@ -44,13 +46,13 @@ XMGD4 GRDD GRDX VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 p
 * series NOR: SER0 = not (TEB or GRDD)
 XMSN1 SER0 TEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSN2 SER0 GRDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSP1 SERP TEB VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMSP2 SER0 GRDD SERP VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMSP1 SERP TEB VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMSP2 SER0 GRDD SERP VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
 * series drivers: SERB drives 40 um of PMOS gate (about 0.1 pF), SER 20 um of NMOS
-XMSB1 SERB SER0 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSB1 SERB SER0 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSB2 SERB SER0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMST1 SER SERB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMST1 SER SERB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMST2 SER SERB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * series delay: as the guard delay

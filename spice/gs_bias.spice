@@ -3,13 +3,14 @@
 
 * PARK CONTROL
 * PARKB = not (TEST or PD); PARK also parks the follower, whose drawn core takes
-* one park line
-XMPR1 PARKX TEST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPR2 PARKB PD PARKX VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one park line. PMOS at L = 0.25 um: at 0.15 um the kit's pfet_01v8 leaks some
+* 200 nA/um at ff, 125 C, and these sit off across VDD in power-down.
+XMPR1 PARKX TEST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR2 PARKB PD PARKX VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR1 PARKB TEST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNR2 PARKB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * about 4 um of gate in the follower and 10 fF of line
-XMPI PARK PARKB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPI PARK PARKB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNI PARK PARKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * INPUT DIODE
