@@ -319,7 +319,7 @@ proc fit {} {
 # from the corner's netlist, so the deck takes the top level and the fixture
 # alone.
 proc agreement {parameters library} {
-    set nodes "VREFH VREFL IBIASMODEL D0 D1 D2 D3 D4 D5 D6 D7 TEST OUTMODEL ATEST VDD 0"
+    set nodes "VREFH VREFL IBIASMODEL D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUTMODEL ATEST VDD 0"
     set text "[deck_top {gulch-string model: model against transistors over the codes}]
 .include \"$::root/benches/code_counter.inc\"
 .include \"$::root/spice/gulch_string.spice\"
@@ -454,7 +454,7 @@ proc records {parameters library} {
             dict set drawn e$k [expr {[dict get $parameters e$k]
                                      + ([lindex $taps $k] - [lindex $nominal $k]) / $::lsb}]
         }
-        set nodes "VREFH VREFL IBIAS$index D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT$index ATEST VDD 0"
+        set nodes "VREFH VREFL IBIAS$index D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUT$index ATEST VDD 0"
         lappend instances [model_instance DRAW$index $nodes $drawn]
         lappend instances "IBIAS$index VDD IBIAS$index 5u\nCLOAD$index OUT$index 0 5p\nRLOAD$index OUT$index 0 50k"
         lappend prints "print v(out$index) > draw$index.txt"
@@ -468,6 +468,7 @@ VDD VDD 0 $::vdd
 VREFH VREFH 0 $::vrefh
 VREFL VREFL 0 $::vrefl
 VTEST TEST 0 0
+VPD PD 0 0
 VATEST ATEST 0 0
 VCODE CODE 0 0
 XCODE CODE D0 D1 D2 D3 D4 D5 D6 D7 0 code_bits
@@ -494,12 +495,13 @@ echo \"DECK DONE\"
     }
 
     # STEP 0 TO 255, the nominal model
-    set nodes "VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0"
+    set nodes "VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUT ATEST VDD 0"
     set text "[deck_top {gulch-string model: step from code 0 to 255} 0]
 VDD VDD 0 $::vdd
 VREFH VREFH 0 $::vrefh
 VREFL VREFL 0 $::vrefl
 VTEST TEST 0 0
+VPD PD 0 0
 VATEST ATEST 0 0
 VCODE CODE 0 PWL(0 0 1u 0 1.001u $::vdd)
 RB0 CODE D0 1k

@@ -1,9 +1,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module gs_dac(VREFH, VREFL, IBIAS, D0, D1, D2, D3, D4, D5, D6, D7, TEST, OUT, ATEST, VDD, VSS);
-inout VREFH, VREFL, IBIAS, D0, D1, D2, D3, D4, D5, D6, D7, TEST, OUT, ATEST, VDD, VSS;
-electrical VREFH, VREFL, IBIAS, D0, D1, D2, D3, D4, D5, D6, D7, TEST, OUT, ATEST, VDD, VSS;
+module gs_dac(VREFH, VREFL, IBIAS, D0, D1, D2, D3, D4, D5, D6, D7, TEST, PD, OUT, ATEST, VDD, VSS);
+inout VREFH, VREFL, IBIAS, D0, D1, D2, D3, D4, D5, D6, D7, TEST, PD, OUT, ATEST, VDD, VSS;
+electrical VREFH, VREFL, IBIAS, D0, D1, D2, D3, D4, D5, D6, D7, TEST, PD, OUT, ATEST, VDD, VSS;
 electrical FOLLOWER;
 
 // FOLLOWER, from the follower bench
@@ -17,7 +17,7 @@ electrical FOLLOWER;
 // STRING AND TEST PATH
 (* type="instance" *) parameter real rstring = 130e3 from (0:inf);    // ohm, VREFH to VREFL, from the string bench
 (* type="instance" *) parameter real rtest = 11e3 from (0:inf);       // ohm, tree path and ATEST switch at tt, not fitted
-(* type="instance" *) parameter real ropen = 1e12 from (0:inf);       // ohm, ATEST in normal mode
+(* type="instance" *) parameter real ropen = 1e12 from (0:inf);       // ohm, ATEST in normal mode and power-down, the string in power-down
 (* type="instance" *) parameter real rbias = 130e3 from (0:inf);      // ohm, IBIAS to VSS, the bias diode at 5 uA
 
 // PER-CODE STRING AND TREE ERROR, LSB, from the string and tree bench
@@ -27,8 +27,8 @@ electrical FOLLOWER;
 // currents stay near microamperes for the solver.
 localparam real cnode = 1e-12;
 
-real vhalf, lsb, e_code, tap, target, error, slew_now, rthevenin, gtest;
-integer code, test;
+real vhalf, lsb, e_code, tap, target, error, slew_now, rthevenin, gtest, gstring;
+integer code, test, pd;
 
 analog begin
     // CODE AND MODE
@@ -43,15 +43,21 @@ analog begin
     if (V(D6, VSS) > vhalf) code = code + 64;
     if (V(D7, VSS) > vhalf) code = code + 128;
     test = V(TEST, VSS) > vhalf;
+    pd = V(PD, VSS) > vhalf;
 
     // STRING AND TREE
     `include "gs_dac_select.vams"
     lsb = V(VREFH, VREFL) / 256;
     tap = V(VREFL, VSS) + lsb * (code + e_code);
-    I(VREFH, VREFL) <+ V(VREFH, VREFL) / rstring;
+    // power-down cuts the string at both ends
+    if (pd)
+        gstring = 1 / ropen;
+    else
+        gstring = 1 / rstring;
+    I(VREFH, VREFL) <+ gstring * V(VREFH, VREFL);
 
-    // FOLLOWER
-    if (test)
+    // FOLLOWER, parked in test mode and power-down
+    if (test || pd)
         target = 0.0;
     else
         target = offset + gain * tap;
@@ -67,7 +73,8 @@ analog begin
     // TEST PATH
     // The string's own source resistance at the tap adds to the tree and switch.
     rthevenin = rstring * code * (256 - code) / 65536.0;
-    if (test)
+    // power-down wins over TEST
+    if (test && !pd)
         gtest = 1 / (rtest + rthevenin);
     else
         gtest = 1 / ropen;
