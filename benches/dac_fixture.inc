@@ -10,6 +10,4 @@ VBIASSUP BIASSUP 0 {vdd}
 IBIAS BIASSUP IBIAS 5u
 
 * DAC AND LOAD
-XDAC VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUT ATEST VDD 0 gulch_string
-CLOAD OUT 0 5p
-RLOAD OUT 0 50k
+.include "dac_load.inc"

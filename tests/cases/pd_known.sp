@@ -1,0 +1,67 @@
+pd measure: two idle holds and three wakes, the worst in different places
+* VDD gives 0.3 uA in the first hold and 0.5 uA in the second, VREFH 3 and 2 nA,
+* and ATEST's source takes in 0.2 nA and then gives 0.4 nA; between the holds they
+* carry surges of tens of microamperes that must not reach the figures. OUT is
+* parked at 0 V and rises at 14, 24 and 34 us to codes 0, 128 and 255, settling
+* exponentially into 0.5 LSB 0.7, 1.6 and 1.1 us after the edge, on levels +1, -2
+* and +3 mV from the codes' ideal.
+.param lsb = {1.2/256}
+.func hold(a, b) {(time >= a) * (time < b)}
+.func wake(t0, ts, lvl) {lvl * hold(t0, t0 + 6.2u) * (1 - exp(-(time - t0) * ln(2*lvl/lsb) / ts))}
+VDD VDD 0 1.8
+BDD VDD 0 I = 100u*hold(0, 3u) + 0.3u*hold(3u, 6.5u) + 50u*hold(6.5u, 9u) + 0.5u*hold(9u, 12.5u)
++ + 120u*hold(12.5u, 41u)
+VREFH VREFH 0 1.4
+BREF VREFH 0 I = 16u*hold(0, 3u) + 3n*hold(3u, 6.5u) + 16u*hold(6.5u, 9u) + 2n*hold(9u, 12.5u)
++ + 16u*hold(12.5u, 41u)
+VREFL VREFL 0 0.2
+VATEST ATEST 0 0
+BAT 0 ATEST I = 5n*hold(0, 3u) + 0.2n*hold(3u, 6.5u) + 5n*hold(6.5u, 9u) - 0.4n*hold(9u, 12.5u)
++ + 5n*hold(12.5u, 41u)
+BOUT OUT 0 V = wake(14u, 0.7u, 0.2 + 1m) + wake(24u, 1.6u, 0.2 + 128*lsb - 2m)
++ + wake(34u, 1.1u, 0.2 + 255*lsb + 3m)
+ROUT OUT 0 1k
+
+.control
+tran 10n 40u 0 10n
+compose idle_from values 4e-6 10e-6
+compose idle_to values 6e-6 12e-6
+compose wake_at values 14e-6 24e-6 34e-6
+compose wake_to values 20e-6 30e-6 40e-6
+compose wake_codes values 0 128 255
+.endc
+.include "../../benches/pd_measure.inc"
+.control
+let tol = 0.001
+let want = 0.5
+set name = idd_ua
+.endc
+.include "check.inc"
+.control
+let tol = 0.01
+let want = 3
+set name = iref_na
+.endc
+.include "check.inc"
+.control
+let tol = 0.01
+let want = 0.4
+set name = atest_na
+.endc
+.include "check.inc"
+.control
+let tol = 0.01
+let want = 1.6
+set name = wake_us
+.endc
+.include "check.inc"
+.control
+let tol = 0.01
+let want = 3
+set name = wake_error_mv
+.endc
+.include "check.inc"
+.control
+echo "CASE DONE"
+.endc
+.end
