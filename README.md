@@ -4,7 +4,8 @@ gulch-string is an 8-bit voltage-output DAC on SKY130. A string of 256 res_high_
 bench references VREFL (0.2 V) and VREFH (1.4 V) is decoded by an eight-level tree of lvt transmission
 gates, and a complementary-input two-stage Miller follower drives OUT into 5 pF and 50 kOhm. One LSB is
 4.6875 mV and code k ideally gives 0.2 V + k LSB. A test mode (TEST high) parks the follower and routes
-the tree node to ATEST, so a tester can measure the string apart from the buffer.
+the tree node to ATEST, so a tester can measure the string apart from the buffer. PD powers the part
+down: the follower parks, the string is cut at both ends and the ATEST path opens, whatever TEST is.
 
 The follower's input stage hands its tail current from the P pair to the N pair over a window of some
 230 mV of input, set by VSW, so the offset step between the two pairs spreads over many codes instead
@@ -14,23 +15,23 @@ simulates its extracted netlist.
 ## Block diagram
 
 ```
- VREFH ─┐                                           park (TEST)
-        │ T0..T255            TN                        │
-   gs_string ═══════▶ gs_tree ──┬──────────────▶ gs_buffer ──┬──▶ OUT (5 pF ‖ 50 kOhm)
-        │                ▲      │                  ▲  ▲      │
- VREFL ─┘       D0..D7 ──┘      └──▶ gs_atest ◀────┼──┼──────┘ guard follows OUT
-                                        │          │  └── INN (OUT→INN drawn in the top level)
- TEST ──────────────────────────────────┴──▶ ATEST │
- IBIAS 5 uA ──▶ gs_bias ── VBN VBP VCN VCP VSW ────┘
+ VREFH ─[PD switch]─┐                               PARK = TEST or PD, from gs_bias
+                    │ SB, T1..T255   TN                 │
+               gs_string ═══▶ gs_tree ──┬──────────▶ gs_buffer ──┬──▶ OUT (5 pF ‖ 50 kOhm)
+                    │            ▲      │              ▲  ▲      │
+ VREFL ─[PD switch]─┘  D0..D7 ───┘      └──▶ gs_atest ◀┼──┼──────┘ guard follows OUT
+                                             │         │  └── INN (OUT→INN drawn in the top level)
+ TEST, PD ───────────────────────────────────┴─▶ ATEST │  (path closed for TEST and not PD)
+ IBIAS 5 uA ──▶ gs_bias ── VBN VBP VCN VCP VSW PARK ───┘
 ```
 
 | block | file | contents |
 |---|---|---|
-| gs_string | `spice/gs_string.spice` | 256 res_high_po units, one instance each, body to VSS (typed out by `spice/gen_string.tcl`) |
+| gs_string | `spice/gs_string.spice` | 256 res_high_po units, one instance each, body to VSS, and the power-down switches at both ends (typed out by `spice/gen_string.tcl`) |
 | gs_tree | `spice/gs_tree.spice` | 510 lvt transmission gates and the eight bit drivers (typed out by `spice/gen_tree.tcl`) |
 | gs_buffer | `spice/gs_buffer.spice`, `layout/gs_buffer.tcl` | complementary lvt pairs with tail handover, folded cascode, Miller output stage, park switches; drawn in Magic |
-| gs_bias | `spice/gs_bias.spice` | mirrors of the 5 uA bench current, cascode gates, VSW divider |
-| gs_atest | `spice/gs_atest.spice` | T-switch from TN to ATEST with a guard held at OUT, break-before-make drivers |
+| gs_bias | `spice/gs_bias.spice` | mirrors of the 5 uA bench current, cascode gates, VSW divider, PARK = TEST or PD |
+| gs_atest | `spice/gs_atest.spice` | T-switch from TN to ATEST with a guard held at OUT, break-before-make drivers, closed for TEST and not PD |
 | gulch_string | `spice/gulch_string.spice` | top level: the five blocks and the OUT to INN wire |
 
 ## Pins
@@ -42,6 +43,7 @@ simulates its extracted netlist.
 | IBIAS | analog in | 5 uA into the pin | bias current, from its own supply |
 | D0..D7 | digital in | 1.8 V CMOS | code, D7 the MSB |
 | TEST | digital in | 1.8 V CMOS | high: follower parked, TN routed to ATEST |
+| PD | digital in | 1.8 V CMOS | high: power-down, follower parked, string cut, ATEST path open; wins over TEST |
 | OUT | analog out | 0.2 to 1.4 V | buffered output |
 | ATEST | analog inout | 0.2 to 1.4 V | tree node in test mode, held at 0 V by the tester in normal mode |
 

@@ -12,6 +12,8 @@ apart from the buffer, and a code-ramp sequencer for the tester.
 - One supply, 1.62 to 1.98 V, -40 to 125 C; about 115 uA at tt.
 - TEST parks the follower and routes the tree node to ATEST; the sequencer (SystemVerilog) ramps the
   code with a STROBE a code for the tester.
+- PD powers the part down: under 0.5 uA from VDD at every corner, the string cut at both ends, and
+  back within 0.5 LSB in under 1.5 us.
 
 Every figure below names its run and its tag: **model** (the Verilog-A model), **schematic** (SPICE
 netlists with junction areas and estimated wire loads), or **extracted buffer** (the follower's drawn
@@ -24,11 +26,12 @@ throughout (sky130A, ngspice 45).
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | also the substrate |
-| VREFH | analog in | top of the string, 1.4 V; the string draws about 9 uA (130 kOhm at tt) |
-| VREFL | analog in | bottom of the string, 0.2 V; tap 0 |
+| VREFH | analog in | top of the string, 1.4 V, through a PMOS switch; the string draws about 9 uA (130 kOhm at tt), nothing in power-down |
+| VREFL | analog in | bottom of the string, 0.2 V, through an NMOS switch, on which tap 0 sits |
 | IBIAS | analog in | 5 uA into the pin from its own supply |
 | D0..D7 | digital in | code, D7 the MSB; 1.8 V CMOS levels (switching near VDD/2) |
 | TEST | digital in | high: follower parked (OUT pulled to VSS, tails and output stage off), tree node to ATEST |
+| PD | digital in | high: power-down (Modes below); PD wins over TEST |
 | OUT | analog out | buffered output, 0.2 to 1.4 V, into up to 5 pF and down to 50 kOhm |
 | ATEST | analog in/out | tree node in test mode; in normal mode the off T-switch isolates it (the tester holds it at 0 V) |
 
@@ -130,6 +133,50 @@ project row settling_steps in the table.
 Loop gain and phase of the follower with 1.4 V in and 5 pF alone (`loop` bench, extracted buffer, same
 run): phase margin 73.1 deg at tt and 63.1 deg at ff_hot, unity gain near 11 to 13 MHz.
 
+## Modes and power-down
+
+| PD | TEST | follower | OUT | ATEST path | string | VDD current |
+|---|---|---|---|---|---|---|
+| 0 | 0 | on | driven, 0.2 to 1.4 V | open; its guard holds the switch's middle at OUT | on | 115 uA at tt, code 255 (row idd) |
+| 0 | 1 | parked | pulled to VSS | TN to ATEST | on | not read by a bench |
+| 1 | 0 or 1 | parked | pulled to VSS | open | cut at VREFL and at VREFH | at most 0.47 uA (below) |
+
+PD wins over TEST. In power-down the bias lines are grounded or held at VDD (VBN and VCN low, VBP and
+VCP at VDD), VSW's divider is cut, the tree's drivers hold their levels, and the 5 uA on IBIAS still
+flows into the pin's NMOS diode, from its own supply. The string and tree float down towards VSS.
+PD may change at any time, with or without a code change; OUT is back within 0.5 LSB of its code
+within the wake time below.
+
+The `pd` bench (whole DAC, extracted buffer; `signoff sim signoff/gulch_string.toml pd`, commit
+"Power-down leakage: logic PMOS off L = 0.15 um ...") holds PD high at code 255 for two 6 us holds,
+TEST low and then high, and averages each current over the last 2 us of each hold; then PD falls at
+codes 0, 128 and 255, and each wake is timed from PD's edge to OUT's last exit from a band of 0.5 LSB
+round its final level. The worse of the two holds, and the slowest of the three wakes:
+
+| figure | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|---|---|
+| VDD current in power-down | pd_idd | at most 2 | 0.0017 | 0.0011 | 0.037 | 0.0015 | 0.470 | uA |
+| current at VREFH, its size | pd_iref | at most 10 | 0.0097 | 0.0053 | 0.98 | 0.014 | 1.77 | nA |
+| current into ATEST's 0 V source | pd_atest | at most 1 | 0.011 | 0.0097 | 0.047 | 0.012 | 0.049 | nA |
+| PD falling to OUT within 0.5 LSB | pd_wake | at most 2 | 1.07 | 1.37 | 1.16 | 1.14 | 0.83 | us |
+
+At ff_hot about 0.41 uA of the 0.47 uA is the follower's drawn core, whose park inverter keeps a PMOS
+at L = 0.15 um (design notes, Power-down).
+
+The `startup` bench (extracted buffer, same circuits) ramps VDD and the references from 0 in 1 us and
+brings the 5 uA on at 2 us, then leaves the modes in the orders below; each case is timed from the
+edge that ends it, and its level over the last 1 us of the 30 us run is held against the code's ideal (row startup_level,
+at most 12 mV: 1.61 mV at worst, ff_hot, code 0). Time to 0.5 LSB, us:
+
+| case | code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| power-up, TEST and PD low, from IBIAS's arrival | worst of 0, 128, 255 | 0.75 | 1.13 | 0.75 | 0.72 | 0.58 |
+| power-up with TEST high, then TEST low | worst of 0, 128, 255 | 1.08 | 1.44 | 1.06 | 1.04 | 0.76 |
+| power-up with PD high, then PD low | 255 | 1.08 | 1.41 | 1.06 | 1.04 | 0.77 |
+| PD and TEST high; TEST low, then PD low | 128 | 1.08 | 1.44 | 1.09 | 0.98 | 0.83 |
+| PD and TEST high; PD low, then TEST low | 0 | 0.88 | 1.20 | 0.90 | 0.83 | 0.66 |
+| PD rising on the code change 127 to 128, then PD low | 128 | 1.15 | 1.46 | 1.19 | 0.99 | 0.84 |
+
 ## Test mode
 
 With TEST high the follower is parked and the tree node reaches ATEST through a T-switch whose guard
@@ -175,7 +222,7 @@ The model's parameters, each from a block bench at the corner (`benches/model.tc
 | bandwidth | small-signal corner of the output node | a 4 LSB step, settling time matched |
 | slew_rise, slew_fall | bound of the output node's charging current | 0 to 255 and back, settling time matched |
 | rstring | VREFH to VREFL | the string's reference current |
-| rtest, rout, ropen, rbias | test path, output, ATEST in normal mode, IBIAS pin | fixed, not fitted |
+| rtest, rout, ropen, rbias | test path, output, ATEST in normal mode and the string and ATEST in power-down, IBIAS pin | fixed, not fitted |
 
 ## Limitations
 

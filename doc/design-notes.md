@@ -345,3 +345,69 @@ the planted string fault, which reruns model_records at the five corners.
   against 14), and the wall time is set by that chain of ff_cold runs and the planted string fault's
   rerun of model_records after the spec group. The model bench's time-out of 45 minutes is close;
   the CI time stays far over the specification's aim, and is an open item.
+
+## Power-down
+
+PD parks the follower, cuts the string and opens the ATEST path (the architecture, Step 4). The
+first cut took PARK = TEST or PD from a NOR and an inverter in gs_bias, fed TEST and not PD into
+the ATEST switch's break-before-make pair, and cut the string at its foot with 12 NMOS of 5/0.15
+between SB and VREFL. The `pd` bench holds PD high at code 255 for two 6 us holds, TEST low and then
+high, and averages the currents of VDD, VREFH and ATEST's 0 V source over the last 2 us of each;
+then PD falls three times, at codes 0, 128 and 255.
+
+**PARK from gs_bias, not from the follower.** The drawn follower takes one park line and makes its
+own complement. Making `TEST or PD` inside it would have added a gate to the signed-off layout; made
+in gs_bias, which already cuts the bias lines on the same signal, the follower keeps its devices and
+only its park label was renamed (TEST to PARK, `layout/gs_buffer.tcl`).
+
+**VDD current 20 uA at ff_hot.** The first run read 20.1 uA in power-down at ff_hot against the 2 uA
+row (0.31 uA at ss_hot, 0.019 uA at tt; `signoff sim ... pd`, extracted buffer). A zero-volt source in
+each block's supply put 18.9 uA in the tree, 0.54 uA in gs_atest, 0.42 uA in the follower, 0.24 uA
+in gs_bias and 0.22 uA in the foot switch's inverter. In every case it is an off pfet_01v8 at
+L = 0.15 um across VDD: at ff, 125 C and 1.98 V the kit's model leaks about 220 nA a micrometre of
+width there, against 8 nA at L = 0.18 um, 1.2 nA at 0.2 um and 0.03 nA at 0.25 um (one device of
+W = 1 um at V_GS = 0; the NMOS at 0.15 um leaks 0.2 nA). The tree's bit drivers hold about 90 um of
+such PMOS off in any state. The plan's hand estimate of 1.5 uA had counted the drivers' widths at a
+far lower leakage. We moved the logic PMOS to L = 0.2 um and 1.5 times their width, which keeps
+their drive (91 against 135 uA/um at ss, 125 C), in the tree's drivers (`spice/gen_tree.tcl`, P/N
+3.75) and in gs_atest, and to L = 0.25 um in the park logic of gs_bias and the string's switch
+drivers, where speed does not matter. The follower's own park inverter keeps its PMOS at 0.15 um
+(0.22 uA at ff_hot), as the layout is signed off. VDD current in power-down is now 0.47 uA at ff_hot,
+of which an operating point in power-down puts 0.41 uA in the follower, 0.05 uA in the tree and
+0.03 uA in the rest.
+The break-before-make gap at ff_cold reads 7.87 ns (`tedge`, 7.6 ns before), the supply current at
+tt 115.08 uA (`supply`), and the settling at ss_hot 337 ns for 0 to 255 and 660 ns for the slowest
+step (`settle`), as before.
+
+**VREFH current 57 nA.** Cut at the foot alone, the string floats up to VREFH, and so do the tree's
+nodes. The pd bench read 57.3 nA from VREFH at ff_hot and 48.0 nA at ss_hot, against the 10 nA row.
+The foot switch hardly leaks (its gate at 0 V sits 0.2 V below its source at VREFL); the current is
+the tree's NMOS drain junctions, about 1,400 um² of n+ diffusion on nodes at 1.4 V, some 55 nA to
+the substrate at 125 C, and the ATEST switch's series gate from TN. No width of the foot switch
+changes that. We cut the string at VREFH as well, with a PMOS of 24 x 10/0.15 between VREFH and the
+string's top ST: it has V_SG = 1.4 V from VREFH whatever the supply, 27 ohm at ss, -40 C, which
+drops 0.43 mV (0.09 LSB) at the widened string's 16 uA, and in power-down its gate at VDD holds it at
+V_SG <= -0.22 V. The string and tree then float down to some 14 mV at ff_hot, where the tree's
+junctions hold them (an operating point of the pd deck in power-down), and VREFH takes in 1.77 nA,
+the top switch's source junction to its n-well at VDD; the row holds the current's size, either
+way. The two drops are an offset and gain error that cancel at mid-scale.
+
+**Foot switch for the widened string.** 12 x 5/0.15 reads 23.4 ohm at ss_hot in an operating point at
+16 uA (15.3 ohm at ss_cold, 16.6 at ff_hot): 0.37 mV, 0.08 LSB, inside the 0.1 LSB that the
+architecture gives it.
+
+**The start-up bench altered the harness's sources.** It reset the deck for each case and then
+turned the fixture's DC sources into ramps with `alter`. The bench now includes the blocks and
+`benches/dac_load.inc` (the DAC and its load, which `dac_fixture.inc` now includes after its DC
+sources) and ramps its own supplies, references and bias current. Its ten cases are set from lists
+in the constants' plot: ngspice does not expand `$&list[$&n]`, so each case first copies its entries
+into plain vectors and then calls alterparam with them.
+
+**Where it stands.** At the five corners (`signoff sim ... pd -j 2`, extracted buffer): VDD current in
+power-down 0.47 uA at worst (ff_hot), VREFH 1.77 nA (ff_hot), ATEST's source 0.049 nA (ff_hot), and the
+wake to within 0.5 LSB 1.37 us at worst (ss_cold, code 255). The start-up bench's ten cases take
+1.46 us at worst (ss_cold, PD rising on the major carry) and end 1.61 mV from the ideal at worst
+(ff_hot, code 0). The model (`model/gs_dac.va`) parks OUT for TEST or PD, opens the ATEST path and
+the string in power-down; a deck of the compiled model read OUT at 0.8 V, then 0 V with 6.9 uA into
+ATEST at 0.5 V for TEST, then 0 V with 0.3 pA at ATEST and 1.2 pA at VREFH for PD with TEST high and
+with TEST low, then 0.8 V again.

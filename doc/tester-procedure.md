@@ -16,6 +16,7 @@ code has settled at ATEST.
 | CLK | 10 MHz, the sequencer's bench clock |
 | RST_N | high during the test (a low level resets the sequencer: D = 0, STROBE and DONE low) |
 | TEST | high for the whole ramp; it is synchronised by two flip-flops, so the ramp starts on the third rising CLK edge after TEST rises |
+| PD | low for the whole ramp: PD high opens the ATEST path whatever TEST is, and ATEST then reads nothing |
 | HOLD[3:0] | hold length, 64 x 2^HOLD clocks a code (0 gives 6.4 us); read once, when the ramp starts |
 | D_IN[7:0] | not used in test mode |
 | STROBE | the tester samples ATEST while STROBE is high |
@@ -42,6 +43,20 @@ Test time at HOLD = 0: (7 + 256) holds of 6.4 us, plus three clocks, about 1.68 
 HOLD = 0 is the setting for a 20 pF load: a code step of one LSB settles for 6.4 us, some 3.5 time
 constants at the slow and hot corner, to within about 0.03 LSB. A tester with more capacitance on
 ATEST raises HOLD by one for each doubling of it.
+
+## PD during tests
+
+PD is held low during every test of the part: the test-mode ramp above, and every measurement of
+OUT with TEST low. A power-down test, where a test plan wants one, is its own step, before or after
+the others:
+
+1. With the supplies, references and the 5 uA on IBIAS applied as above, ATEST held at 0 V and any
+   code on D, raise PD (TEST low or high: PD wins). OUT falls to VSS, the ATEST path opens and the
+   string is cut at both ends.
+2. Wait at least 10 us, then read the current of the VDD supply (at most 2 uA), of the VREFH
+   reference (at most 10 nA) and of ATEST's 0 V source (at most 1 nA). The 5 uA on IBIAS still flows
+   into the pin and is not VDD's.
+3. Lower PD. Wait at least 2 us before reading OUT, or before raising TEST for the ramp.
 
 ## From the samples to the string's linearity
 
