@@ -59,8 +59,32 @@ proc inverter {out name in output nw pw} {
     device $out XP$name $output $in VDD VDD pfet_01v8 $pw 0.15
 }
 
+# static CMOS XOR: complements from two inverters, then (A and B) or (A' and B')
+# pulling down, (A and B') or (A' and B) pulling up; stacks of two at twice the width
+proc xor {out name a b output} {
+    inverter $out ${name}A $a ${name}AB 0.42 1.05
+    inverter $out ${name}B $b ${name}BB 0.42 1.05
+    device $out XN${name}1 $output $a ${name}N1 VSS nfet_01v8 0.84 0.15
+    device $out XN${name}2 ${name}N1 $b VSS VSS nfet_01v8 0.84 0.15
+    device $out XN${name}3 $output ${name}AB ${name}N2 VSS nfet_01v8 0.84 0.15
+    device $out XN${name}4 ${name}N2 ${name}BB VSS VSS nfet_01v8 0.84 0.15
+    device $out XP${name}1 ${name}P1 $a VDD VDD pfet_01v8 2.1 0.15
+    device $out XP${name}2 $output ${name}BB ${name}P1 VDD pfet_01v8 2.1 0.15
+    device $out XP${name}3 ${name}P2 ${name}AB VDD VDD pfet_01v8 2.1 0.15
+    device $out XP${name}4 $output $b ${name}P2 VDD pfet_01v8 2.1 0.15
+}
+
+# code k's leaf in the reflected tree: the leaves run in Gray order
+proc gray {k} {
+    return [expr {$k ^ ($k >> 1)}]
+}
+
+# leaf p holds the tap whose Gray code is p
 proc node {level index} {
-    if {$level == 0} { return T$index }
+    if {$level == 0} {
+        for {set k 0} {[gray $k] != $index} {incr k} {}
+        return T$k
+    }
     if {$level == 8} { return TN }
     return N${level}_$index
 }
@@ -85,10 +109,15 @@ foreach {level nfinal load} $drivers {
     set nmiddle [expr {max(0.42, $nfinal / 4.0)}]
     set pmiddle [expr {$pratio * $nmiddle}]
     puts $out ""
-    puts $out "* bit $level, lines load [num $load] pF each"
-    inverter $out FRONT$level D$level FB$level 0.42 1.05
-    device $out XNPASS$level D$level VDD F$level VSS nfet_01v8 0.42 0.15
-    device $out XPPASS$level D$level VSS F$level VDD pfet_01v8 1.05 0.15
+    puts $out "* level $level, lines load [num $load] pF each"
+    if {$level < 7} {
+        xor $out XOR$level D$level D[expr {$level + 1}] G$level
+    } else {
+        xor $out XOR$level D$level VSS G$level
+    }
+    inverter $out FRONT$level G$level FB$level 0.42 1.05
+    device $out XNPASS$level G$level VDD F$level VSS nfet_01v8 0.42 0.15
+    device $out XPPASS$level G$level VSS F$level VDD pfet_01v8 1.05 0.15
     foreach {name in} [list TRUE FB$level COMPLEMENT F$level] {
         set line [expr {$name eq "TRUE" ? "SEL$level" : "SELB$level"}]
         inverter $out ${name}A$level $in ${line}_A 0.42 1.05

@@ -1,0 +1,50 @@
+glitch measure: the same glitches in reverse, the largest peak first and the largest area last
+* The codes run as in the glitch bench, and the glitches of glitch_steps.sp come in
+* the other order, each again wholly outside its step's band:
+*   127 to 128: above the new level, 6 LSB, 5 ns: 0.3823 nV*s
+*   128 to 127: a clean step, no area
+*   63 to 64: above the new level, 2 LSB, 20 ns: 0.5097 nV*s
+*   64 to 63: below the new level, 5 LSB, 10 ns: 0.6371 nV*s
+*   191 to 192: below the old level, 1.5 LSB, 50 ns, then the step 1 us later: 0.9556 nV*s
+*   192 to 191: above the old level, 3 LSB, 40 ns, then the step 1 us later: 1.5290 nV*s
+* The steps that only set a code up follow their edge by 1 ns, as OUT follows the pins.
+.param lsb = {1.2/256}
+.func level(c) {0.2 + c*lsb}
+.func alpha(t0, a, tau) {a*lsb * u(time - t0) * (time - t0)/tau * exp(1 - (time - t0)/tau)}
+.func step(t0, c0, c1) {u(time - t0) * (level(c1) - level(c0))}
+BOUT OUT 0 V = {level(127)}
++ + step(2u, 127, 128) + alpha(2u, 6, 5n)
++ + step(4u, 128, 127)
++ + step(6.001u, 127, 63)
++ + step(8u, 63, 64) + alpha(8u, 2, 20n)
++ + step(10u, 64, 63) - alpha(10u, 5, 10n)
++ + step(12.001u, 63, 191)
++ + step(15u, 191, 192) - alpha(14u, 1.5, 50n)
++ + step(17u, 192, 191) + alpha(16u, 3, 40n)
+ROUT OUT 0 1k
+
+.control
+tran 0.1n 18u 0 0.5n
+compose edges values 2e-6 4e-6 8e-6 10e-6 14e-6 16e-6
+compose codes_from values 127 128 63 64 191 192
+compose codes_to values 128 127 64 63 192 191
+let hold_s = 2e-6
+let lsb = 1.2 / 256
+set probe = out
+.endc
+.include "../../benches/glitch_measure.inc"
+.control
+let tol = 0.01
+let want = 1.5290
+set name = impulse_nvs
+.endc
+.include "check.inc"
+.control
+let want = 6
+set name = peak_lsb
+.endc
+.include "check.inc"
+.control
+echo "CASE DONE"
+.endc
+.end
