@@ -35,9 +35,11 @@ XB5 D5 0 code_steps k=5
 XB6 D6 0 code_steps k=6
 XB7 D7 0 code_steps k=7
 
-* MODE: TEST low, ATEST held at 0 V as a tester does
+* MODE: TEST and PD low, ATEST held at 0 V as a tester does
 VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
+VPD PDDRV 0 0
+RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
 * Gear integration, as in the settle bench: the trapezoidal rule rings by a
