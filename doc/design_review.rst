@@ -138,3 +138,25 @@ their input in a transient instead of a .dc sweep ..."), with the buffer core ex
        must lie inside the range where both hold 90 %
      - ``overlap`` at five corners
      - see R2; fixed in the bench, the window misses at ss_cold (pending)
+   * - R15
+     - INL over the string's mismatch: the model's records read 0.866 LSB at ff_hot against
+       1 LSB, with sigma(R_u) = 2.5 % on a res_high_po_1p41 unit at L = 1 um
+     - medium
+     - unit res_high_po_5p73 at L = 4 um, about 300 ohm, sigma(R_u) 0.62 %; the planted string
+       fault re-typed as the bottom unit left on the old device line
+     - ``signoff sim ... model_records`` at tt and ff_hot (ss_cold, ss_hot and ff_cold not run);
+       ``sweep`` and ``settle`` at tt and ss_hot; the fault on a patched copy at tt and ss_hot
+     - model_inl 0.282 LSB at ff_hot and 0.187 at tt, model_dnl 0.028 LSB (model); sweep DNL
+       0.0018 LSB, INL 0.108 LSB, 255 rising steps (ss_hot); settling 337 ns worst (ss_hot),
+       extracted buffer; the fault reads model_dnl 0.834 LSB (tt) and 0.787 LSB (ss_hot); shown
+   * - R16
+     - the major carry lifts OUT 16 LSB: 127 to 128 read 15.7 LSB and 7.01 nV*s above the band
+       at ss_cold on the binary tree (``glitch``, extracted buffer)
+     - high
+     - level i selected by D_i xor D_(i+1), leaves in Gray order (odd children mirrored), static
+       CMOS XORs ahead of the bit drivers; rows glitch_impulse (2 nV*s) and glitch_peak (4 LSB)
+     - ``signoff sim ... glitch`` at five corners, 127 to 128, 63 to 64, 191 to 192 and back;
+       ``sweep`` at tt; ``tree`` at ss_cold
+     - impulse 0.0060 nV*s worst (ff_hot), peak 0.124 LSB worst (ss_cold), extracted buffer;
+       255 rising steps at tt; tree path 26.44 kOhm and leakage 0.029 nA at ss_cold (schematic);
+       shown

@@ -100,10 +100,16 @@ puts $out ".subckt gs_tree D0 D1 D2 D3 D4 D5 D6 D7 TN VDD VSS [string trimright 
 
 puts $out ""
 puts $out "* BIT DRIVERS"
-puts $out "* Each bit feeds a minimum inverter (FB, inverted) and a minimum always-on pass gate (F, in phase),"
-puts $out "* then two identical three-inverter chains: FB to SEL (true), F to SELB (complement). The pass gate"
-puts $out "* stands in for the missing inversion at the front, where the edges are tens of ps, so the skew"
-puts $out "* left is that of two equal chains on equal loads. Regular Vt: full 1.62 V swing at the gates."
+puts $out "* Level i is selected by the Gray bit G_i = D_i xor D_(i+1), G7 = D7, so a unit code step switches"
+puts $out "* one level only. Each level's XOR makes G, which feeds a minimum inverter (FB, inverted) and a"
+puts $out "* minimum always-on pass gate (F, in phase), then two identical three-inverter chains: FB to SEL"
+puts $out "* (true), F to SELB (complement). The pass gate stands in for the missing inversion at the front,"
+puts $out "* where the edges are tens of ps, so the skew left is that of two equal chains on equal loads."
+puts $out "* Regular Vt: full 1.62 V swing at the gates."
+puts $out "* XOR: complements from two minimum inverters, stacks of two at twice the minimum width, so G"
+puts $out "* drives the front as a minimum inverter would. When D_i and D_(i+1) flip together (the carries)"
+puts $out "* G moves for some 100 ps while the complements catch up, at most 0.63 V at ff, -40 C, 1.98 V,"
+puts $out "* under the front inverter's threshold. G7 passes the same gate with VSS, for the same delay."
 foreach {level nfinal load} $drivers {
     set pfinal [expr {$pratio * $nfinal}]
     set nmiddle [expr {max(0.42, $nfinal / 4.0)}]
@@ -131,6 +137,8 @@ foreach {level nfinal load} $drivers {
 puts $out ""
 puts $out "* TRANSMISSION-GATE TREE"
 puts $out "* Level i joins children 2j (gated by SELBi) and 2j+1 (gated by SELi) into node j of level i+1."
+puts $out "* The leaves run in Gray order, leaf p holding the tap whose Gray code is p: every odd child is"
+puts $out "* mirrored, and every node always sits on the tap that the levels below it select."
 puts $out "* lvt at every level: regular Vt does not conduct at 0.8 V at ss, -40 C, 1.62 V. Widths are set"
 puts $out "* for R_on at mid-rail, lengths at the bins' minimum; off gates sit at V_GS <= -0.2 V, so their"
 puts $out "* leakage is mostly the drain junctions, which grow with W."

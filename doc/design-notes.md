@@ -345,3 +345,101 @@ the planted string fault, which reruns model_records at the five corners.
   against 14), and the wall time is set by that chain of ff_cold runs and the planted string fault's
   rerun of model_records after the spec group. The model bench's time-out of 45 minutes is close;
   the CI time stays far over the specification's aim, and is an open item.
+
+## String sized for INL over mismatch (R15)
+
+The model's records over 100 fixed-seed draws of the string read 0.866 LSB of endpoint INL at
+ff_hot (row model_inl, 1 LSB; CI run in the README). The unit was res_high_po_1p41 at L = 1 um,
+about 508 ohm at tt with sigma(R) of 2.5 %: in the kit's model (the generic res_high_po that all
+fixed-width bins call) the head's mismatch, 6.3 %/sqrt(W), on a 221 ohm head is most of it, and the
+body's 2.06 %/sqrt(WL) the rest. A string's INL over mismatch is a Brownian bridge with
+sigma_u sqrt(256)/2 at mid-scale, 0.2 LSB at 2.5 %.
+
+The unit is now res_high_po_5p73 at L = 4 um: body 241 ohm and heads 59 ohm at tt, about 300 ohm,
+with sigma(R) of 0.62 % (0.43 % of the body, 2.6 % of the heads). The kit's per-bin model of
+res_high_po_5p73 under libs.tech/ngspice (56.46 ohm a um of body, 68.05 ohm of contacts, 3.7 %/sqrt(WL)
+and 1 %) gives 294 ohm and 0.64 % at the same size; signoff simulates the combined models, whose
+fixed-width bins all call the generic res_high_po, and the figures here are those. The string reads 76.6 kOhm at tt
+(model_records' rstring_kohm), its mid-scale source resistance about 19 kOhm, and the references
+supply 15.7 uA. Figures with the extracted buffer, string and tree schematic:
+
+| run | corner | figure |
+|---|---|---|
+| `model_records` (model) | tt | model_dnl 0.0278 LSB, model_inl 0.187 LSB (0.70 on the old unit) |
+| `model_records` (model) | ff_hot | model_dnl 0.0284 LSB, model_inl 0.282 LSB (0.866 on the old unit) |
+| `sweep` | tt | DNL 0.00038 LSB, INL 0.0045 LSB, 255 rising steps |
+| `sweep` | ss_hot | DNL 0.0018 LSB, INL 0.108 LSB, 255 rising steps |
+| `settle` | tt | 0 to 255 and back 283 ns, worst step 283 ns |
+| `settle` | ss_hot | 0 to 255 and back 337 ns, worst step 337 ns (660 ns in the CI run) |
+
+The settle figures also carry the reflected tree below: the major carry 127 to 128 settles in
+17 ns at ss_hot (the settle bench's step line), against 581 ns on the binary tree in the design
+review's run, R13. model_records ran at tt and ff_hot only; ss_cold, ss_hot and ff_cold
+were not run on this string.
+
+The planted string fault (section "Planted string fault" above records its first form) was one
+unit at l = 3 um in place of 1 um. On the 4 um unit that slip would be some 0.2 LSB of DNL, inside
+the row. It is now the bottom unit XR0, which the generator types on its own line, left with the
+old unit's device line (res_high_po_1p41, l = 1 um, about 509 ohm) when the others were widened:
+about 1.7 times a unit, so code 1's step is some 1.7 LSB. On a patched copy (`make -B netlists`,
+then `signoff sim ... model_records --corner tt`) model_dnl read 0.834 LSB against 0.028 clean;
+every one of the 100 draws has its worst step at code 1, from 0.62 to 0.83 LSB (mean 0.70), so the
+least of them is past the 0.5 LSB row. model_inl read 0.846 LSB, inside its row. By hand the ratio
+of the two units' resistances moves by at most 1.5 % over the corners (the res corners and the
+body's temperature coefficient, the heads having none in the kit's model), lowest at ss_hot; the
+same patched copy there read model_dnl 0.787 LSB. ss_cold, ff_cold and ff_hot were not run with
+the fault.
+
+## Quiet major carry: a Gray-coded, reflected tree (R16)
+
+With level i of the tree selected by bit D_i, the major carry 127 to 128 switches the root onto the
+upper half's node, whose path still ends at tap 255 through the lower levels, and the path's nodes
+hold codes 255, 191, 159 ... 129. The glitch bench on that tree and the 1.41 um string, before the
+power-down ports (extracted buffer, string and tree schematic), read, at 127 to 128, 7.01 nV*s and 15.7 LSB above the band at ss_cold, and 5.59 nV*s and
+7.96 LSB at tt; the other carries 2.7 to 5.2 nV*s (rows glitch_impulse 2 nV*s and glitch_peak 4 LSB).
+
+Level i is now selected by the Gray bit G_i = D_i xor D_(i+1), G7 = D7, and the leaves run in Gray
+order: leaf p holds the tap whose Gray code is p, which is every odd child mirrored. A unit step
+changes one Gray bit, so one level switches, and the node it switches to already reaches the new
+tap through the unchanged lower levels. The XORs sit ahead of each bit's driver: complements from two minimum inverters,
+then (A and B) or (A' and B') pulling down and (A and B') or (A' and B) pulling up, stacks of two at
+twice the minimum width, so the gate drives the driver's front inverter and pass gate as a minimum
+inverter would. G7 goes through the same gate with its second input at VSS, so every level's select
+has the same delay from its pins. The true and complement chains behind are unchanged.
+
+Before any bench, a DC check (scratch deck, tt: the tree alone, tap k held at 0.2 V + k mV, TN
+unloaded, a .dc over the 256 codes) read TN within 0.26 mV of tap k at every code; with the leaves
+left in binary order under Gray selects the same check read 254 codes wrong. The sweep at tt then
+read 255 rising steps and DNL 0.00038 LSB, and the tree bench at ss_cold (whose leakage figure would
+read the whole tap difference at a misrouted code) 26.44 kOhm of path resistance (row tree_ron,
+40 kOhm; 26.4 before) and 0.029 nA of leakage (row tree_leak, 2 nA).
+
+Glitch bench (`signoff sim ... glitch`, -j 2, extracted buffer, string and tree schematic), worst of
+the six carries:
+
+| corner | impulse (nV*s) | peak (LSB) | worst step for the peak |
+|---|---|---|---|
+| tt | 0.0034 | 0.039 | 192 to 191 |
+| ss_cold | 0.0038 | 0.124 | 128 to 127 |
+| ss_hot | 0.00054 | 0.048 | 192 to 191 |
+| ff_cold | 0.0057 | 0.043 | 192 to 191 |
+| ff_hot | 0.0060 | 0.073 | 192 to 191 |
+
+The five runs took 15.2 CPU-minutes, about 3 minutes each.
+
+At the major carry D_i and D_(i+1) toggle together, and an XOR whose two inputs flip at once glitches
+while its input inverters catch up. Scratch copies of the glitch deck that save the tree's inner
+nodes read, at 127 to 128:
+
+| corner | G0 to G5 (held low) | G6 (held high) | SEL, SELB | TN above final, below start |
+|---|---|---|---|---|
+| ff_cold, 1.98 V | up to 0.59 to 0.63 V, about 100 ps above 0.2 V | down to 1.78 V | under 2 mV | 0.54, 0.77 LSB |
+| ss_cold, 1.62 V | up to 0.20 to 0.21 V | down to 1.57 V | under 3 mV | 0.44, 0.17 LSB |
+
+The front inverters do not switch at that, so the tree's gates never see the glitch; TN's own
+movement is the root gates' charge, and OUT left its band by 0.003 LSB (ff_cold) and 0.006 LSB
+(ss_cold) at that step.
+The margin rests on the pins switching together, as the bench's equal 1 kOhm drivers do. By hand,
+not run: a skew between D_i and D_(i+1) longer than the XOR's own delay, some 100 ps at ff_cold,
+puts a pulse about that long on G_i and switches level i for that time, so the code should reach
+the pins from one register, as the sequencer's does.
