@@ -109,6 +109,25 @@ Notes to the table:
 - The stretch rows are the project's own aims; transfer_gain and transfer_vos miss theirs at ff_hot
   (see Limitations).
 
+### DAC characteristics
+
+The figures every DAC datasheet gives, printed by the benches beside their rows: zero-code,
+full-scale and gain errors from the `sweep` (OUT at the end of each 2 us hold), supply rejection
+and output resistance from small signals on VDD and into OUT at code 128 (`psrr`), output noise at
+code 128 (`noise`), the glitch at the major carries (`glitch`), the spectrum of a coherent
+full-scale sine at 1 MHz updates (`spectrum`, the model's 1024 samples, 31 periods, and
+`spectrum_check`, 64 samples on transistors at tt), and the power-down current and wake (`pd`).
+Signed errors are printed as they fall; the least and greatest are over the corners.
+
+<!-- figures: typed out by doc/datasheet_table.py, do not edit by hand -->
+<!-- end of figures -->
+
+The kit's poly resistors are behavioural and make no noise in ngspice's .noise, so the `noise`
+bench puts the string's thermal noise back with a stand-in at tap 128 (4kT/R with R the string's
+source resistance there); the follower's nulling resistor and the bias divider stay silent, and
+the noise figures omit them. The noise is an estimate from .noise, as ngspice's devices are silent
+in a transient.
+
 ## Transfer and linearity
 
 ![DNL](plots/gulch_string_dnl.png)
@@ -187,7 +206,7 @@ Sequencer timing (10 MHz clock, L = 64 x 2^HOLD clocks, 6.4 us at HOLD = 0):
 
 | event | timing |
 |---|---|
-| TEST to ramp start | two-flop synchroniser; the ramp starts on the third rising CLK edge after TEST rises, at code 0 |
+| TEST to ramp start | two-flop synchroniser; the ramp starts on the third rising CLK edge after TEST rises, at code 0, with the HOLD that was set while TEST was low |
 | code 0 | held 8 L; one STROBE, at the end of the eighth hold; none in the first seven |
 | codes 1 to 255 | held L each, one STROBE each |
 | STROBE | high for the second-last clock of each hold; the tester samples on its rising edge |

@@ -17,7 +17,7 @@ code has settled at ATEST.
 | RST_N | high during the test (a low level resets the sequencer: D = 0, STROBE and DONE low) |
 | TEST | high for the whole ramp; it is synchronised by two flip-flops, so the ramp starts on the third rising CLK edge after TEST rises |
 | PD | low for the whole ramp: PD high opens the ATEST path whatever TEST is, and ATEST then reads nothing |
-| HOLD[3:0] | hold length, 64 x 2^HOLD clocks a code (0 gives 6.4 us); read once, when the ramp starts |
+| HOLD[3:0] | hold length, 64 x 2^HOLD clocks a code (0 gives 6.4 us); taken on every clock while TEST is low and kept through the ramp, so it must be set before TEST rises |
 | D_IN[7:0] | not used in test mode |
 | STROBE | the tester samples ATEST while STROBE is high |
 | DONE | high after the 256th STROBE, until TEST falls |
