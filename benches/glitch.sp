@@ -44,12 +44,15 @@ VATEST ATEST 0 0
 
 * Gear integration, as in the settle bench: the trapezoidal rule rings by a
 * fraction of an LSB round a settled level, which would add area outside a band
-* one LSB wide. The 2 ns step limit resolves glitches of some 10 ns.
+* one LSB wide. The 5 ns step limit resolves glitches of some 10 ns; the spike that the
+* XORs leave at a carry is narrower, and its peak at ss_cold read 0.090 LSB at 5 ns against
+* 0.130 at 2 ns and 0.143 at 1 ns (impulse 0.0039, 0.0039 and 0.0042 nV*s), at 40 % of
+* the 2 ns run's time.
 .option method=gear
 
 .control
 save v(out) v(vrefh) v(vrefl)
-tran 0.1n 18u 0 2n
+tran 0.1n 18u 0 5n
 compose edges values 2e-6 4e-6 8e-6 10e-6 14e-6 16e-6
 compose codes_from values 127 128 63 64 191 192
 compose codes_to values 128 127 64 63 192 191
