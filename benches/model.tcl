@@ -30,11 +30,10 @@ set lsb [expr {($vrefh - $vrefl) / 256.0}]
 cd $run
 
 # SIMULATOR
-# Each deck runs in its own ngspice on one thread. A deck has passed when it
-# echoes DECK DONE, its log holds no error and it wrote every table it owes.
-set spiceinit [open .spiceinit w]
-puts $spiceinit "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\nset nobreak"
-close $spiceinit
+# Each deck runs in its own ngspice with signoff's start-up settings (one thread,
+# HSPICE mode); the transient decks add nobreak in their .control. A deck has
+# passed when it echoes DECK DONE, its log holds no error and it wrote every table
+# it owes.
 
 proc run_deck {name text tables} {
     set channel [open $name.sp w]
@@ -123,54 +122,83 @@ proc deck_top {title {cells 1}} {
 }
 
 # FIT: STRING AND TREE
-# The tap that TN reaches at each code, from a counter that holds each code 1 us;
-# the path settles in some 100 ns. The reference current gives the string's
-# resistance.
+# Operating points of the string and tree at a few codes: each gives all the taps
+# under the tree's load and TN, whose distance from the selected tap is the
+# tree's leakage through the path (tap_errors). Both ends, both sides of the major
+# carry, and every 16th code between; the reference current at code 0 gives the
+# string's resistance.
+set fit_codes {0 1 16 32 48 64 80 96 112 127 128 129 144 160 176 192 208 224 240 254 255}
+set tap0_node vrefl
+
 proc fit_string {} {
-    set hold 1e-6
-    set stop [expr {256 * $hold}]
-    set text "[deck_top {gulch-string model: string and tree tap errors}]
-.include \"$::root/benches/code_counter.inc\"
+    set text "[deck_top {gulch-string model: string and tree at DC}]
+.include \"$::root/benches/code_bits.inc\"
 .include \"$::root/benches/model_string.inc\"
 
-XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=$hold
+VCODE CODE 0 0
+XCODE CODE D0 D1 D2 D3 D4 D5 D6 D7 0 code_bits
 
-* Gear and KLU as in the sweep; only the settled end of each hold is read.
-.option method=gear trtol=200 klu
+* as in the tree bench: gmin stepping in steps of 3 where Newton alone fails at ff_cold
+.option gminfactor=3
 
 .control
-save v(tn) i(vrefh)
-tran 10n $stop 0 100n
-meas tran reference avg i(vrefh) from=0.5e-6 to=0.98e-6
-print reference > reference.txt
-let hold_s = $hold
-set probe = tn
-.endc
-.include \"$::root/benches/sample_codes.inc\"
-.control
-set source = \$curplot
-setplot new
-let tn = {\$source}.vout
-print tn > taps.txt
+foreach code $::fit_codes
+  alter vcode dc = \$code
+  op
+  print all > op_\$code
+  destroy all
+end
 echo \"DECK DONE\"
 .endc
 .end"
-    run_deck string $text {taps.txt reference.txt}
+    set tables {}
+    foreach code $::fit_codes { lappend tables op_$code }
+    run_deck string $text $tables
 
-    set taps [dict get [table taps.txt tn] tn]
-    if {[llength $taps] != 256} {
-        fail "string: [llength $taps] taps read, not 256"
+    set samples {}
+    foreach code $::fit_codes {
+        set channel [open op_$code]
+        set found [dict create]
+        foreach line [split [read $channel] "\n"] {
+            if {[regexp {^(\S+) = (\S+)\s*$} $line -> name value]} {
+                dict set found [string tolower $name] $value
+            }
+        }
+        close $channel
+        set names [list $::tap0_node]
+        for {set k 1} {$k < 256} {incr k} { lappend names t$k }
+        set taps {}
+        foreach name $names {
+            if {![dict exists $found $name]} {
+                fail "string: no voltage of $name at code $code"
+            }
+            lappend taps [dict get $found $name]
+        }
+        if {![dict exists $found tn]} {
+            fail "string: no voltage of tn at code $code"
+        }
+        dict set samples $code [list [dict get $found tn] $taps]
+        if {$code == 0} {
+            if {![dict exists $found vrefh#branch]} {
+                fail "string: no current of vrefh at code 0"
+            }
+            set current [expr {abs([dict get $found vrefh#branch])}]
+        }
     }
-    set parameters {}
-    set code 0
-    foreach tap $taps {
-        dict set parameters e$code [expr {($tap - $::vrefl) / $::lsb - $code}]
-        incr code
+    if {[catch {tap_errors $samples $::vrefl $::lsb} errors]} {
+        fail "string: $errors"
     }
-    set current [expr {abs([read_scalar reference.txt reference])}]
     if {$current <= 0} {
         fail "string: no reference current"
     }
+    set channel [open tap_errors.txt w]
+    set code 0
+    foreach error $errors {
+        puts $channel "$code [format %.6g $error]"
+        dict set parameters e$code $error
+        incr code
+    }
+    close $channel
     dict set parameters rstring [expr {($::vrefh - $::vrefl) / $current}]
     return $parameters
 }
@@ -205,6 +233,7 @@ VIN IN 0 [staircase $hold]
 .option method=gear trtol=200 klu
 
 .control
+set nobreak
 save v(in) v(out)
 tran 10n [expr {256 * $hold}] 0 100n
 let hold_s = $hold
@@ -252,6 +281,7 @@ VIN IN 0 PWL(0 $middle 1u $middle 1.001u $small 3u $small 3.001u $low
 .option method=gear
 
 .control
+set nobreak
 save v(out)
 tran 1n 9u 0 2n
 print v(out) > steps.txt
@@ -341,6 +371,7 @@ RLOADMODEL OUTMODEL 0 50k
 .option method=gear trtol=200 klu
 
 .control
+set nobreak
 pre_osdi $library
 save v(out) v(outmodel)
 tran 10n 512u 0 100n
@@ -513,6 +544,7 @@ IBIAS VDD IBIAS 5u
 CLOAD OUT 0 5p
 RLOAD OUT 0 50k
 .control
+set nobreak
 pre_osdi $library
 tran 1n 3.6u 0 1n
 print v(out) > step.txt

@@ -175,6 +175,56 @@ proc deviation {model transistors lsb} {
     return [list $worst $worst_code]
 }
 
+# TAP ERRORS
+# Tap errors in LSB of all 256 codes from operating points of the string and tree
+# at a few codes. samples maps each sampled code c to {tn taps}: TN and the 256 tap
+# voltages (tap 0 first) in that operating point. A code k takes its tap voltage
+# from the nearest sampled code's point and the path's drop TN - tap, the tree's
+# leakage through the path, interpolated between the sampled codes on either
+# side. Codes 0 and 255 must be sampled.
+proc tap_errors {samples vrefl lsb} {
+    if {$lsb <= 0} {
+        error "an LSB of $lsb V"
+    }
+    set codes [lsort -integer [dict keys $samples]]
+    if {[lindex $codes 0] != 0 || [lindex $codes end] != 255} {
+        error "the sampled codes run from [lindex $codes 0] to [lindex $codes end], not 0 to 255"
+    }
+    set drops {}
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+            error "no code $code"
+        }
+        lassign [dict get $samples $code] tn taps
+        require_length $taps 256 "the taps at code $code"
+        foreach value [concat [list $tn] $taps] {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "code $code holds '$value'"
+            }
+        }
+        dict set drops $code [expr {$tn - [lindex $taps $code]}]
+    }
+    set errors {}
+    set low 0
+    set index 0
+    for {set k 0} {$k < 256} {incr k} {
+        while {[lindex $codes [expr {$index + 1}]] ne {} && [lindex $codes [expr {$index + 1}]] <= $k} {
+            incr index
+        }
+        set low [lindex $codes $index]
+        set high [expr {$k == $low ? $low : [lindex $codes [expr {$index + 1}]]}]
+        set near [expr {$k - $low <= $high - $k ? $low : $high}]
+        set drop_low [dict get $drops $low]
+        set drop_high [dict get $drops $high]
+        set drop [expr {$high == $low ? $drop_low
+                        : $drop_low + ($drop_high - $drop_low) * ($k - $low) / double($high - $low)}]
+        set tap [lindex [dict get $samples $near] 1 $k]
+        lappend errors [expr {($tap + $drop - $vrefl) / $lsb - $k}]
+    }
+    return $errors
+}
+
 # Endpoint |DNL| and |INL| in LSB, the worst over the codes.
 proc linearity {values} {
     require_length $values 256 "the transfer"
