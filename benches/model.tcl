@@ -124,11 +124,13 @@ proc deck_top {title {cells 1}} {
 # FIT: STRING AND TREE
 # Operating points of the string and tree at a few codes: each gives all the taps
 # under the tree's load and TN, whose distance from the selected tap is the
-# tree's leakage through the path (tap_errors). Both ends, both sides of the major
-# carry, and every 16th code between; the reference current at code 0 gives the
+# tree's leakage through the path (tap_errors). Every 8th code, both ends and both
+# sides of the major carry: at ff_hot these read within 0.005 LSB of all 256
+# points, every 16th code within 0.011. The reference current at code 0 gives the
 # string's resistance.
-set fit_codes {0 1 16 32 48 64 80 96 112 127 128 129 144 160 176 192 208 224 240 254 255}
-set tap0_node vrefl
+set fit_codes {0 1 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127 128 129 136 144
+               152 160 168 176 184 192 200 208 216 224 232 240 248 254 255}
+set tap0_node sb
 
 proc fit_string {} {
     set text "[deck_top {gulch-string model: string and tree at DC}]
@@ -142,7 +144,7 @@ XCODE CODE D0 D1 D2 D3 D4 D5 D6 D7 0 code_bits
 .option gminfactor=3
 
 .control
-foreach code $::fit_codes
+foreach code [join $::fit_codes]
   alter vcode dc = \$code
   op
   print all > op_\$code

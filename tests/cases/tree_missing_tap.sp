@@ -14,8 +14,7 @@ VTAP5 T5 0 {0.2 + 5*lsb}
 VT6 T6 0 {0.2 + 6*lsb}
 VT7 T7 0 {0.2 + 7*lsb}
 VCODE CODE 0 0
-VOFFSET OFFSET 0 0
-BFORCE FORCE 0 V = 0.2 + {lsb} * v(CODE) + v(OFFSET)
+BFORCE FORCE 0 V = 0.2 + {lsb} * v(CODE)
 VTN FORCE TN 0
 
 * PATH
@@ -31,12 +30,7 @@ BTN MID TN I = (v(MID) - v(TN)) / (5k + 1k * v(code))
 BLEAK 0 MID I = 1.6n - 0.2n * v(code)
 
 .control
-dc vcode 0 7 1
-set tapplot = $curplot
-alter voffset dc = 1e-3
-dc vcode 0 7 1
 let ncodes = 8
-let offset_v = 1e-3
 .endc
 .include "../../benches/tree_measure.inc"
 .control

@@ -1,7 +1,7 @@
-tree measure: a sweep at the taps that stops at code 5
-* The path of tree_worst_high, but the first sweep ends at code 5, as a sweep that
-* fails to converge leaves it. No figure may be printed.
-* expect: tree: the sweep at the taps holds 6 of 8 codes
+tree measure: a path cut off from TN at code 5
+* The path of tree_worst_high, but at code 5 nothing joins the middle node to TN, as
+* a point left unsolved would read. No figure may be printed.
+* expect: tree: TN is cut off from the taps at code 5
 * reject: ron_kohm =
 * reject: leak_na =
 .param lsb = 0.15
@@ -14,8 +14,7 @@ VT5 T5 0 {0.2 + 5*lsb}
 VT6 T6 0 {0.2 + 6*lsb}
 VT7 T7 0 {0.2 + 7*lsb}
 VCODE CODE 0 0
-VOFFSET OFFSET 0 0
-BFORCE FORCE 0 V = 0.2 + {lsb} * v(CODE) + v(OFFSET)
+BFORCE FORCE 0 V = 0.2 + {lsb} * v(CODE)
 VTN FORCE TN 0
 
 * PATH
@@ -27,16 +26,11 @@ BT4 T4 MID I = (abs(v(code) - 4) < 0.5) * (v(T4) - v(MID)) / 9k
 BT5 T5 MID I = (abs(v(code) - 5) < 0.5) * (v(T5) - v(MID)) / 10k
 BT6 T6 MID I = (abs(v(code) - 6) < 0.5) * (v(T6) - v(MID)) / 11k
 BT7 T7 MID I = (abs(v(code) - 7) < 0.5) * (v(T7) - v(MID)) / 12k
-BTN MID TN I = (v(MID) - v(TN)) / (5k + 1k * v(code))
+BTN MID TN I = (abs(v(code) - 5) >= 0.5) * (v(MID) - v(TN)) / (5k + 1k * v(code))
 BLEAK 0 MID I = 1.6n - 0.2n * v(code)
 
 .control
-dc vcode 0 5 1
-set tapplot = $curplot
-alter voffset dc = 1e-3
-dc vcode 0 7 1
 let ncodes = 8
-let offset_v = 1e-3
 .endc
 .include "../../benches/tree_measure.inc"
 .control
