@@ -138,3 +138,14 @@ their input in a transient instead of a .dc sweep ..."), with the buffer core ex
        must lie inside the range where both hold 90 %
      - ``overlap`` at five corners
      - see R2; fixed in the bench, the window misses at ss_cold (pending)
+   * - R20
+     - SN, the N pair's common source, rests on leakage at 1.2 V while the starved N tail is
+       off at ff_cold, and slews down over ten holds when the tail turns on: the sweep reads
+       codes 76 to 83 low by up to 0.028 LSB (DNL 0.0316 LSB at 83 to 84; 0.0023 LSB with
+       rshunt = 1e12)
+     - low
+     - a keep-alive current of about 0.1 uA into NTG (PMOS W/L = 1/2 on VBP), reported to the
+       lead for the follower and its layout; tried on a scratch copy of the extracted buffer
+     - ``sweep`` at ff_cold, first 92 codes, with and without rshunt (scratch deck, design notes)
+     - with the keep-alive 0.0002 LSB both ways, steps within 0.0001 LSB; open until the
+       changed follower's full sweep at ff_cold agrees within 0.002 LSB

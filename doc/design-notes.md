@@ -345,3 +345,114 @@ the planted string fault, which reruns model_records at the five corners.
   against 14), and the wall time is set by that chain of ff_cold runs and the planted string fault's
   rerun of model_records after the spec group. The model bench's time-out of 45 minutes is close;
   the CI time stays far over the specification's aim, and is an open item.
+
+## CI time: step 4
+
+Measured with `signoff sim signoff/gulch_string.toml BENCH --corner C --samples 0`, one core a run,
+user plus system time from `/usr/bin/time -v` around the command (so signoff's own extraction of
+the buffer, some 10 s, is in every figure), on this machine while other work loaded it. "Before" is
+the commit "Power-down ports on every block" (main at the time), except model_records at ff_cold,
+whose before run is of the commit before it (no foot switch); extracted buffer throughout.
+
+| bench | corner | CPU s before | CPU s after | figures before | figures after |
+|---|---|---|---|---|---|
+| model_records | tt | 143.3 | 49.4 | DNL 0.109921, INL 0.763291 LSB, step 265.315 ns | DNL 0.110125, INL 0.762955 LSB, step 265.315 ns |
+| model_records | ff_hot | 144.3 | 45.6 | DNL 0.110373, INL 0.923876 LSB, step 221.71 ns | DNL 0.110608, INL 0.923146 LSB, step 221.71 ns |
+| model_records | ff_cold | 426.8 (no foot switch) | 136.7 | DNL 0.112350, INL 0.710957 LSB (no foot switch) | DNL 0.112199, INL 0.778908 LSB |
+| model | tt | 270.8 | 190.0 | dev 0.00789 LSB (code 192) | dev 0.00619 LSB (code 178) |
+| model | ff_hot | 283.1 | 172.5 | dev 0.159019 LSB (code 0) | dev 0.159019 LSB (code 0) |
+| model | ff_cold | about 870 (string deck 404 s, not rerun) | 575.5 | - | dev 0.0279 LSB (code 83, see R20 below) |
+| tree | tt | 83.8 | 80.2 | R_on 8.53154 kOhm, leak 0.0335628 nA | R_on 8.53100 kOhm, leak 0.0335628 nA |
+| tree | ff_cold | 655.8 | 275.2 | R_on 5.19398 kOhm, leak 0.0379209 nA | R_on 5.19353 kOhm, leak 0.0379209 nA |
+| sweep | ff_cold | 461.7 | unchanged | DNL 0.03159, INL 0.03029 LSB | - |
+| atest | ff_cold | about 421 (wall time, -j 1) | unchanged | INL 0.04519 LSB | - |
+| ramp | tt | 136.7 | unchanged | DNL 0.01619 LSB | - |
+
+**Model tap errors from operating points (model_records, model, spectrum).** The string and tree
+fit was a 256-code transient of the string, tree and off ATEST switch, each code held 1 us: 404 s at
+ff_cold, 118 s at ff_hot, 103 s at tt. It is now 37 operating points of the same circuit (every 8th
+code, codes 1, 127, 129, 254 and 255): each gives all 256 taps under the tree's load and TN, and
+code k takes its tap from the nearest point and the path's drop TN - tap (the tree's leakage)
+interpolated between the points on either side (`tap_errors` in benches/model_figures.tcl, case
+model_tap_errors). At ff_hot, where the leakage bows the tap errors by 0.17 LSB, all 256 codes
+solved as operating points read within 0.0049 LSB of the 37-point interpolation and within 0.0043
+LSB of the transient (whose codes were not quite settled after the major carries: 0.0028 LSB off at
+code 128 at tt); every 16th code alone read within 0.011 LSB, every 4th within 0.0018. The figures
+move as in the table, by at most 0.0007 LSB. The records' string deck now takes 15 s at tt and 109 s
+at ff_cold, where each operating point of the string and tree costs some 540 Newton iterations
+(the direct solve fails there and gmin stepping follows; `itl1 = 1000` made it 1,440, rshunt did not
+help). The planted string fault reruns model_records at five corners after the spec group: about
+2.3 minutes at ff_cold instead of 7 on this machine. The model bench's whole-DAC deck (457 s at
+ff_cold) is unchanged: the comparison over 256 codes on transistors stays.
+
+The model decks no longer write their own .spiceinit: they run with signoff's start-up settings
+(SPICE_USERINIT_DIR), and the transient decks set `nobreak` in their .control.
+
+**Tree bench.** The two .dc sweeps over the codes (TN at the tap, then 1 mV above it) solved each
+code twice from scratch. One transfer-function analysis a code (`tf i(vtn) vtn`) solves the point
+once; the sources' currents of that point (`@vtk[i]`) give the leakage as before and the input
+resistance at TN gives the path resistance, small-signal instead of a 1 mV chord (0.006 % lower at tt,
+0.009 % at ff_cold). At ff_cold the cost halves (263 Newton iterations a point); at tt each analysis
+reorders the matrix again (36 s of 75 s), which eats the saving. A transient over the codes with
+Gear and 2 us holds read the same figures (to 0.0003 %), but cost 3 times the .dc at tt and 0.8 times
+at ff_cold, so it was not taken. Ordering the codes as a Gray code changed nothing: every point is
+solved afresh (34,443 iterations for 64 points either way).
+
+**Whole-DAC transients (sweep, atest, ramp).** Not changed. On a 16 us piece of the sweep (seven code
+changes), the ff_cold cost is the temperature: at ff and -40 C the transient took 695 Newton
+iterations, at ff and 0 C 492, at 27 C 297. reltol 1e-2, abstol 1e-9, vntol 1e-5, gmin 1e-9 and itl4
+10 or 20 did not lower it (the same or more); the points during each code edge take many iterations
+each, not rejected steps. A 200 ns step limit instead of 100 ns saved 17 % of the iterations at tt
+and cost 11 % more at ff_cold (400 ns: 25 % and 10 %), with the figures unproven, so it was not
+taken. The Gray-coded reflected tree switches one level a unit step instead of two on average, and
+the leaf level (128 gates on D0) half as often, so we expect its code changes at ff_cold to cost
+about half; that is to be measured when it is merged.
+
+**Scheduling.** signoff starts the runs of `signoff run` in the order of the rows, the locked rows of
+the specification first and the project's after them, each row's points corner by corner in the
+[[corner]] order (tt, ss_cold, ss_hot, ff_cold, ff_hot) and then its samples; a run shared by two
+rows starts with the first. `-j N` runs N at once, each on one core (a `signoff sim` of ten benches
+at ff_cold with -j 1 started settle, loop, atest, supply ... in row order, not in the order given on
+the command line). The [[bench]] list's order counts for nothing, and the configuration cannot
+bring the ff_cold runs forward: only the rows' order could, and the locked rows come first. The
+long runs are therefore made shorter instead. The model bench at ff_cold starts after the 21
+sweeps and 32 offset samples.
+
+**Time-outs.** Each bench's `minutes` is at least 1.5 times its longest run on a machine twice as
+slow as this one, that is 3 times the longest run measured here: model 9.6 minutes (ff_cold, 30),
+model_records 2.3 (10), sweep 7.7 (25), atest 7.0 (25), tree 4.6 (15), ramp 2.3 at tt (10), and
+testmode 40 minutes for `make testmode-ramp` (120; 2.4 minutes at ff_cold in CI). A `signoff sim` of
+settle, loop, atest, supply, overlap, startup, transfer, tswitch, tedge and testmode at ff_cold with
+-j 1 (13.7 minutes, 823 CPU s) took under 1.5 minutes a run apart from atest and testmode, so those
+benches keep the default of 30 minutes. In the tt runs of the model bench its dac deck
+moved its worst deviation from code 192 (0.00789 LSB) to code 178 (0.00619 LSB): the transient fit
+had left the tap errors of the major carries unsettled.
+
+## The N pair's common source floats at ff_cold (R20, open)
+
+The sweep at ff_cold read codes 76 to 83 progressively low, by up to 0.028 LSB, and back at 84 (DNL
+0.0316 LSB at 83 to 84, sweep at ff_cold, extracted buffer); with `rshunt = 1e12` the same run read
+0.0023 LSB. The model bench's worst |model - transistors| at ff_cold is at the same code (0.0279 LSB at
+code 83). We saved the follower's inner nodes in the sweep's first 92 codes at ff_cold (scratch
+deck of the sweep, extracted buffer). Below the N pair's turn-on the handover switch is off and NTG
+sits at 0.13 to 0.2 V, so the N tail carries next to nothing at -40 C; SN, the N pair's common source
+and body, then rests where the pair's leakage from the folding nodes (1.74 V) meets that starved
+tail: 1.21 to 1.23 V at codes 66 to 72, far above the input. As SP rises the switch starts to feed
+NTG (0.22 to 0.29 V at codes 73 to 83) and the tail's few nanoamperes pull SN down through 0.84 V
+over 20 us, one hold after another (1.228 V at code 72, 0.392 V at 83); only at code 84 does SN reach
+its level below the input (0.313 V), and OUT reads low while it slews. With rshunt the 1 TOhm to
+ground holds SN at 0.36 to 0.39 V, so it arrives by code 77. It is the circuit, not the integration:
+the level SN rests on is set by leakage and depends on how long the pair has been off.
+
+A fix, tried in a scratch copy of the extracted buffer only: a keep-alive current into NTG, a PMOS of
+W/L = 1/2 on VBP from VDD (1/25 of the VBP diode, about 0.1 uA), so the N tail never starves and SN
+follows the input (0.18 V at code 66 to 0.28 V at 91). The sweep's first 92 codes at ff_cold then read
+a worst |DNL| of 0.0002 LSB with and without rshunt, and the steps of the two runs agree within 0.0001
+LSB (without the keep-alive: 0.0315 against 0.0023 LSB, steps apart by up to 0.0314 LSB). The
+keep-alive parks with VBP at VDD. The follower and its layout belong to the lead's part, so the change
+is reported there and R20 stays open until the full sweep at ff_cold with and without rshunt agrees
+within 0.002 LSB on the changed circuit.
+
+The startup bench's end_error_mv read 0.321 mV at ff_cold in that run, and signoff took it for a
+figure without its unit prefix and left row startup_level unmeasured; the bench now lists it in
+`as_printed`.
