@@ -423,8 +423,10 @@ slow as this one, that is 3 times the longest run measured here: model 9.6 minut
 model_records 2.3 (10), sweep 7.7 (25), atest 7.0 (25), tree 4.6 (15), ramp 2.3 at tt (10), and
 testmode 40 minutes for `make testmode-ramp` (120; 2.4 minutes at ff_cold in CI). A `signoff sim` of
 settle, loop, atest, supply, overlap, startup, transfer, tswitch, tedge and testmode at ff_cold with
--j 1 (13.7 minutes, 823 CPU s) took under 1.5 minutes a run apart from atest and testmode, so those
-benches keep the default of 30 minutes. In the tt runs of the model bench its dac deck
+-j 1 (13.7 minutes, 823 CPU s) took under 1.5 minutes a run apart from atest and testmode, and one
+of psrr, noise, peaking (three inputs) and spectrum at ff_cold (297 CPU s for the six runs, spectrum
+2.2 minutes of it, mostly the model's fit) and of spectrum_check at tt (72 s) under 2.5 minutes a run,
+so those benches keep the default of 30 minutes. In the tt runs of the model bench its dac deck
 moved its worst deviation from code 192 (0.00789 LSB) to code 178 (0.00619 LSB): the transient fit
 had left the tap errors of the major carries unsettled.
 
