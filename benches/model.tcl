@@ -131,6 +131,7 @@ proc deck_top {title {cells 1}} {
 # string's resistance.
 set fit_codes {0 1 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127 128 129 136 144
                152 160 168 176 184 192 200 208 216 224 232 240 248 254 255}
+# tap 0 is the string's foot, behind its power-down switch
 set tap0_node sb
 
 proc fit_string {} {
