@@ -628,12 +628,13 @@ proc spectrum {parameters library} {
     set cycles 31
     set codes [sine_codes $count $cycles]
     set stop [expr {$count * $::update}]
-    set nodes "VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST OUT ATEST VDD 0"
+    set nodes "VREFH VREFL IBIAS D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUT ATEST VDD 0"
     set text "[deck_top {gulch-string model: coherent sine at 1 MHz updates} 0]
 VDD VDD 0 $::vdd
 VREFH VREFH 0 $::vrefh
 VREFL VREFL 0 $::vrefl
 VTEST TEST 0 0
+VPD PD 0 0
 VATEST ATEST 0 0
 [code_sources $codes]
 .model gs_dac_fitted gs_dac
@@ -667,7 +668,7 @@ proc spectrum_check {parameters library} {
     set cycles 5
     set codes [sine_codes $count $cycles]
     set stop [expr {$count * $::update}]
-    set nodes "VREFH VREFL IBIASMODEL D0 D1 D2 D3 D4 D5 D6 D7 TEST OUTMODEL ATEST VDD 0"
+    set nodes "VREFH VREFL IBIASMODEL D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUTMODEL ATEST VDD 0"
     set text "[deck_top {gulch-string model: coherent sine, model against transistors}]
 .include \"$::root/spice/gulch_string.spice\"
 .include \"$::root/benches/dac_fixture.inc\"
