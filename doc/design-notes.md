@@ -621,3 +621,66 @@ within 0.002 LSB on the changed circuit.
 The startup bench's end_error_mv read 0.321 mV at ff_cold in that run, and signoff took it for a
 figure without its unit prefix and left row startup_level unmeasured; the bench now lists it in
 `as_printed`.
+
+## Supply rejection, output resistance and noise
+
+The `psrr` bench puts 1 V of small signal on VDD and then 1 A into OUT, each from the operating point
+at code 128 with OUT's 5 pF and 50 kOhm; the `noise` bench runs .noise at the same point, without KLU.
+Both refuse to print when OUT's operating point sits more than 12 mV off the code's level, as a
+failed operating point would leave it. First runs on the commit "PSRR and output-resistance bench
+..." (string of 1.41 um units, binary tree, extracted buffer, five corners): PSRR 57.3 to 59.6 dB at
+10 Hz, 42.2 to 46.1 dB at 10 kHz, 6.4 to 8.5 dB at 1 MHz; output resistance 1.16 to 2.48 ohm at 10 Hz;
+noise 55.6 to 79.4 uV rms from 10 Hz to 1 MHz.
+
+- The kit's poly resistors make no noise in ngspice. res_high_po is a subcircuit of behavioural
+  resistors (`r = {expression}`), which .noise treats as silent: one 5.73 um unit of about 300 ohm fed
+  from 1 GOhm reads 0.0012 nV/sqrt(Hz) at its node, the feed's own noise, against 2.2 nV/sqrt(Hz) for
+  its thermal noise (case noise_kit_poly_silent). The noise bench therefore ties RNOISE from tap 128 to
+  a copy of that tap's voltage, so that it carries no signal current and adds only 4kT/R of noise
+  current, with R the string's source resistance there (R_string * 128 * 128 / 256^2, from the
+  measured reference current). The follower's nulling resistor and the VSW divider stay silent, and
+  the figures say so. At tt the stand-in adds 23 nV/sqrt(Hz) at the tap; the follower's flicker noise
+  dominates below 10 kHz.
+- The first decks computed figures in one plot from vectors made in another: ngspice keeps a `let`
+  vector in the plot that was current, so the operating point's OUT and the supply sweep's gains were
+  not there when the last plot was read. The measurements now take the plots' names in variables
+  and carry scalars between plots in variables.
+
+## Closed-loop margin of the follower (R18)
+
+The loop bench opens the loop and cannot read a margin at the hot crossing (ff, 1.62 V, 125 C, 1.4 V
+in), where it reads positive feedback through the leaking ATEST switch. The `peaking` bench keeps the
+loop closed: a small signal on both references moves the selected tap, and v(out)/v(tn) is the
+follower's closed-loop answer at its own input, whatever drives TN. Where its phase first reaches -90
+degrees a second-order loop has |H| = 1/(2 zeta); that zeta is printed as the margin of such a loop,
+and a transient kick of 20 fC into OUT must die away, since an AC answer cannot show an unstable loop.
+At the hot crossing it reads 66.5 degrees at 1.4 V in and no peaking, and the kick dies away
+(`signoff sim signoff/crossings/crossings.toml peaking --corner ff_hot_low_supply`, schematic buffer):
+the closed follower is stable there.
+
+At the five corners (extracted buffer, commit "Closed-loop peaking bench ...") it reads 53.5 to 82.3
+degrees, except ss_cold with 1.4 V in: 49.1 degrees with 0.93 dB of peaking, where the loop bench reads
+a phase margin of 81.7 degrees. The open loop there falls slowly through 0 dB near 17 MHz and its phase
+then drops steeply, through -180 degrees near 42 MHz with |T| at -8.5 dB (5 pF alone) and -7 dB (with 50
+kOhm): a gain margin of 7 to 9 dB, which the phase margin does not show. The kick's ringing after it
+decays by about a factor of five each 30 ns period. It is stable, with less margin than the phase
+margin suggests. The row closed_margin is a stretch row, missed there and listed in signoff/pending;
+more gain margin needs a change of the drawn follower's second pole (output stage or folding nodes),
+which is left for the follower's next layout.
+
+## Spectrum of a coherent sine
+
+The `spectrum` bench fits the model at the corner and plays a full-scale sine of 1024 samples and 31
+periods at 1 MHz updates into it, OUT read 20 ns before each update; `spectrum_check` plays 64 samples
+and 5 periods into the whole DAC on transistors and into the model side by side at tt. A plain DFT of
+the samples gives SNDR and SFDR (benches/spectrum_figures.tcl, cases spectrum_*).
+
+- The first record started at mid-scale. At the operating point the model's follower node starts at
+  0 V against a target of 0.8 V, where its tanh charging law is flat, and the first Newton step hit a
+  singular matrix (a warning that fails the deck). The sine now starts at code 0 (a -cos phase), the
+  same spectrum.
+- An ngspice `print` of a vector made in the transient plot prints the time scale beside it; the
+  samples are copied into a plot of their own before they are printed.
+- First runs at tt (commit "Spectrum of a coherent full-scale sine ..."): the model's record read
+  49.96 dB SNDR and 65.8 dB SFDR, an ideal 8-bit sine reads 49.96 dB, and the 64-sample records read
+  48.146 dB on transistors and 48.151 dB on the model.
