@@ -1,19 +1,22 @@
 #!/usr/bin/env tclsh
 # Types out spice/gs_tree.spice from the project root.
 
-# TREE GATES: level, NMOS W, PMOS W, peak R_on over 0.7 to 1.0 V at ss, -40 C, 1.62 V
+# TREE GATES: level, NMOS W, PMOS W, PMOS L, peak R_on over 0.7 to 1.0 V at ss, -40 C, 1.62 V
+# PMOS of levels 2 to 7 at L = 0.6 um: at ff, 125 C, 1.62 V an off lvt PMOS at the top taps has
+# V_SG = -0.22 V only and leaks some 2.5 nA/um at 0.35 um, 0.07 nA/um at 0.6 um. These levels' off
+# gates see tens to hundreds of mV across them; levels 0 and 1 see 1 and 3 LSB and stay short.
+# Widths doubled to hold the drive at 0.9 V, ss, -40 C (R_on of levels 2 to 7 from device sweeps).
 set gates {
-    0 4 6 4.1
-    1 4 6 4.1
-    2 6 6 3.6
-    3 6 6 3.6
-    4 8 8 2.9
-    5 8 8 2.9
-    6 8 8 2.9
-    7 8 8 2.9
+    0 4 6 0.35 4.1
+    1 4 6 0.35 4.1
+    2 6 12 0.6 6.0
+    3 6 16 0.6 5.0
+    4 8 16 0.6 4.5
+    5 8 16 0.6 4.5
+    6 8 16 0.6 4.5
+    7 8 16 0.6 4.5
 }
 set nlength 0.15
-set plength 0.35
 
 # BIT DRIVERS: level, final inverter NMOS W, its line load in pF
 set drivers {
@@ -145,9 +148,10 @@ puts $out "* Level i joins children 2j (gated by SELBi) and 2j+1 (gated by SELi)
 puts $out "* The leaves run in Gray order, leaf p holding the tap whose Gray code is p: every odd child is"
 puts $out "* mirrored, and every node always sits on the tap that the levels below it select."
 puts $out "* lvt at every level: regular Vt does not conduct at 0.8 V at ss, -40 C, 1.62 V. Widths are set"
-puts $out "* for R_on at mid-rail, lengths at the bins' minimum; off gates sit at V_GS <= -0.2 V, so their"
-puts $out "* leakage is mostly the drain junctions, which grow with W."
-foreach {level wn wp ron} $gates {
+puts $out "* for R_on at mid-rail. An off PMOS at the top taps has V_SG = -0.22 V only at 1.62 V, so the"
+puts $out "* PMOS of levels 2 to 7, whose off gates see tens to hundreds of mV, are 0.6 um long: at ff, 125 C"
+puts $out "* they leak some 0.07 nA/um against 2.5 nA/um at 0.35 um, and twice as wide for the drive."
+foreach {level wn wp plength ron} $gates {
     puts $out ""
     puts $out "* level $level (bit $level): N $wn/$nlength, P $wp/$plength, R_on <= $ron kOhm at 0.7 to 1.0 V, ss, -40 C"
     set count [expr {256 >> $level}]

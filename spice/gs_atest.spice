@@ -49,7 +49,8 @@ XMSN2 SER0 GRDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.121
 XMSP1 SERP TEB VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMSP2 SER0 GRDD SERP VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* series drivers: SERB drives 40 um of PMOS gate (about 0.1 pF), SER 20 um of NMOS
+* series drivers: SERB drives 92 um of PMOS gate at L = 0.5 and 0.7 um (about
+* 0.5 pF), SER 20 um of NMOS
 XMSB1 SERB SER0 VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMSB2 SERB SER0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMST1 SER SERB VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -62,27 +63,44 @@ XMSD3 SERD SERX VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 p
 XMSD4 SERD SERX VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SERIES GATE AT TN
-* Wp = 2 Wn: 2.2 kOhm at 0.85 V, ss_cold; kept small for TN's
-* junction leakage (about 0.2 nA at ff_hot) and capacitance
+* N: 8 um lvt, the drive up to mid-rail; small for TN's junctions
 XMS1N1 TN SER M VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS1N2 TN SER M VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS1P1 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS1P2 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS1P3 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS1P4 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* P: L = 0.5 um, as the tree's upper levels: off at TN = 1.4 V with VDD at 1.62 V
+* it has V_SG = -0.22 V only, and 0.5 um leaks some 15 times less than 0.35 um
+* at ff, 125 C; 28 um wins back most of the drive at 0.9 V, ss_cold
+XMS1P1 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1P2 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1P3 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1P4 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1P5 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1P6 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1P7 TN SERB M VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SERIES GATE AT ATEST
-* 1.5 times wider than the gate at TN: 1.45 kOhm at ss_cold; its
-* leakage and load fall on M and the pad, not on TN
+* N: 1.5 times the gate at TN; its leakage and load fall on M and the pad
 XMS2N1 M SER ATEST VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2N2 M SER ATEST VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS2N3 M SER ATEST VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2P1 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2P2 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2P3 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2P4 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2P5 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2P6 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* P: L = 0.7 um. With ATEST held at VDD this gate is off at V_SG = 0, and what
+* it leaks lifts M above OUT through the guard: at 0.35 um M stood 48 mV above
+* TN at ff, 1.62 V, 125 C and the gate at TN passed 41 nA. 64 um for the drive.
+XMS2P1 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P2 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P3 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P4 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P5 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P6 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P7 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P8 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P9 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P10 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P11 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P12 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P13 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P14 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P15 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P16 M SERB ATEST VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GUARD GATE
 * L = 0.5 um: off at V_GS = 0 with OUT parked at 0 V, 0.06 nA at ff_hot
