@@ -160,3 +160,20 @@ their input in a transient instead of a .dc sweep ..."), with the buffer core ex
      - impulse 0.0060 nV*s worst (ff_hot), peak 0.124 LSB worst (ss_cold), extracted buffer;
        255 rising steps at tt; tree path 26.44 kOhm and leakage 0.029 nA at ss_cold (schematic);
        shown
+   * - R18
+     - at ff devices, 1.62 V, 125 C (crossing ``ff_hot_low_supply``) the off tree gates leak 75.6 nA
+       into the path (47.5 nA on the binary tree) and the off ATEST switch 41.1 nA into TN with ATEST
+       at VDD: lvt PMOS at the top taps have V_SG = -0.22 V only (``tree``, ``tswitch``, schematic)
+     - medium
+     - tree PMOS of levels 2 to 7 at L = 0.6 um, twice as wide (12 and 16 um); ATEST series PMOS
+       28/0.5 at TN and 64/0.7 at ATEST; regular Vt rejected (a 419 kOhm gap at 1.0 V, ss_cold);
+       the closed follower's stability there is the ``peaking`` bench's (66.5 deg), not rerun here
+     - ``signoff sim signoff/crossings/crossings.toml tree tswitch --corner ff_hot_low_supply``
+       before and after; ``tree``, ``tswitch`` and ``tedge`` at five corners (tree at ff_cold timed
+       out at 30 minutes before, not run after); ``settle`` at ss_hot, ``glitch`` at ss_cold and
+       ff_cold, ``atest`` at ss_hot on the final circuit
+     - ATEST switch 0.885 nA at the crossing (row tswitch_leak 1 nA, schematic), tswitch_ron 4.56 kOhm
+       at ss_cold (5 kOhm, extracted buffer); tree 7.34 nA at the crossing (row 2 nA, missed, the best
+       balance with tree_ron 37.61 kOhm at ss_cold, schematic; pending), 1.39 nA at ss_hot (2.29
+       before); settling 336.8 ns, worst step 348.9 ns (ss_hot), glitch 0.0060 nV*s and 0.093 LSB
+       worst (ff_cold), ATEST INL 0.151 LSB (ss_hot), extracted buffer; partly shown, tree_leak at the crossing listed

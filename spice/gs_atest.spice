@@ -22,7 +22,7 @@ XMEI2 TEB TE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 p
 * taken after the gate drivers. Entering test mode the guard is fully off
 * (GRD low, GRDB high) before the series gates start to turn on; leaving it
 * the series gates are fully off before the guard starts to turn on. The
-* tedge bench reads 7.6 to 18 ns of gap (ff_cold to ss_hot, 10 % of the
+* tedge bench reads 7.7 to 18.6 ns of gap (ff_cold to ss_hot, 10 % of the
 * swing from the off rail).
 
 * guard NOR: GUARD0 = not (TE or SERD)

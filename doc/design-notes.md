@@ -245,7 +245,8 @@ could not be read at one point. What stops working, all listed in `signoff/pendi
 - ff devices, 1.62 V, 125 C: the off tree gates leak 47.5 nA into the path and the off ATEST switch 41 nA
   into TN with ATEST at VDD (project rows at 2 nA and 1 nA). An off lvt PMOS there has only about 0.22 V
   of V_SG below zero at the top codes. It shows as 0.17 LSB of DNL at OUT and at ATEST, inside the
-  specification's 0.5 LSB. With 1.4 V in, the loop bench reads positive feedback at 10 Hz (-180 deg, 53.5
+  specification's 0.5 LSB. Since R18 (Leakage at the hot crossing, below, Gray-coded tree) the tree reads
+  7.34 nA there and the ATEST switch 0.885 nA. With 1.4 V in, the loop bench reads positive feedback at 10 Hz (-180 deg, 53.5
   dB), so neither margin nor loop gain is printed. Our reading, not yet shown by a run: the guard holds M
   at OUT, and with the series gate leaking, OUT reaches INP through M at some 0.5 % of the source
   resistance; with the main loop opened at INN that inner positive loop has more than unity gain and
@@ -509,3 +510,143 @@ The margin rests on the pins switching together, as the bench's equal 1 kOhm dri
 not run: a skew between D_i and D_(i+1) longer than the XOR's own delay, some 100 ps at ff_cold,
 puts a pulse about that long on G_i and switches level i for that time, so the code should reach
 the pins from one register, as the sequencer's does.
+
+## Leakage at the hot crossing (R18)
+
+At ff devices, 1.62 V, 125 C (the crossing `ff_hot_low_supply` of `make crossings`) an off lvt PMOS whose
+source sits at a top tap has V_SG = 1.4 V - 1.62 V = -0.22 V and nothing more to stay off; the supply is
+the highest voltage on the chip, so its gate cannot be driven further. Both the tree and the ATEST switch
+leak through such devices. Before any change, `signoff sim signoff/crossings/crossings.toml tree` and
+`tswitch --corner ff_hot_low_supply --samples 0` read 75.6 nA into the tree's path (schematic; the binary
+tree before R16 read 47.5 nA, and the reflected order puts the off sibling of level i up to
+2^(i+1) - 1 LSB away) and 41.1 nA into TN from the ATEST switch with ATEST at VDD (1.03 nA with ATEST at 0 V),
+against the project rows tree_leak (2 nA) and tswitch_leak (1 nA).
+
+### What the devices allow
+
+Scratch sweeps of single devices (W = 8 um, the kit's continuous models):
+
+| PMOS | leakage at ff, 125 C, 1.62 V, V_SG = -0.22 V, V_DS = 0.6 V (nA/um) | conductance at 0.9 V, ss, -40 C, 1.62 V (uS/um) |
+|---|---|---|
+| lvt, L = 0.35 um | 2.48 | 39.8 |
+| lvt, L = 0.45 um | 0.317 | 19.9 |
+| lvt, L = 0.5 um | 0.163 | 15.2 |
+| lvt, L = 0.6 um | 0.069 | 10.4 |
+| lvt, L = 0.7 um | 0.039 | 8.0 |
+| lvt, L = 0.8 um | 0.027 | 6.6 |
+| lvt, L = 1 um | 0.016 | 5.1 |
+| regular Vt, L = 0.35 um | 0.008 | (see below) |
+
+Regular Vt is out: beside the tree's lvt NMOS (8/0.15) a regular-Vt PMOS 8/0.35 leaves a gap at ss_cold
+where neither conducts, 419 kOhm at 1.0 V (50 kOhm at L = 0.15 um), against 2.7 kOhm for the lvt PMOS.
+The lever left is length, paid for in width to hold the drive where the NMOS fades (0.85 to 0.95 V).
+
+### The tree
+
+Levels 0 and 1 have 1 and 3 LSB across their off gates at the top code and leak little; levels 2 to 7
+have 33 mV to 1.2 V, the full subthreshold current. Variants were typed by a scratch copy of the
+generator and run on scratch copies of the tree bench (schematic, codes 240 to 255 at the crossing for
+the leakage, 130 to 175 at ss_cold for the path resistance; both worsts fall inside these ranges):
+
+| variant: PMOS W/L by level | leakage, crossing (nA) | R_on, ss_cold (kOhm) |
+|---|---|---|
+| as built: 6/0.35 (0 to 3), 8/0.35 (4 to 7) | 75.6 | 26.44 |
+| levels 0, 1 at 6/1 only (their share) | 74.2 | 57.5 |
+| levels 3 to 7 at 16/0.6 | 9.34 | 35.2 |
+| level 2 at 12/0.6, levels 3 to 7 at 16/0.6 (chosen) | 7.34 | 37.6 |
+| level 2 at 12/0.6, levels 3 to 7 at 20/0.7 | 6.10 | 38.3 |
+| level 2 at 12/0.6, levels 3 to 7 at 24/0.8 | 5.45 | 38.4 |
+| every level at L = 0.5 um, widths 8, 8, 10, 10, 12, 12, 12, 12 | 9.31 | 42.7 |
+
+The remaining few nanoamperes are levels 0 and 1 (about 1.4 nA), the root's off NMOS (V_GS = -0.2 V
+from the 0.2 V side) and the junctions of the wider devices, so longer PMOS alone gain less and less:
+from 7.34 to 5.45 nA costs 1.5 times the PMOS gate area of levels 3 to 7 and brings the path resistance
+to within 4 % of its 40 kOhm row. Levels 0 and 1 at longer L cost the path resistance most (their
+widths are small, and 128 and 64 gates a line make widening dear). We keep the chosen variant: level 2
+at 12/0.6, levels 3 to 7 at 16/0.6, NMOS, bit drivers and XORs unchanged. The upper levels' lines carry
+more gate: the P gate area on a level-3 line grows from 16 x 6 x 0.35 to 16 x 16 x 0.6 um^2, with the
+drivers left as they were; glitch and settling below are run on this circuit.
+
+### The ATEST switch
+
+With TEST low and ATEST held at VDD, the series gate at ATEST has V_SG = 0, and what it leaks the guard
+(0.42/0.5 NMOS and 0.42/0.35 PMOS) must carry to OUT: a scratch copy of the tswitch bench read M at
+1.4485 V with TN and OUT at 1.400 V, so the series gate at TN had 48 mV across it at V_SG = -0.17 V and
+passed the 41 nA. Both gates must change: the one at ATEST to hold M at OUT, the one at TN for its own
+V_SG. Scratch copies of the tswitch bench at the crossing (leakage) and at ss_cold (resistance), with
+the series NMOS unchanged (8 um at TN, 12 um at ATEST):
+
+| series PMOS at TN / at ATEST | leakage, crossing (nA) | R_on, ss_cold (kOhm) |
+|---|---|---|
+| 16/0.35 / 24/0.35 (as built) | 41.1 | 2.82 |
+| 16/0.5 / 24/0.35 | 5.56 | not run |
+| 16/0.35 / 24/0.5 | 4.29 | not run |
+| 24/0.5 / 36/0.5 | 1.35 | 4.65 |
+| 32/0.5 / 48/0.5 | 2.63 | 3.85 |
+| 32/0.6 / 48/0.6 | 0.58 | 5.11 |
+| 24/0.5 / 64/0.7 | 0.74 | 4.85 |
+| 28/0.5 / 64/0.7 (chosen) | 0.88 | 4.54 |
+| 32/0.5 / 64/0.7 | 1.02 | 4.35 |
+| 32/0.5 / 72/0.8 | 0.81 | 4.46 |
+| 32/0.5 / 96/1 | 0.68 | 4.48 |
+
+The chosen pair holds M 9 mV above OUT at the crossing. It meets tswitch_leak with 12 % to spare and
+tswitch_ron with 9 %; the rows pull against each other, so a wider gate at TN buys resistance with
+leakage. SERB now drives 92 um of PMOS gate at L = 0.5 and 0.7 um (about 0.5 pF) from the unchanged
+series driver; the tedge bench still reads the break-before-make gap (below).
+
+### Runs on the final circuit
+
+All `signoff sim ... --samples 0`, 2026-12-25. Tree: schematic. tswitch and tedge: `signoff/gulch_string.toml`
+with the buffer extracted (the switch itself schematic); at the crossing, `signoff/crossings/crossings.toml`
+with the buffer a schematic. Before is the commit "pd bench: the supply current in power-down is read as
+printed"; tedge before is the CI run of the datasheet.
+
+| bench, corner | R_on before | R_on after | leakage before | leakage after |
+|---|---|---|---|---|
+| tree, tt | 8.53 kOhm | 7.99 kOhm | 0.034 nA | 0.058 nA |
+| tree, ss_cold | 26.44 kOhm | 37.61 kOhm | 0.029 nA | 0.051 nA |
+| tree, ss_hot | 13.55 kOhm | 13.00 kOhm | 2.29 nA | 1.39 nA |
+| tree, ff_cold | timed out | not run | timed out | not run |
+| tree, ff_hot | 6.15 kOhm | 5.53 kOhm | 1.83 nA | 1.61 nA |
+| tree, ff_hot_low_supply | 8.85 kOhm | 8.26 kOhm | 75.6 nA | 7.34 nA |
+| tswitch, tt | 0.837 kOhm | 0.751 kOhm | 0.0060 nA | 0.0108 nA |
+| tswitch, ss_cold | 2.818 kOhm | 4.556 kOhm | 0.0053 nA | 0.0095 nA |
+| tswitch, ss_hot | 1.356 kOhm | 1.247 kOhm | 0.0671 nA | 0.0481 nA |
+| tswitch, ff_cold | 0.500 kOhm | 0.416 kOhm | 0.0067 nA | 0.0121 nA |
+| tswitch, ff_hot | 0.590 kOhm | 0.490 kOhm | 0.0658 nA | 0.0454 nA |
+| tswitch, ff_hot_low_supply | 0.860 kOhm | 0.758 kOhm | 41.13 nA (1.03 at ATEST = 0 V) | 0.885 nA (0.072 at ATEST = 0 V) |
+
+tedge (break-before-make gap, extracted buffer): 7.745 ns at ff_cold to 18.60 ns at ss_hot after, 7.625
+to 17.98 ns before (row tedge_bbm, 1 ns).
+
+The tree's run at ff_cold did not finish: before the change ngspice had not finished its two
+256-point sweeps after 30 minutes, signoff's time-out for the bench, with gmin stepping at nearly every
+point (about 450 of the 512 done); the run after the change went at the same rate and was stopped at
+13 minutes (about 180 points) to free its core. Nothing here shows the ff_cold figures on the new
+tree; the time-out belongs to the CI-time item, whose runs give this bench 30 minutes times their
+patience.
+
+Once each on the final circuit (extracted buffer; string, tree, bias and switch schematic):
+
+| bench, corner | figure after | before | row |
+|---|---|---|---|
+| settle, ss_hot | 336.8 ns settling, worst step 348.9 ns | 337 ns (R15's run) | settling, settling_steps: 1000 ns |
+| glitch, ss_cold | 0.0024 nV*s, 0.086 LSB | 0.0038 nV*s, 0.124 LSB (R16's runs) | glitch_impulse 2 nV*s, glitch_peak 4 LSB |
+| glitch, ff_cold | 0.0060 nV*s, 0.093 LSB | 0.0057 nV*s, 0.043 LSB (R16's runs) | as above |
+| atest, ss_hot | INL 0.151 LSB, DNL 0.0028 LSB, 255 rising steps | 0.25 LSB | atest_inl 0.5 LSB |
+
+The heavier upper-level lines and wider nodes cost 12 ns on the worst settling step and raise the
+glitch peak at ff_cold, all far inside their rows; the ATEST INL at ss_hot fell, the path leaking less
+into TN there. CPU time: tree at four corners 7.6 minutes, at the crossing 1.9 minutes; atest 2.9,
+each glitch run some 3.2, settle 0.8, tedge at five corners 2.4 minutes.
+
+What is still open: tree_leak at the crossing, 7.34 nA against 2 nA (listed in `signoff/pending` under
+crossings). By a hand model fitted to the device sweeps above (not run on the tree), meeting it would
+take PMOS at L = 0.8 um or more and 20 to 24 um wide in every level from 2 up, and longer ones in levels
+0 and 1, some 6 to 7 times today's PMOS gate area on lines whose drivers were sized for the present
+load, with the path resistance at its 40 kOhm row. The ff_hot corner, where no PMOS is short of V_SG,
+still reads 1.61 nA; our reading, not resolved by code in a run, is that the off NMOS at the bottom
+codes (V_GS = -0.2 V) and the junctions set it, and they would stay at the crossing. A tree whose
+upper half passes PMOS only, or select lines driven above VDD, would change the block's architecture
+and is not taken here.
