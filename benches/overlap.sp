@@ -96,8 +96,12 @@ XRSW2 NTG_DAC VSW_COPY SWITCH SP_DAC sky130_fd_pr__pfet_01v8_lvt W=9.45 L=0.35 a
 XRSW3 NTG_DAC VSW_COPY SWITCH SP_DAC sky130_fd_pr__pfet_01v8_lvt W=9.45 L=0.35 ad=2.74 as=2.74 pd=19.48 ps=19.48
 XRSW4 NTG_DAC VSW_COPY SWITCH SP_DAC sky130_fd_pr__pfet_01v8_lvt W=9.45 L=0.35 ad=2.74 as=2.74 pd=19.48 ps=19.48
 
+* keep-alive as in the DAC: XMKA, whose current the diode takes beside the switch's
+VKEEP KEEP NTG_DAC 0
+XRKA KEEP VBP_COPY VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * N mirror diode as in the DAC: the eight fingers of XMND, which take all of the
-* switch's current
+* switch's and keep-alive's current
 VDIODE NTG_DAC DIODE 0
 XRND1 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XRND2 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -109,14 +113,15 @@ XRND7 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=
 XRND8 DIODE NTG_DAC 0 0 sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 .control
-save i(vptail) i(vntail) i(vtail) i(vswitch) i(vdiode)
+save i(vptail) i(vntail) i(vtail) i(vswitch) i(vdiode) i(vkeep)
 * 10 ms steps are 10 mV of input; points from 0.05 s on
 tran 10m 1.75 0.05 10m
 let ip = i(vptail)
 let in = i(vntail)
 let itail = i(vtail)
 let isw = i(vswitch)
-let idiode = i(vdiode)
+* the diode's share from the switch alone
+let idiode = i(vdiode) - i(vkeep)
 .endc
 .include "overlap_replica.inc"
 .include "overlap_measure.inc"

@@ -320,21 +320,23 @@ set ytop [expr {$yc + 2.8}]
 ring psd $edge $y0 [at 7.0] $ytop
 ring_tap VSS $edge $yc
 
-# park switches, P side
+# park switches, P side, and the N tail's keep-alive on VBP
 set y0 [expr {$ytop + 2.5}]
-set yc [expr {$y0 + 3.2}]
-array set ygate [list PARK [expr {$yc + 1.7}] PARKB [expr {$yc + 2.5}]]
-foreach {offset device gate_net drain ydrain} [list 1.5 XMTI1 PARK PARKB [expr {$yc - 1.6}] \
-                                                   3.5 XMPK PARKB V1 [expr {$yc - 2.4}]] {
-    device $device pfet_01v8 [at $offset] $yc 1 0.15 1
+set yc [expr {$y0 + 4.0}]
+array set ygate [list PARK [expr {$yc + 1.7}] PARKB [expr {$yc + 2.5}] VBP [expr {$yc + 3.3}]]
+foreach {offset device model l gate_net drain ydrain} [list \
+        1.5 XMTI1 pfet_01v8 0.15 PARK PARKB [expr {$yc - 1.6}] \
+        3.5 XMPK pfet_01v8 0.15 PARKB V1 [expr {$yc - 2.4}] \
+        6.5 XMKA pfet_01v8_lvt 2 VBP NTG [expr {$yc - 3.2}]] {
+    device $device $model [at $offset] $yc 1 $l 1
     gate $device 1 $gate_net
     park_switch $device $ydrain $drain $y0
 }
 gate_tracks
 ring_tap VDD $edge $yc
-set ytop [expr {$yc + 3.3}]
-ring nsd $edge $y0 [at 5.0] $ytop
-rect nwell [at -0.3] [expr {$y0 - 0.3}] [at 5.3] [expr {$ytop + 0.3}]
+set ytop [expr {$yc + 4.1}]
+ring nsd $edge $y0 [at 8.5] $ytop
+rect nwell [at -0.3] [expr {$y0 - 0.3}] [at 8.8] [expr {$ytop + 0.3}]
 
 # RIGHT COLUMN: P SIDE AND OUTPUT STAGE
 set edge $right_edge

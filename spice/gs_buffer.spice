@@ -63,6 +63,9 @@ XMNTE SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.
 XMNTF SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMNTG SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMNTH SN NTG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* keep-alive into NTG: W/L = 1/2 on VBP is 1/25 of the VBP diode, 0.1 uA, so the tail
+* never starves below the handover and SN follows the input; off in park (VBP at VDD)
+XMKA NTG VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNTK NTG PARK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * input pair, N side: W*L = 30 um^2 a device, sigma(Vos) 1.0 mV. Body on SN, in its own

@@ -509,3 +509,40 @@ The margin rests on the pins switching together, as the bench's equal 1 kOhm dri
 not run: a skew between D_i and D_(i+1) longer than the XOR's own delay, some 100 ps at ff_cold,
 puts a pulse about that long on G_i and switches level i for that time, so the code should reach
 the pins from one register, as the sequencer's does.
+
+## Keep-alive for the N tail (R20)
+
+At ff, -40 C the N pair's tail starved below the handover: the switch is off there, NTG sat at
+0.13 to 0.2 V, and the mirror XMNT carried next to nothing, so SN, the pair's common source and
+body, rested where leakage put it (about 1.2 V). Once the switch began to feed NTG, the tail pulled
+SN down over many 2 us holds, and the sweep at ff_cold read codes 76 to 83 progressively low (DNL
+0.0316 LSB at 83 to 84, extracted buffer), against 0.0023 LSB in the same run with `rshunt = 1e12`,
+whose 1 TOhm to ground held SN near its level. It was the circuit, not the integration.
+
+XMKA, a pfet_01v8_lvt of W/L = 1/2 with its gate on VBP, feeds NTG from VDD: 1/25 of the VBP diode,
+about 0.1 uA, so the N tail always carries and SN follows the input. In park VBP sits at VDD and
+XMKA is off. It is drawn in the P-side park-switch row, with its drain on a fourth track to the NTG
+trunk and its gate on a VBP track; DRC (Magic's full rules and KLayout's deck) and LVS (102 devices,
+11 ports) pass. The overlap bench's diode replica now takes the switch's current and XMKA's, so the
+bench carries a replica of XMKA and compares the switch with the diode less that current.
+
+Figures after the change (extracted buffer, `--samples 0`):
+
+| bench | corner | figure | before | after |
+|---|---|---|---|---|
+| sweep | ff_cold | dnl_lsb | 0.0316 | 0.00026 |
+| sweep, scratch copy with `rshunt = 1e12` | ff_cold | dnl_lsb | 0.0023 | 0.00026 |
+| sweep | ff_cold | inl_lsb | | 0.0054 |
+| sweep, scratch copy with `rshunt = 1e12` | ff_cold | inl_lsb | | 0.0092 |
+| loop (gs_buffer configuration) | ff_hot | pm_deg, worst of 0.2, 0.8, 1.4 V | 63.1 | 62.6 |
+| supply | tt | idd_ua | 115.1 | 115.3 |
+| overlap | ss_cold | overlap_mv | 56.7 | 94.1 |
+| overlap | ss_cold | n_lo_v | 0.707 | 0.669 |
+
+The two sweeps at ff_cold read the same DNL, and their 255 steps, taken from the printed per-code
+values of OUT, agree code by code within 0.00021 LSB (at 191 to 192); codes 76 to 84 now step like
+their neighbours. Their INL differs by up to 0.0040 LSB as a smooth bow, zero at the ends and
+largest near code 144 (18.6 uV), so the shunts load the path a little; the steps show no sign of a
+node left to leakage. The overlap's lower edge moved down 38 mV with the N tail's extra 0.1 uA; the
+cause of so large a move was not analysed. Row overlap_window still misses at ss_cold: the handover
+window there is 208 mV wide. Each sweep took about 8 minutes of one core.
