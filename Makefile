@@ -56,11 +56,18 @@ testmode-ramp: netlists layout
 cases:
 	tclsh tests/run_cases.tcl
 
+# The configurations run side by side, each into its own log, printed when all are done.
 test: netlists model layout cases
+	@mkdir -p build/test
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/test/$$name.log; \
+	  test "$$(cat build/test/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 # LAYOUT
 # The buffer core is built in a fresh folder: a stale .mag there breaks gds write.

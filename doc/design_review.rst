@@ -166,11 +166,10 @@ their input in a transient instead of a .dc sweep ..."), with the buffer core ex
        codes 76 to 83 low by up to 0.028 LSB (DNL 0.0316 LSB at 83 to 84; 0.0023 LSB with
        rshunt = 1e12)
      - low
-     - a keep-alive current of about 0.1 uA into NTG (PMOS W/L = 1/2 on VBP), reported to the
-       lead for the follower and its layout; tried on a scratch copy of the extracted buffer
-     - ``sweep`` at ff_cold, first 92 codes, with and without rshunt (scratch deck, design notes)
-     - with the keep-alive 0.0002 LSB both ways, steps within 0.0001 LSB; open until the
-       changed follower's full sweep at ff_cold agrees within 0.002 LSB
+     - a keep-alive current of about 0.1 uA into NTG, a PMOS of W/L = 1/2 um on VBP, in the
+       follower's schematic and layout (DRC and LVS clean)
+     - ``sweep`` at ff_cold, with and without rshunt = 1e12 (scratch copy of the deck)
+     - DNL 0.00026 LSB both ways, steps within 0.00021 LSB code by code (extracted buffer); shown
    * - R18
      - at ff devices, 1.62 V, 125 C (crossing ``ff_hot_low_supply``) the off tree gates leak 75.6 nA
        into the path (47.5 nA on the binary tree) and the off ATEST switch 41.1 nA into TN with ATEST

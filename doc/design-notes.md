@@ -594,7 +594,7 @@ so those benches keep the default of 30 minutes. In the tt runs of the model ben
 moved its worst deviation from code 192 (0.00789 LSB) to code 178 (0.00619 LSB): the transient fit
 had left the tap errors of the major carries unsettled.
 
-## The N pair's common source floats at ff_cold (R20, open)
+## The N pair's common source floats at ff_cold (R20)
 
 The sweep at ff_cold read codes 76 to 83 progressively low, by up to 0.028 LSB, and back at 84 (DNL
 0.0316 LSB at 83 to 84, sweep at ff_cold, extracted buffer); with `rshunt = 1e12` the same run read
@@ -616,8 +616,8 @@ follows the input (0.18 V at code 66 to 0.28 V at 91). The sweep's first 92 code
 a worst |DNL| of 0.0002 LSB with and without rshunt, and the steps of the two runs agree within 0.0001
 LSB (without the keep-alive: 0.0315 against 0.0023 LSB, steps apart by up to 0.0314 LSB). The
 keep-alive parks with VBP at VDD. The follower and its layout belong to the lead's part, so the change
-is reported there and R20 stays open until the full sweep at ff_cold with and without rshunt agrees
-within 0.002 LSB on the changed circuit.
+was reported there; it is now in the follower and its layout (next section but several, "Keep-alive for
+the N tail (R20)").
 
 The startup bench's end_error_mv read 0.321 mV at ff_cold in that run, and signoff took it for a
 figure without its unit prefix and left row startup_level unmeasured; the bench now lists it in
