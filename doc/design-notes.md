@@ -352,7 +352,8 @@ Measured with `signoff sim signoff/gulch_string.toml BENCH --corner C --samples 
 user plus system time from `/usr/bin/time -v` around the command (so signoff's own extraction of
 the buffer, some 10 s, is in every figure), on this machine while other work loaded it. "Before" is
 the commit "Power-down ports on every block" (main at the time), except model_records at ff_cold,
-whose before run is of the commit before it (no foot switch); extracted buffer throughout.
+whose before run is of the commit before it (no foot switch); extracted buffer throughout. The sweep
+at tt took 148.1 CPU s (DNL 0.00058, INL 0.00432 LSB), unchanged.
 
 | bench | corner | CPU s before | CPU s after | figures before | figures after |
 |---|---|---|---|---|---|
@@ -361,7 +362,7 @@ whose before run is of the commit before it (no foot switch); extracted buffer t
 | model_records | ff_cold | 426.8 (no foot switch) | 136.7 | DNL 0.112350, INL 0.710957 LSB (no foot switch) | DNL 0.112199, INL 0.778908 LSB |
 | model | tt | 270.8 | 190.0 | dev 0.00789 LSB (code 192) | dev 0.00619 LSB (code 178) |
 | model | ff_hot | 283.1 | 172.5 | dev 0.159019 LSB (code 0) | dev 0.159019 LSB (code 0) |
-| model | ff_cold | about 870 (string deck 404 s, not rerun) | 575.5 | - | dev 0.0279 LSB (code 83, see R20 below) |
+| model | ff_cold | 828.7 | 575.5 | dev 0.0284 LSB (code 83) | dev 0.0279 LSB (code 83, see R20 below) |
 | tree | tt | 83.8 | 80.2 | R_on 8.53154 kOhm, leak 0.0335628 nA | R_on 8.53100 kOhm, leak 0.0335628 nA |
 | tree | ff_cold | 655.8 | 275.2 | R_on 5.19398 kOhm, leak 0.0379209 nA | R_on 5.19353 kOhm, leak 0.0379209 nA |
 | sweep | ff_cold | 461.7 | unchanged | DNL 0.03159, INL 0.03029 LSB | - |
@@ -369,8 +370,8 @@ whose before run is of the commit before it (no foot switch); extracted buffer t
 | ramp | tt | 136.7 | unchanged | DNL 0.01619 LSB | - |
 
 **Model tap errors from operating points (model_records, model, spectrum).** The string and tree
-fit was a 256-code transient of the string, tree and off ATEST switch, each code held 1 us: 404 s at
-ff_cold, 118 s at ff_hot, 103 s at tt. It is now 37 operating points of the same circuit (every 8th
+fit was a 256-code transient of the string, tree and off ATEST switch, each code held 1 us: 338 to
+404 s at ff_cold, 118 s at ff_hot, 103 s at tt. It is now 37 operating points of the same circuit (every 8th
 code, codes 1, 127, 129, 254 and 255): each gives all 256 taps under the tree's load and TN, and
 code k takes its tap from the nearest point and the path's drop TN - tap (the tree's leakage)
 interpolated between the points on either side (`tap_errors` in benches/model_figures.tcl, case
