@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan's review found R1 to R11 before any circuit existed, a second review of the plan
-added S1 and S2, and a review of the first circuit added R12 to R14. Each row gives the
+added S1 and S2, a review of the first circuit added R12 to R14, and a review of the signed-off
+part and of the plan for power-down and layout added R15 to R20. Each row gives the
 failing case in short, its severity, the fix (or the reason for none) and the run and figure
 that show it. Unless a row says otherwise, figures come from the CI run recorded in the README's results table
 (``signoff run signoff/gulch_string.toml`` on the commit "Overlap and tswitch benches ramp
@@ -177,7 +178,8 @@ their input in a transient instead of a .dc sweep ..."), with the buffer core ex
      - medium
      - tree PMOS of levels 2 to 7 at L = 0.6 um, twice as wide (12 and 16 um); ATEST series PMOS
        28/0.5 at TN and 64/0.7 at ATEST; regular Vt rejected (a 419 kOhm gap at 1.0 V, ss_cold);
-       the closed follower's stability there is the ``peaking`` bench's (66.5 deg), not rerun here
+       the closed follower's stability there shown by the new ``peaking`` bench: its answer at
+       its own input read as a second-order margin, and a kick that must die away
      - ``signoff sim signoff/crossings/crossings.toml tree tswitch --corner ff_hot_low_supply``
        before and after; ``tree``, ``tswitch`` and ``tedge`` at five corners (tree at ff_cold timed
        out at 30 minutes before, not run after); ``settle`` at ss_hot, ``glitch`` at ss_cold and
@@ -186,4 +188,24 @@ their input in a transient instead of a .dc sweep ..."), with the buffer core ex
        at ss_cold (5 kOhm, extracted buffer); tree 7.34 nA at the crossing (row 2 nA, missed, the best
        balance with tree_ron 37.61 kOhm at ss_cold, schematic; pending), 1.39 nA at ss_hot (2.29
        before); settling 336.8 ns, worst step 348.9 ns (ss_hot), glitch 0.0060 nV*s and 0.093 LSB
-       worst (ff_cold), ATEST INL 0.151 LSB (ss_hot), extracted buffer; partly shown, tree_leak at the crossing listed
+       worst (ff_cold), ATEST INL 0.151 LSB (ss_hot), extracted buffer; closed-loop margin 66.5 deg
+       at 1.4 V in at the crossing, the kick dies away (``peaking``, schematic buffer); partly
+       shown, tree_leak at the crossing listed
+   * - R17
+     - CI at 86 minutes and 505 CPU-minutes, the model bench at ff_cold within 1.15 times its
+       time-out, the planted string fault rerunning a 20-minute record at five corners
+     - high
+     - the model's tap errors from operating points at 37 codes instead of a 256-code transient;
+       the tree bench one transfer-function point a code; the glitch bench's step limit 5 ns;
+       the configurations side by side in ``make test``; time-outs at three times each longest run
+       measured here
+     - ``.ci/run`` on a clean clone with an empty HOME, timed (README, CI time)
+     - see the README's CI time and ``signoff/pending`` (ci-time)
+   * - R19
+     - the string's own sign-off would be blind to its wiring: capacitance-only extraction reads
+       the schematic's tap INL whatever the straps add
+     - medium
+     - for the drawn string: ``parasitics = "rc"`` in its own configuration, metal-2 turns of at
+       least 1 um, the row order chosen with the gradient and strap terms written down
+     - the string's layout and its configuration of kind analog
+     - open: the string is not drawn yet (next step)

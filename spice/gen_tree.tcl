@@ -153,7 +153,7 @@ puts $out "* PMOS of levels 2 to 7, whose off gates see tens to hundreds of mV, 
 puts $out "* they leak some 0.07 nA/um against 2.5 nA/um at 0.35 um, and twice as wide for the drive."
 foreach {level wn wp plength ron} $gates {
     puts $out ""
-    puts $out "* level $level (bit $level): N $wn/$nlength, P $wp/$plength, R_on <= $ron kOhm at 0.7 to 1.0 V, ss, -40 C"
+    puts $out "* level $level (G$level): N $wn/$nlength, P $wp/$plength, R_on <= $ron kOhm at 0.7 to 1.0 V, ss, -40 C"
     set count [expr {256 >> $level}]
     for {set j 0} {$j < $count} {incr j} {
         set in [node $level $j]

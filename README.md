@@ -7,10 +7,14 @@ gates, and a complementary-input two-stage Miller follower drives OUT into 5 pF 
 the tree node to ATEST, so a tester can measure the string apart from the buffer. PD powers the part
 down: the follower parks, the string is cut at both ends and the ATEST path opens, whatever TEST is.
 
-The follower's input stage hands its tail current from the P pair to the N pair over a window of some
-230 mV of input, set by VSW, so the offset step between the two pairs spreads over many codes instead
-of landing in one. The follower's core is drawn (`layout/gs_buffer.tcl`), and every bench that holds it
-simulates its extracted netlist.
+The string's units are res_high_po_5p73 at L = 4 um, about 300 ohm with 0.6 % of mismatch, so the
+endpoint INL over mismatch stays near 0.05 LSB. The tree is Gray-coded and reflected: level i is
+selected by D_i xor D_(i+1), so a unit code step switches exactly one level, onto a node that already
+holds the new tap, and the major carry no longer throws OUT 16 LSB off. The follower's input stage
+hands its tail current from the P pair to the N pair over a window of some 230 mV of input, set by
+VSW, so the offset step between the two pairs spreads over many codes instead of landing in one. The
+follower's core is drawn (`layout/gs_buffer.tcl`), and every bench that holds it simulates its
+extracted netlist.
 
 ## Block diagram
 
@@ -28,8 +32,8 @@ simulates its extracted netlist.
 | block | file | contents |
 |---|---|---|
 | gs_string | `spice/gs_string.spice` | 256 res_high_po units, one instance each, body to VSS, and the power-down switches at both ends (typed out by `spice/gen_string.tcl`) |
-| gs_tree | `spice/gs_tree.spice` | 510 lvt transmission gates and the eight bit drivers (typed out by `spice/gen_tree.tcl`) |
-| gs_buffer | `spice/gs_buffer.spice`, `layout/gs_buffer.tcl` | complementary lvt pairs with tail handover, folded cascode, Miller output stage, park switches; drawn in Magic |
+| gs_tree | `spice/gs_tree.spice` | 510 lvt transmission gates in a Gray-coded, reflected tree, and the eight bit drivers with their XORs (typed out by `spice/gen_tree.tcl`) |
+| gs_buffer | `spice/gs_buffer.spice`, `layout/gs_buffer.tcl` | complementary lvt pairs with tail handover and the N tail's keep-alive, folded cascode, Miller output stage, park switches; drawn in Magic |
 | gs_bias | `spice/gs_bias.spice` | mirrors of the 5 uA bench current, cascode gates, VSW divider, PARK = TEST or PD |
 | gs_atest | `spice/gs_atest.spice` | T-switch from TN to ATEST with a guard held at OUT, break-before-make drivers, closed for TEST and not PD |
 | gulch_string | `spice/gulch_string.spice` | top level: the five blocks and the OUT to INN wire |
@@ -59,90 +63,113 @@ runs there, and model_agreement compares it with the whole DAC on transistors at
 too long for CI on transistors (tag "model"). The sequencer's rows come from its RTL in Icarus and
 from its routed layout in the stock OpenROAD flow.
 
-The figures come from one run of `.ci/run` on a clean clone of the commit "Overlap and tswitch
-benches ramp their input in a transient instead of a .dc sweep ..." on 2026-12-25, with an empty HOME:
-`signoff run signoff/gulch_string.toml` gave SIGNOFF OPEN (spec group 4025 s, 25 of 26 items, the one
-failure on `signoff/pending`; faults 2 of 2) and `signoff run signoff/gs_buffer.toml` SIGNOFF PASS.
-signoff's own table words these rows "on the schematic", because the string, tree, bias and ATEST
-switch have no layout; the tag below says "extracted buffer" where the bench holds the drawn follower.
+The figures come from one run of `.ci/run` on a clean clone of the commit "Pending: closed_margin's
+figure with the keep-alive" on 2026-12-25, with an empty HOME and a read-only copy of the shared
+documents beside it: `signoff run signoff/gulch_string.toml` gave SIGNOFF OPEN (spec group 2124 s, 32
+of 33 items, the one failure on `signoff/pending`; faults 2 of 2) and `signoff run
+signoff/gs_buffer.toml` SIGNOFF PASS. signoff's own table words these rows "on the schematic", because
+the string, tree, bias and ATEST switch have no layout; the tag below says "extracted buffer" where the
+bench holds the drawn follower. In that run the tree bench at ff_cold passed its time-out of 15
+minutes, so rows tree_ron and tree_leak went unmeasured there (stretch rows, printed and gating
+nothing); the time-out is now 55 minutes. The bench run alone at ff_cold on the same commit
+(`signoff sim signoff/gulch_string.toml tree --corner ff_cold`, 16.3 minutes) read 4.56 kOhm and
+0.065 nA, inside the worst of the other four corners below.
 
 | row | what | limit | worst | where | bench | tag |
 |---|---|---|---|---|---|---|
-| dnl | \|DNL\|, 256-code sweep | ≤ 0.5 LSB | 0.031 LSB | ff_cold | `sweep` | extracted buffer |
-| dnl_mismatch | \|DNL\|, 16 fixed-seed mismatch samples | ≤ 0.5 LSB | 0.085 LSB | tt sample 12 | `sweep` | extracted buffer |
-| dnl_mismatch_stretch | the same, stretch | ≤ 0.25 LSB | 0.085 LSB | tt sample 12 | `sweep` | extracted buffer |
-| inl | endpoint \|INL\|, 256-code sweep | ≤ 1 LSB | 0.251 LSB | ff_hot | `sweep` | extracted buffer |
+| dnl | \|DNL\|, 256-code sweep | ≤ 0.5 LSB | 0.018 LSB | ff_hot | `sweep` | extracted buffer |
+| dnl_mismatch | \|DNL\|, 16 fixed-seed mismatch samples | ≤ 0.5 LSB | 0.028 LSB | tt sample 4 | `sweep` | extracted buffer |
+| dnl_mismatch_stretch | the same, stretch | ≤ 0.25 LSB | 0.028 LSB | tt sample 4 | `sweep` | extracted buffer |
+| inl | endpoint \|INL\|, 256-code sweep | ≤ 1 LSB | 0.192 LSB | ff_hot | `sweep` | extracted buffer |
 | monotonic | rising steps | ≥ 255 | 255 | all corners | `sweep` | extracted buffer |
-| offset | \|OUT − 0.8 V\| at code 128, 32 mismatch samples | ≤ 12 mV | 6.68 mV | tt sample 5 | `offset` | extracted buffer |
+| offset | \|OUT − 0.8 V\| at code 128, 32 mismatch samples | ≤ 12 mV | 3.99 mV | tt sample 15 | `offset` | extracted buffer |
 | settling | code 0 to 255 and back, to 0.5 LSB | ≤ 1000 ns | 380 ns | ss_cold | `settle` | extracted buffer |
 | settling_stretch | the same, stretch | ≤ 500 ns | 380 ns | ss_cold | `settle` | extracted buffer |
-| phase_margin | follower PM at 0.2, 0.8, 1.4 V, 5 pF alone and with 50 kOhm | ≥ 50 deg | 63.1 deg | ff_hot, 1.4 V | `loop` | extracted buffer |
-| atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.250 LSB | ss_hot | `atest` | extracted buffer |
-| idd | VDD current at code 255 | ≤ 200 uA | 115.1 uA | tt (row at tt only) | `supply` | extracted buffer |
-| overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 56.7 mV | ss_cold | `overlap` | extracted buffer |
-| ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.016 LSB | tt (row at tt only) | `ramp` | extracted buffer |
-| startup | power-up (TEST low, high), late IBIAS, wake; codes 0, 128, 255 | ≤ 10 us | 1.43 us | ss_cold | `startup` | extracted buffer |
-| model_agreement | \|model − transistors\|, 256 codes | ≤ 0.25 LSB | 0.160 LSB | ff_hot | `model` | model and extracted buffer |
+| phase_margin | follower PM at 0.2, 0.8, 1.4 V, 5 pF alone and with 50 kOhm | ≥ 50 deg | 62.9 deg | ff_hot, 1.4 V | `loop` | extracted buffer |
+| atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.151 LSB | ss_hot | `atest` | extracted buffer |
+| idd | VDD current at code 255 | ≤ 200 uA | 115.3 uA | tt (row at tt only) | `supply` | extracted buffer |
+| overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 94.1 mV | ss_cold | `overlap` | extracted buffer |
+| ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.00017 LSB | tt (row at tt only) | `ramp` | extracted buffer |
+| startup | power-up (TEST low, high, PD high), late IBIAS, wake from TEST and PD in either order, PD on a code change | ≤ 10 us | 1.38 us | ss_cold | `startup` | extracted buffer |
+| model_agreement | \|model − transistors\|, 256 codes | ≤ 0.25 LSB | 0.157 LSB | ff_hot | `model` | model and extracted buffer |
 | sequencer_bench | failed checks of the sequencer's self-checking bench | = 0 | 0 (67,002 checks) | (no corner) | `seq_bench` | RTL |
 | sequencer_reset | X or Z outputs after reset | = 0 | 0 | (no corner) | `seq_bench` | RTL |
-| sequencer_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 77.148 ns | (flow) | `seq_flow` | routed sequencer |
+| sequencer_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 77.64 ns | (flow) | `seq_flow` | routed sequencer |
 | sequencer_hold | hold slack, the same | ≥ 0 ns | 0.099 ns | (flow) | `seq_flow` | routed sequencer |
 | sequencer_route | detailed-route violations | = 0 | 0 | (flow) | `seq_flow` | routed sequencer |
-| settling_steps (project) | slowest of 0→255, 255→0, 0→127, 127→128, 128→127 | ≤ 1000 ns | 660 ns | ss_hot | `settle` | extracted buffer |
-| startup_level (project) | \|OUT − ideal\| at the end of each start-up case | ≤ 12 mV | 1.42 mV | ff_hot | `startup` | extracted buffer |
-| overlap_window (project) | handover window inside the common range | = 1 | 0: missed | ss_cold (met at the other four) | `overlap` | extracted buffer |
-| tedge_bbm (project) | guard and series gates both off on each TEST edge | ≥ 1 ns | 7.6 ns | ff_cold | `tedge` | extracted buffer |
-| tree_ron (project, stretch) | largest tap-to-TN path resistance | ≤ 40 kOhm | 26.4 kOhm | ss_cold | `tree` | schematic |
-| tree_leak (project, stretch) | off-gate leakage into the path | ≤ 2 nA | 1.99 nA | ss_hot | `tree` | schematic |
-| loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 71.9 dB | ff_hot, 0.2 V | `loop` | extracted buffer |
-| transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.7 dB: missed | ff_hot, 0.2 V | `transfer` | extracted buffer |
-| transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.07 mV: missed | ff_hot | `transfer` | extracted buffer |
-| tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 2.82 kOhm | ss_cold | `tswitch` | extracted buffer |
-| tswitch_leak (project, stretch) | off ATEST switch leakage into TN | ≤ 1 nA | 0.067 nA | ss_hot | `tswitch` | extracted buffer |
-| testmode_atest (project) | \|ATEST at STROBE − static ATEST\|, code 0's eight holds and codes 1 to 8, sequencer RTL through d_cosim | ≤ 0.5 LSB | 0.00012 LSB | ss_cold | `testmode` | extracted buffer |
-| model_dnl (project) | the model's \|DNL\| over 100 fixed-seed draws of the string's mismatch | ≤ 0.5 LSB | 0.112 LSB | ff_cold | `model_records` | model |
-| model_inl (project) | the model's endpoint \|INL\|, the same draws | ≤ 1 LSB | 0.866 LSB | ff_hot | `model_records` | model |
-| model_settling (project) | the model's 0→255 step to 0.5 LSB | ≤ 1000 ns | 315 ns | ss_hot | `model_records` | model |
+| settling_steps (project) | slowest of 0→255, 255→0, 0→127, 127→128, 128→127 | ≤ 1000 ns | 380 ns | ss_cold | `settle` | extracted buffer |
+| startup_level (project) | \|OUT − ideal\| at the end of each start-up case | ≤ 12 mV | 1.71 mV | ff_hot | `startup` | extracted buffer |
+| overlap_window (project) | handover window inside the common range | = 1 | 0: missed, out of reach | ss_cold (met at the other four) | `overlap` | extracted buffer |
+| tedge_bbm (project) | guard and series gates both off on each TEST edge | ≥ 1 ns | 7.7 ns | ff_cold | `tedge` | extracted buffer |
+| glitch_impulse (project) | area of OUT outside its band at 127↔128, 63↔64, 191↔192 | ≤ 2 nV·s | 0.022 nV·s | ss_hot | `glitch` | extracted buffer |
+| glitch_peak (project) | peak of OUT outside its band, the same steps | ≤ 4 LSB | 0.34 LSB | ss_hot | `glitch` | extracted buffer |
+| pd_idd (project) | VDD current in power-down, TEST low and high, code 255 | ≤ 2 uA | 0.497 uA | ff_hot | `pd` | extracted buffer |
+| pd_iref (project) | current at VREFH in power-down | ≤ 10 nA | 1.77 nA | ff_hot | `pd` | extracted buffer |
+| pd_atest (project) | current into ATEST's 0 V source in power-down | ≤ 1 nA | 0.131 nA | ff_hot | `pd` | extracted buffer |
+| pd_wake (project) | PD falling to OUT within 0.5 LSB, codes 0, 128, 255 | ≤ 2 us | 1.37 us | ss_cold | `pd` | extracted buffer |
+| spectrum_agreement (project) | \|SNDR of the model − SNDR of the transistors\|, 64-sample sine | ≤ 1 dB | 0.0034 dB | tt (row at tt only) | `spectrum_check` | model and extracted buffer |
+| testmode_atest (project) | \|ATEST at STROBE − static ATEST\|, code 0's eight holds and codes 1 to 8, sequencer RTL through d_cosim | ≤ 0.5 LSB | 0.00007 LSB | ss_cold | `testmode` | extracted buffer |
+| model_dnl (project) | the model's \|DNL\| over 100 fixed-seed draws of the string's mismatch | ≤ 0.5 LSB | 0.028 LSB | ff_cold | `model_records` | model |
+| model_inl (project) | the model's endpoint \|INL\|, the same draws | ≤ 1 LSB | 0.266 LSB | ss_hot | `model_records` | model |
+| model_settling (project) | the model's 0→255 step to 0.5 LSB | ≤ 1000 ns | 298 ns | ss_hot | `model_records` | model |
+| tree_ron (project, stretch) | largest tap-to-TN path resistance | ≤ 40 kOhm | 37.6 kOhm | ss_cold | `tree` | schematic |
+| tree_leak (project, stretch) | off-gate leakage into the path | ≤ 2 nA | 1.61 nA | ff_hot | `tree` | schematic |
+| loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 72.1 dB | ff_hot, 0.2 V | `loop` | extracted buffer |
+| closed_margin (project, stretch) | closed follower's damping read as a second-order margin, with a kick that must die away | ≥ 50 deg | 48.3 deg: missed | ss_cold, 1.4 V | `peaking` | extracted buffer |
+| transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.9 dB: missed | ff_hot, 0.2 V | `transfer` | extracted buffer |
+| transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.04 mV: missed | ff_hot | `transfer` | extracted buffer |
+| tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 4.56 kOhm | ss_cold | `tswitch` | extracted buffer |
+| tswitch_leak (project, stretch) | off ATEST switch leakage into TN | ≤ 1 nA | 0.048 nA | ss_hot | `tswitch` | extracted buffer |
+| psrr (project, stretch) | VDD rejection at OUT at 10 Hz, code 128 | ≥ 50 dB | 58.4 dB | ss_cold | `psrr` | extracted buffer |
+| noise (project, stretch) | output noise 10 Hz to 1 MHz, code 128 | ≤ 200 uV | 75.4 uV | ff_hot | `noise` | extracted buffer |
+| sndr (project, stretch) | the model's SNDR, 1024-sample full-scale sine at 1 MHz updates | ≥ 48 dB | 49.9 dB | ss_hot | `spectrum` | model |
 
-The transient benches (sweep, atest, ramp, settle, startup) integrate with Gear: with the trapezoidal
-rule they read up to 0.03 LSB of numerical error in a settled level, and the start-up bench read 6.39 us
-at ss_cold from numerical ringing (design notes).
+The datasheet gives the other figures a DAC user reads (zero-code, full-scale and gain errors, PSRR at
+10 kHz and 1 MHz, output resistance, noise densities, SFDR, the power-down current and wake), each
+over the corners of the same run.
+
+The transient benches (sweep, atest, ramp, settle, startup, glitch) integrate with Gear: with the
+trapezoidal rule they read up to 0.03 LSB of numerical error in a settled level, and the start-up bench
+read 6.39 us at ss_cold from numerical ringing (design notes).
 
 The settle bench also prints the largest excursion of the handover gate VSW after a step: 62 mV at
 worst (ff_cold), against 180 mV before the handover switch was shortened (finding R13).
 
 The drawn buffer, from `signoff run signoff/gs_buffer.toml` in the same CI run: zero DRC errors in
-Magic's full rules and in KLayout's deck, LVS match (47 devices, 11 ports), 1054 fF of extracted wiring
-capacitance, 12697 um² (about 112 by 113 um, reported only), phase margin 63.1 degrees at worst
-(ff_hot, 1.4 V, 5 pF alone), and both planted faults caught: the deep n-well left out (by LVS) and the
-nulling resistor strapped in layout and schematic alike (by the phase-margin row). A plot of the layout
-is `doc/plots/gs_buffer_layout.png` (`make plots-layout`).
+Magic's full rules and in KLayout's deck, LVS match, 1068 fF of extracted wiring capacitance, 12697
+um² (about 112 by 113 um, reported only), phase margin 62.9 degrees at worst (ff_hot, 1.4 V, 5 pF
+alone), and both planted faults caught: the deep n-well left out (by LVS) and the nulling resistor
+strapped in layout and schematic alike (by the phase-margin row). A plot of the layout is
+`doc/plots/gs_buffer_layout.png` (`make plots-layout`).
 
 ![buffer layout](doc/plots/gs_buffer_layout.png)
 
 The DAC's own planted faults, from `signoff run signoff/gulch_string.toml` in the same CI run, are both
-caught: one unit of the string typed with l = 3 um instead of 1 um by the string's generator (row
-model_dnl read 0.954 to 0.987 LSB over the five corners against 0.110 to 0.112 clean) and the
-sequencer's hold counter reloaded one clock too long (row sequencer_bench, 516 failures). The test-mode run over all 256 codes at ss_hot (`make
-testmode-ramp`, outside CI, extracted buffer) put ATEST at each STROBE within 0.0057 LSB of the same
-code's static level (worst near code 155).
+caught: the string's bottom unit left on the narrow unit's device line (res_high_po_1p41, l = 1) when
+the others were widened (row model_dnl read 0.742 to 0.823 LSB over the five corners against 0.028
+clean) and the sequencer's hold counter loaded one clock too long (row sequencer_bench, 516
+failures). The test-mode run over all 256 codes at ss_hot (`make testmode-ramp`, outside CI,
+extracted buffer) put ATEST at each STROBE within 0.0057 LSB of the same code's static level (worst
+near code 155); it was run on the binary tree and the narrow string and has not been repeated.
 
 Everything that fails stands in `signoff/pending` with its reason. The design review and its status are
 in `doc/design_review.rst`, and each design failure with its cause and fix in `doc/design-notes.md`.
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on 8 cores: 86 min 21 s of wall time and 504.8
-CPU-minutes (user and system, from `time`), of which `signoff run signoff/gulch_string.toml` is most
-(spec 4025 s, faults 819 s); the 89 known-answer cases and `signoff run signoff/gs_buffer.toml` take
-some 6 minutes. This is far over the 30 minutes that the specification aims at, and a machine with
-fewer cores would take longer than CI's 120 minutes. The longest single runs are at ff_cold, where
-the tree's code changes need about 10 Newton iterations a time point: the model bench (39 minutes,
-against its 45-minute time-out), the tree bench (30 minutes), the atest bench (20 minutes) and the
-model's records (20 minutes, and again under the planted string fault). The sweep's 21 runs of
-about 5 minutes each are the largest share. The design notes (CI time) give the breakdown and what
-was tried.
-
+`.ci/run` on a clean clone with an empty HOME, on 8 cores: 40 min 44 s of wall time and 272.5
+CPU-minutes (user 270.9 and system 1.7, from `time`), of which `make test` took 2444 s, with the two
+configurations side by side (gulch_string: spec 2124 s, faults 295 s; gs_buffer some 5 minutes). On
+the same machine, idle, `make sweep` took 3 min 6 s of wall time and 3.1 CPU-minutes. The wall time
+is within the 45 minutes set for this step, but over the specification's aim of 30 minutes, and the
+CPU time is over the 200 CPU-minutes that a 2-core machine would fit into CI's 120 minutes: ci-time
+stays on `signoff/pending`. From the run folders' times, under the load of eight runs at once: the
+sweep's 21 runs took 90 minutes, the model bench 30, the tree bench 22 (its ff_cold run alone 15, cut
+at its time-out), atest 18, start-up 13, the closed-loop bench 12, model_records 12, the test-mode run
+11 and the spectrum 10. At the cold corners each operating point of the tree needs gmin stepping,
+since its PMOS were lengthened against the hot crossing's leakage (R18): the model's fit of the string
+and tree takes 4.4 minutes at ff_cold in each of the model benches, and the tree bench at ff_cold took
+16.3 minutes alone. The design notes (CI time: step 4) give what was tried and measured.
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs

@@ -3,9 +3,10 @@
 8-bit voltage-output resistor-string DAC for SKY130, with a test mode that brings the string out
 apart from the buffer, and a code-ramp sequencer for the tester.
 
-- 256 res_high_po units between VREFL (0.2 V) and VREFH (1.4 V): 1 LSB = 4.6875 mV, monotonic by
-  construction; code k gives VREFL + k LSB.
-- Eight-level lvt transmission-gate tree; complementary-input two-stage Miller follower whose tail
+- 256 res_high_po units of about 300 ohm (0.6 % mismatch) between VREFL (0.2 V) and VREFH (1.4 V):
+  1 LSB = 4.6875 mV, monotonic by construction; code k gives VREFL + k LSB.
+- Eight-level lvt transmission-gate tree, Gray-coded and reflected, so that a unit code step switches
+  one level and the major carry is quiet; complementary-input two-stage Miller follower whose tail
   current is handed from the P pair to the N pair over some 230 mV of input, so the two pairs' offset
   step spreads over many codes.
 - Drives 5 pF in parallel with 50 kOhm; settles full scale in under 1 us at every corner.
@@ -26,7 +27,7 @@ throughout (sky130A, ngspice 45).
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | also the substrate |
-| VREFH | analog in | top of the string, 1.4 V, through a PMOS switch; the string draws about 9 uA (130 kOhm at tt), nothing in power-down |
+| VREFH | analog in | top of the string, 1.4 V, through a PMOS switch; the string draws about 16 uA (76.6 kOhm at tt), nothing in power-down |
 | VREFL | analog in | bottom of the string, 0.2 V, through an NMOS switch, on which tap 0 sits |
 | IBIAS | analog in | 5 uA into the pin from its own supply |
 | D0..D7 | digital in | code, D7 the MSB; 1.8 V CMOS levels (switching near VDD/2) |
@@ -58,49 +59,64 @@ notes (section "Crossings of the specification's ranges"), not in CI.
 ## Electrical characteristics
 
 <!-- characteristics: typed out by doc/datasheet_table.py, do not edit by hand -->
-From the clean-clone CI run of the commit "Overlap and tswitch benches ramp their input in a transient instead of a .dc sweep ..." (`signoff run signoff/gulch_string.toml`, 2026-12-25). Least and greatest are over the corners of the row (the worst sample for a
+From the clean-clone CI run of the commit "Pending: closed_margin's figure with the keep-alive" (`signoff run signoff/gulch_string.toml`, 2026-12-25). Least and greatest are over the corners of the row (the worst sample for a
 mismatch row); typical is tt where the row is read there.
 
 | row | what | limit | least | typical (tt) | greatest | unit | tag |
 |---|---|---|---|---|---|---|---|
-| dnl | \|DNL\|, buffered output, all 256 codes, transistors | at most 0.5 | 0.0005891 | 0.0005891 | 0.03145 | LSB | extracted buffer |
-| dnl_mismatch | \|DNL\|, buffered output, all 256 codes, fixed-seed mismatch run | at most 0.5 | 0.05895 | - | 0.08542 | LSB | extracted buffer |
-| inl | endpoint \|INL\|, buffered output, all 256 codes, transistors | at most 1.0 | 0.004322 | 0.004322 | 0.2506 | LSB | extracted buffer |
-| offset | \|output - 0.8 V\| at code 128, untrimmed, fixed-seed mismatch run | at most 12 | 0.1249 | - | 6.679 | mV | extracted buffer |
-| settling | code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 277 | 283.6 | 380.1 | ns | extracted buffer |
-| phase_margin | buffer loop phase margin as a follower, 5 pF load, inputs 0.2, 0.8 and 1.4 V | at least 50 | 63.14 | - | 96.83 | deg | extracted buffer |
-| atest_inl | endpoint \|INL\| at ATEST with TEST high, into 100 MOhm and 20 pF, all 256 codes | at most 0.5 | 0.04524 | 0.06213 | 0.2497 | LSB | extracted buffer |
-| idd | VDD current at code 255 into 50 kOhm, bench reference and bias currents excluded | at most 200 | 115.1 | 115.1 | 115.1 | uA | extracted buffer |
-| overlap | input range where both complementary pairs conduct (at least one LSB wide) | at least 4.6875 | 56.68 | 503.3 | 1034 | mV | extracted buffer |
-| dnl_mismatch_stretch | \|DNL\| over the mismatch run, stretch goal | at most 0.25 (stretch) | 0.05895 | - | 0.08542 | LSB | extracted buffer |
-| settling_stretch | code 0 to 255 settling, stretch goal | at most 500 (stretch) | 277 | 283.6 | 380.1 | ns | extracted buffer |
+| dnl | \|DNL\|, buffered output, all 256 codes, transistors | at most 0.5 | 0.0001656 | 0.0001656 | 0.01755 | LSB | extracted buffer |
+| dnl_mismatch | \|DNL\|, buffered output, all 256 codes, fixed-seed mismatch run | at most 0.5 | 0.01578 | - | 0.02801 | LSB | extracted buffer |
+| inl | endpoint \|INL\|, buffered output, all 256 codes, transistors | at most 1.0 | 0.004435 | 0.004435 | 0.1922 | LSB | extracted buffer |
+| offset | \|output - 0.8 V\| at code 128, untrimmed, fixed-seed mismatch run | at most 12 | 0.0292 | - | 3.986 | mV | extracted buffer |
+| settling | code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 239 | 270.5 | 379.6 | ns | extracted buffer |
+| phase_margin | buffer loop phase margin as a follower, 5 pF load, inputs 0.2, 0.8 and 1.4 V | at least 50 | 62.9 | - | 96.66 | deg | extracted buffer |
+| atest_inl | endpoint \|INL\| at ATEST with TEST high, into 100 MOhm and 20 pF, all 256 codes | at most 0.5 | 0.02459 | 0.04025 | 0.1506 | LSB | extracted buffer |
+| idd | VDD current at code 255 into 50 kOhm, bench reference and bias currents excluded | at most 200 | 115.3 | 115.3 | 115.3 | uA | extracted buffer |
+| overlap | input range where both complementary pairs conduct (at least one LSB wide) | at least 4.6875 | 94.07 | 529.9 | 1046 | mV | extracted buffer |
+| dnl_mismatch_stretch | \|DNL\| over the mismatch run, stretch goal | at most 0.25 (stretch) | 0.01578 | - | 0.02801 | LSB | extracted buffer |
+| settling_stretch | code 0 to 255 settling, stretch goal | at most 500 (stretch) | 239 | 270.5 | 379.6 | ns | extracted buffer |
 | monotonic | rising steps of the buffered output over the 256-code sweep | at least 255 | 255 | 255 | 255 | steps | extracted buffer |
-| ramp | \|DNL\| of the buffered output sampled in a transient that holds each code for 1 us | at most 0.5 | 0.01616 | 0.01616 | 0.01616 | LSB | extracted buffer |
-| startup | after VDD rises, and after TEST falls, OUT within 0.5 LSB of its final value | at most 10 | 0.7403 | 1.079 | 1.435 | us | extracted buffer |
-| model_agreement | largest \|model - transistors\| over all 256 output codes at the same corner | at most 0.25 | 0.007893 | 0.007893 | 0.1597 | LSB | model and extracted buffer |
+| ramp | \|DNL\| of the buffered output sampled in a transient that holds each code for 1 us | at most 0.5 | 0.0001656 | 0.0001656 | 0.0001656 | LSB | extracted buffer |
+| startup | after VDD rises, and after TEST falls, OUT within 0.5 LSB of its final value | at most 10 | 0.7641 | 1.076 | 1.378 | us | extracted buffer |
+| model_agreement | largest \|model - transistors\| over all 256 output codes at the same corner | at most 0.25 | 0.005973 | 0.005973 | 0.1565 | LSB | model and extracted buffer |
 | sequencer_bench | self-checking bench of the code-ramp sequencer | at most 0 | 0 | 0 | 0 | failures | RTL |
 | sequencer_reset | sequencer outputs unknown after reset, in Icarus | at most 0 | 0 | 0 | 0 | outputs | RTL |
-| sequencer_setup | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 77.15 | 77.15 | 77.15 | ns | routed sequencer |
+| sequencer_setup | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 77.64 | 77.64 | 77.64 | ns | routed sequencer |
 | sequencer_hold | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.099 | 0.099 | 0.099 | ns | routed sequencer |
 | sequencer_route | detailed-route violations of the sequencer | at most 0 | 0 | 0 | 0 | violations | routed sequencer |
-| tree_ron | largest path resistance from tap to TN over the codes, at mid-rail and both ends | at most 40 (stretch) | 5.194 | 8.532 | 26.44 | kOhm | schematic |
-| tree_leak | largest leakage of the off gates into the selected path | at most 2 (stretch) | 0.02928 | 0.03356 | 1.993 | nA | schematic |
-| transfer_gain | least incremental gain 1/(de/dvin) of the closed follower over 0.2 to 1.4 V with 50 kOhm and 5 pF: loop gain and the offset's change with input together | at least 70 (stretch) | 34.74 | 76.77 | 76.77 | dB | extracted buffer |
-| loop_gain | the follower's open-loop gain at 10 Hz, loop opened between OUT and INN, at inputs of 0.2, 0.8 and 1.4 V | at least 70 (stretch) | 71.86 | - | 91.6 | dB | extracted buffer |
-| transfer_vos | change of the follower's systematic offset over 0.2 to 1.4 V | at most 0.3 (stretch) | 0.0276 | 0.0276 | 1.067 | mV | extracted buffer |
-| tswitch_ron | ATEST switch resistance, TN to ATEST, test mode, 0.2 to 1.4 V | at most 5 (stretch) | 0.5003 | 0.8367 | 2.818 | kOhm | extracted buffer |
-| tswitch_leak | leakage of the off ATEST switch into TN in normal mode, ATEST at 0 V or VDD | at most 1 (stretch) | 0.00528 | 0.005994 | 0.0671 | nA | extracted buffer |
+| tree_ron | largest path resistance from tap to TN over the codes, at mid-rail and both ends | at most 40 (stretch) | not read | | | kOhm | |
+| tree_leak | largest leakage of the off gates into the selected path | at most 2 (stretch) | not read | | | nA | |
+| transfer_gain | least incremental gain 1/(de/dvin) of the closed follower over 0.2 to 1.4 V with 50 kOhm and 5 pF: loop gain and the offset's change with input together | at least 70 (stretch) | 34.88 | 76.58 | 76.58 | dB | extracted buffer |
+| loop_gain | the follower's open-loop gain at 10 Hz, loop opened between OUT and INN, at inputs of 0.2, 0.8 and 1.4 V | at least 70 (stretch) | 72.09 | - | 91.73 | dB | extracted buffer |
+| closed_margin | the closed follower's answer at its own input, 5 pF with and without 50 kOhm: its damping where the phase reaches -90 degrees, read as a second-order loop's phase margin, with a kick that must die away | at least 50 (stretch) | 48.3 | - | 81.85 | deg | extracted buffer |
+| transfer_vos | change of the follower's systematic offset over 0.2 to 1.4 V | at most 0.3 (stretch) | 0.02869 | 0.02869 | 1.043 | mV | extracted buffer |
+| tswitch_ron | ATEST switch resistance, TN to ATEST, test mode, 0.2 to 1.4 V | at most 5 (stretch) | 0.4165 | 0.7509 | 4.556 | kOhm | extracted buffer |
+| tswitch_leak | leakage of the off ATEST switch into TN in normal mode, ATEST at 0 V or VDD | at most 1 (stretch) | 0.00954 | 0.0108 | 0.04813 | nA | extracted buffer |
 | overlap_window | the follower's tail handover, 10 to 90 %, lies inside the range where both pairs hold 90 % of the full tail | at least 1 | 0 | 1 | 1 | flag | extracted buffer |
-| tedge_bbm | time the ATEST switch's guard and series gates are both off, on each TEST edge, 10 % of the swing from the off rail | at least 1 | 7.625 | 12.03 | 17.98 | ns | extracted buffer |
-| settling_steps | slowest of the steps 0 to 255, 255 to 0, 0 to 127, 127 to 128 and 128 to 127 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 421.9 | 517.2 | 660.3 | ns | extracted buffer |
-| model_dnl | the model's figure: worst \|DNL\| over 100 fixed-seed draws of the string's mismatch, with the model fitted to the block benches at the corner | at most 0.5 | 0.1098 | 0.1103 | 0.1124 | LSB | model |
-| model_inl | the model's figure: worst endpoint \|INL\| over the same 100 draws of the string's mismatch | at most 1 | 0.7006 | 0.7006 | 0.8657 | LSB | model |
-| model_settling | the model's figure: code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 218.2 | 265.3 | 314.8 | ns | model |
-| testmode_atest | whole DAC in test mode, driven by the sequencer's RTL through d_cosim: largest \|ATEST at STROBE - static ATEST\| over code 0 after its eight holds and codes 1 to 8 at the least hold | at most 0.5 | 2e-05 | 0.0001 | 0.00012 | LSB | extracted buffer |
-| startup_level | worst \|OUT - (VREFL + code LSB)\| at the end of the six start-up cases | at most 12 | 0.1254 | 0.1254 | 1.419 | mV | extracted buffer |
+| tedge_bbm | time the ATEST switch's guard and series gates are both off, on each TEST edge, 10 % of the swing from the off rail | at least 1 | 7.745 | 12.31 | 18.6 | ns | extracted buffer |
+| settling_steps | slowest of the steps 0 to 255, 255 to 0, 0 to 127, 127 to 128 and 128 to 127 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 239 | 270.5 | 379.6 | ns | extracted buffer |
+| glitch_impulse | largest area of OUT outside the band between its values before and after the step, steps 127 to 128, 63 to 64 and 191 to 192 and back, into 5 pF and 50 kOhm | at most 2 | 0.0003303 | 0.003099 | 0.02169 | nV*s | extracted buffer |
+| glitch_peak | largest excursion of OUT outside that band over the same six steps | at most 4 | 0.06976 | 0.09644 | 0.3419 | LSB | extracted buffer |
+| model_dnl | the model's figure: worst \|DNL\| over 100 fixed-seed draws of the string's mismatch, with the model fitted to the block benches at the corner | at most 0.5 | 0.0252 | 0.0273 | 0.02808 | LSB | model |
+| model_inl | the model's figure: worst endpoint \|INL\| over the same 100 draws of the string's mismatch | at most 1 | 0.1689 | 0.1689 | 0.2661 | LSB | model |
+| model_settling | the model's figure: code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 206.7 | 233.2 | 298.2 | ns | model |
+| sndr | the model's figure: SNDR of a coherent full-scale sine, 1024 samples at 1 MHz updates, 31 periods, OUT read before each update | at least 48 (stretch) | 49.89 | 49.96 | 49.96 | dB | model |
+| spectrum_agreement | \|SNDR of the model - SNDR of the whole DAC on transistors\| for a 64-sample coherent sine at 1 MHz updates; the transistor record is run at tt alone for its time, and checks the model's spectrum | at most 1 | 0.003408 | 0.003408 | 0.003408 | dB | model and extracted buffer |
+| testmode_atest | whole DAC in test mode, driven by the sequencer's RTL through d_cosim: largest \|ATEST at STROBE - static ATEST\| over code 0 after its eight holds and codes 1 to 8 at the least hold | at most 0.5 | 1.131e-05 | 3.213e-05 | 6.958e-05 | LSB | extracted buffer |
+| psrr | rejection of VDD at OUT at 10 Hz, code 128, 5 pF and 50 kOhm on OUT | at least 50 (stretch) | 58.38 | 60.42 | 60.42 | dB | extracted buffer |
+| noise | output noise at code 128 from 10 Hz to 1 MHz, rms, with a stand-in for the string's thermal noise (the kit's poly resistors are silent in .noise) | at most 200 (stretch) | 52.35 | 59.73 | 75.39 | uV | extracted buffer |
+| startup_level | worst \|OUT - (VREFL + code LSB)\| at the end of the ten start-up cases | at most 12 | 0.3528 | 0.3528 | 1.713 | mV | extracted buffer |
+| pd_idd | VDD current in power-down at code 255, TEST low and high, averaged over the last 2 us of each 6 us hold; the worse | at most 2 | 0.001231 | 0.001924 | 0.4969 | uA | extracted buffer |
+| pd_iref | size of the current at VREFH in power-down, the worse of TEST low and high | at most 10 | 0.005279 | 0.009741 | 1.769 | nA | extracted buffer |
+| pd_atest | current into the tester's 0 V source on ATEST in power-down, the worse of TEST low and high | at most 1 | 0.02592 | 0.02881 | 0.1313 | nA | extracted buffer |
+| pd_wake | PD falling to OUT within 0.5 LSB of its final level, codes 0, 128 and 255, the slowest | at most 2 | 0.7657 | 1.063 | 1.368 | us | extracted buffer |
 <!-- end of characteristics -->
 
 Notes to the table:
+- tree_ron and tree_leak read "not read" because the tree bench's run at ff_cold passed its 15-minute
+  time-out in that CI run; the time-out is now 55 minutes. The other four corners read 7.99 to 37.6
+  kOhm and 0.051 to 1.61 nA, and the bench run alone at ff_cold on the same commit (`signoff sim
+  signoff/gulch_string.toml tree --corner ff_cold`) read 4.56 kOhm and 0.065 nA (16.3 minutes).
 - dnl_mismatch and offset are fixed-seed mismatch runs at tt (16 and 32 samples).
 - model_dnl and model_inl are the model's figures over 100 fixed-seed draws of the string's mismatch
   at each corner, too long a record for CI on transistors; the model is fitted at that corner to block
@@ -120,6 +136,30 @@ full-scale sine at 1 MHz updates (`spectrum`, the model's 1024 samples, 31 perio
 Signed errors are printed as they fall; the least and greatest are over the corners.
 
 <!-- figures: typed out by doc/datasheet_table.py, do not edit by hand -->
+From the clean-clone CI run of the commit "Pending: closed_margin's figure with the keep-alive" (`signoff run signoff/gulch_string.toml`, 2026-12-25), the same runs as the table above; a blank is a corner where the bench
+does not run.
+
+| figure | bench | least | typical (tt) | greatest | unit | tag |
+|---|---|---|---|---|---|---|
+| zero-code error, OUT at code 0 against VREFL | `sweep` | -0.09058 | 0.07526 | 0.3655 | LSB | extracted buffer |
+| full-scale error, OUT at code 255 against VREFL + 255 LSB | `sweep` | -0.1484 | -0.04853 | 0.01483 | LSB | extracted buffer |
+| gain error, (OUT(255) - OUT(0)) against 255 LSB | `sweep` | -0.1375 | -0.04855 | -0.02266 | % | extracted buffer |
+| PSRR at 10 Hz, code 128 | `psrr` | 58.38 | 60.42 | 60.42 | dB | extracted buffer |
+| PSRR at 10 kHz, code 128 | `psrr` | 44.03 | 46.54 | 48.51 | dB | extracted buffer |
+| PSRR at 1 MHz, code 128 | `psrr` | 7.157 | 8.636 | 10.15 | dB | extracted buffer |
+| output resistance at 10 Hz, code 128 | `psrr` | 1.131 | 1.327 | 2.436 | Ohm | extracted buffer |
+| output noise density at 1 kHz, code 128 | `noise` | 278.3 | 322.5 | 405.2 | nV/rtHz | extracted buffer |
+| output noise density at 100 kHz, code 128 | `noise` | 56.36 | 64.38 | 81.01 | nV/rtHz | extracted buffer |
+| output noise, 10 Hz to 1 MHz, code 128 | `noise` | 52.35 | 59.73 | 75.39 | uV rms | extracted buffer |
+| glitch impulse, worst of 127/128, 63/64, 191/192 both ways | `glitch` | 0.0003303 | 0.003099 | 0.02169 | nV s | extracted buffer |
+| glitch peak, the same steps | `glitch` | 0.06976 | 0.09644 | 0.3419 | LSB | extracted buffer |
+| SNDR, full-scale sine at 1 MHz updates, 1024 samples | `spectrum` | 49.89 | 49.96 | 49.96 | dB | model |
+| SFDR, the same record | `spectrum` | 65.76 | 65.76 | 65.76 | dB | model |
+| effective bits, (SNDR - 1.76 dB) / 6.02 dB | `spectrum` | 7.995 | 8.007 | 8.007 | bits | model |
+| SNDR of a 64-sample record on transistors | `spectrum_check` | 48.16 | 48.16 | 48.16 | dB | model and extracted buffer |
+| SNDR of the same record on the model | `spectrum_check` | 48.15 | 48.15 | 48.15 | dB | model and extracted buffer |
+| VDD current in power-down, code 255, TEST low and high | `pd` | 0.001231 | 0.001924 | 0.4969 | uA | extracted buffer |
+| wake from power-down to 0.5 LSB, codes 0, 128, 255 | `pd` | 0.7657 | 1.063 | 1.368 | us | extracted buffer |
 <!-- end of figures -->
 
 The kit's poly resistors are behavioural and make no noise in ngspice's .noise, so the `noise`
@@ -136,21 +176,22 @@ in a transient.
 
 DNL and INL against code from the `sweep` bench (each code held 2 us, OUT read at the end of the
 hold), extracted buffer, made by `make plots` (doc/plots/datasheet_plots.py) on 2026-12-25 with the
-circuits of this release: DNL 0.0006 LSB at tt; INL 0.0043 LSB at tt and 0.251 LSB at ff_hot, where the
-P pair runs in triode near 0.2 V and the offset changes by about 1 mV over the range.
+circuits of this release: DNL 0.00017 LSB at tt; INL 0.0044 LSB at tt and 0.192 LSB at ff_hot, where the
+P pair runs in triode near 0.2 V and the offset changes by about 1 mV over the range (zero-code error
++0.37 LSB there).
 
 ## Dynamic
 
 ![settling](plots/gulch_string_settling.png)
 
-The `settle` bench at ss_hot (extracted buffer, same `make plots` run): code 0 to 255 in 322 ns and back
-in 337 ns to 0.5 LSB, driven from real pin edges. The slowest of the steps 0-255-0-127-128-127 is the
+The `settle` bench at ss_hot (extracted buffer, same `make plots` run): code 0 to 255 and back, the
+slower of the two in 336 ns to 0.5 LSB, driven from real pin edges. The slowest of the steps 0-255-0-127-128-127 is the
 project row settling_steps in the table.
 
 ![loop](plots/gulch_string_loop.png)
 
 Loop gain and phase of the follower with 1.4 V in and 5 pF alone (`loop` bench, extracted buffer, same
-run): phase margin 73.1 deg at tt and 63.1 deg at ff_hot, unity gain near 11 to 13 MHz.
+run): phase margin 73.0 deg at tt and 62.9 deg at ff_hot, unity gain near 11 to 16 MHz.
 
 ## Modes and power-down
 
@@ -248,7 +289,15 @@ The model's parameters, each from a block bench at the corner (`benches/model.tc
 - Row overlap_window (the project's, not the specification's): at ss_cold the handover window does not
   lie inside the range where both pairs hold 90 % of the tail; the specification's overlap row is met.
 - The project's stretch aims for the follower's incremental gain and offset change miss at ff_hot.
-- At the crossing ff devices, 1.62 V, 125 C the off tree gates and ATEST switch leak more than the
-  project's budgets (design notes); the sweep there still meets the specification's DNL.
+- At the crossing ff devices, 1.62 V, 125 C the off tree gates leak 7.3 nA into the path against the
+  project's 2 nA (the ATEST switch now meets its 1 nA); the sweep there still meets the
+  specification's DNL. The closed follower is stable there (66.5 degrees read from its closed-loop
+  answer).
+- The closed follower's answer at ss_cold with 1.4 V in reads as a second-order margin of 48 degrees
+  (0.9 dB of peaking) against the project's 50: the open loop has 7 to 9 dB of gain margin there,
+  though its phase margin reads over 80 degrees (design notes, closed-loop margin).
+- The noise figures are estimates from .noise with a stand-in for the string's thermal noise; the
+  kit's poly resistors are silent in ngspice, so the follower's nulling resistor and the VSW divider
+  are left out.
 - Only the follower's core is drawn; the string, tree, bias and ATEST switch are schematics with
   estimated wire loads.

@@ -595,6 +595,21 @@ so those benches keep the default of 30 minutes. In the tt runs of the model ben
 moved its worst deviation from code 192 (0.00789 LSB) to code 178 (0.00619 LSB): the transient fit
 had left the tap errors of the major carries unsettled.
 
+**The clean-clone run after step 4.** `.ci/run` on a clean clone of the commit "Pending:
+closed_margin's figure with the keep-alive" took 40 min 44 s and 272.5 CPU-minutes on 8 cores, with
+the two configurations side by side in `make test` (README, CI time). Within the run, from the run
+folders' times under the load of eight runs at once: sweep 90 minutes over its 21 runs, model 30,
+tree 22, atest 18, startup 13, peaking 12, model_records 12, testmode 11, spectrum 10, glitch 8, the
+rest under 6 each. Two things moved after the measurements above. The glitch bench was new; at a 2
+ns step limit it took some 3 minutes a corner, at 5 ns 1.4 (its header gives the figures' change).
+The tree's PMOS were lengthened against the hot crossing's leakage (R18), and at the cold corners
+each operating point of the string and tree now needs gmin stepping over more iterations: the
+model's string fit took 262 s at ff_cold (109 s before), 108 s at ss_cold and 126 s at ss_hot, in
+each of model, model_records and spectrum, and the tree bench at ff_cold passed its 15-minute
+time-out (now 55). `.option noopiter`, which skips the direct Newton solve that fails there, saved
+13 % on six codes of the tree bench at ff_cold and was not taken. The wall time meets this step's 45
+minutes; the CPU time does not meet 200 CPU-minutes, and ci-time stays on the pending list.
+
 ## The N pair's common source floats at ff_cold (R20)
 
 The sweep at ff_cold read codes 76 to 83 progressively low, by up to 0.028 LSB, and back at 84 (DNL
