@@ -1,4 +1,4 @@
-* ATEST T-switch: TN -> M -> ATEST, guard holds M at OUT while TEST = 0.
+* ATEST T-switch: TN -> M -> ATEST, guard holds M at OUT unless TEST is high and PD low.
 .subckt gs_atest TN ATEST OUT TEST PD VDD VSS
 * Logic PMOS at L = 0.2 um, 1.5 times as wide as at 0.15 um for the same drive: at
 * 0.15 um the kit's pfet_01v8 leaks some 200 nA/um at ff, 125 C, at 0.2 um about 1 nA.
