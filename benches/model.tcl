@@ -347,21 +347,11 @@ proc fit {} {
     return $parameters
 }
 
-# AGREEMENT
-# The whole DAC on transistors and the model side by side on the same pins, with
-# the sweep's counter, hold, reading time and integration. The DAC's blocks come
-# from the corner's netlist, so the deck takes the top level and the fixture
-# alone.
-proc agreement {parameters library} {
+# The mode pins of the whole DAC, and the model on the same pins with its own bias
+# current and load, integrated as in the sweep.
+proc beside_transistors {parameters} {
     set nodes "VREFH VREFL IBIASMODEL D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUTMODEL ATEST VDD 0"
-    set text "[deck_top {gulch-string model: model against transistors over the codes}]
-.include \"$::root/benches/code_counter.inc\"
-.include \"$::root/spice/gulch_string.spice\"
-.include \"$::root/benches/dac_fixture.inc\"
-
-* CODE AND MODE, as in the sweep
-XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=2u
-VTEST TESTDRV 0 0
+    return "VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
 VPD PDDRV 0 0
 RPD PDDRV PD 1k
@@ -374,7 +364,23 @@ IBIASMODEL BIASSUP IBIASMODEL 5u
 CLOADMODEL OUTMODEL 0 5p
 RLOADMODEL OUTMODEL 0 50k
 
-.option method=gear trtol=200 klu
+.option method=gear trtol=200 klu"
+}
+
+# AGREEMENT
+# The whole DAC on transistors and the model side by side on the same pins, with
+# the sweep's counter, hold, reading time and integration. The DAC's blocks come
+# from the corner's netlist, so the deck takes the top level and the fixture
+# alone.
+proc agreement {parameters library} {
+    set text "[deck_top {gulch-string model: model against transistors over the codes}]
+.include \"$::root/benches/code_counter.inc\"
+.include \"$::root/spice/gulch_string.spice\"
+.include \"$::root/benches/dac_fixture.inc\"
+
+* CODE AND MODE, as in the sweep
+XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=2u
+[beside_transistors $parameters]
 
 .control
 set nobreak
@@ -668,24 +674,11 @@ proc spectrum_check {parameters library} {
     set cycles 5
     set codes [sine_codes $count $cycles]
     set stop [expr {$count * $::update}]
-    set nodes "VREFH VREFL IBIASMODEL D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUTMODEL ATEST VDD 0"
     set text "[deck_top {gulch-string model: coherent sine, model against transistors}]
 .include \"$::root/spice/gulch_string.spice\"
 .include \"$::root/benches/dac_fixture.inc\"
 [code_sources $codes]
-VTEST TESTDRV 0 0
-RTEST TESTDRV TEST 1k
-VPD PDDRV 0 0
-RPD PDDRV PD 1k
-VATEST ATEST 0 0
-[model_instance MODEL $nodes $parameters]
-.model gs_dac_fitted gs_dac
-IBIASMODEL BIASSUP IBIASMODEL 5u
-CLOADMODEL OUTMODEL 0 5p
-RLOADMODEL OUTMODEL 0 50k
-
-* Gear integration, as in the sweep
-.option method=gear trtol=200 klu
+[beside_transistors $parameters]
 .control
 pre_osdi $library
 set nobreak
