@@ -189,13 +189,14 @@ make model           # compiles the Verilog-A model with OpenVAF: build/model/gs
 make sweep           # the 256-code sweep at tt: prints DNL, INL and rising steps
 make sequencer-bench # the sequencer's self-checking bench and reset test in Icarus
 make sequencer-flow  # the sequencer through the stock OpenROAD flow, slow and fast corners, 5 % derate
-make test            # layout, model, known-answer cases, then signoff run on each configuration
+make test            # layout, model, known-answer cases, then signoff run on each configuration, side by side
 make crossings       # each block's shortest bench at the crossings of the specification's ranges, outside CI
 make testmode-ramp   # all 256 codes of the test mode through the sequencer at ss_hot, outside CI
 make plots           # the datasheet's curves (doc/plots), outside CI
 ```
 
-`make ramp` runs the 1 us-a-code ramp at tt, and `make plots-layout` renders the layout plot.
+`make ramp` runs the 1 us-a-code ramp at tt, `make datasheet-table RUN="..."` types out the datasheet's
+two tables from the last `signoff run`, and `make plots-layout` renders the layout plot.
 `.ci/run` installs what is missing, rebuilds the generated netlists and model tables, fails if they differ
 from the committed ones, prints `signoff/pending` and runs `make test`.
 
