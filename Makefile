@@ -47,10 +47,10 @@ sequencer-flow:
 	$(SIGNOFF) sim signoff/gulch_string.toml seq_flow --corner tt --samples 0
 
 # LONG RECORD, outside CI: the test-mode run through the sequencer's RTL over all
-# 256 codes at the least hold, at ss_hot (about half an hour on one core)
+# 256 codes at the least hold, at ss_hot, from its own bench entry
 testmode-ramp: netlists layout
-	TESTMODE_LAST=255 $(SIGNOFF) sim signoff/gulch_string.toml testmode --corner ss_hot \
-	  --samples 0 --out build/testmode-ramp
+	$(SIGNOFF) sim signoff/gulch_string.toml testmode_ramp --corner ss_hot \
+	  --samples 0 -j 1 --out build/testmode-ramp
 
 # TESTS
 cases:

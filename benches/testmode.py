@@ -13,8 +13,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-# Code 0 and codes 1 to 8 in CI; `make testmode-ramp` reads every code (TESTMODE_LAST=255).
-LAST = int(os.environ.get("TESTMODE_LAST", "8"))
+# Code 0 and codes 1 to 8 in CI; the bench testmode_ramp (`make testmode-ramp`) gives
+# 255 as the last code and reads every code.
+LAST = int(sys.argv[1]) if len(sys.argv) > 1 and __name__ == "__main__" else 8
 CODES = range(LAST + 1)
 STOP_US = 53.3 + 6.4 * LAST + 3   # code 0's STROBE near 53.25 us, then one a hold of 6.4 us
 ERROR = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
