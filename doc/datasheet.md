@@ -259,9 +259,13 @@ Sequencer timing (10 MHz clock, L = 64 x 2^HOLD clocks, 6.4 us at HOLD = 0):
 The sequencer through the kit's stock OpenROAD flow (sky130hd, slow and fast Liberty corners, 5 %
 derate, 100 ns clock) and its self-checking bench are rows sequencer_* in the table; the whole DAC run
 in test mode by the sequencer's RTL through d_cosim is row testmode_atest (codes 0 to 8, every corner).
-`make testmode-ramp` reads all 256 codes that way at ss_hot, outside CI: on 2026-12-25 (extracted
-buffer) ATEST at each of the 256 STROBEs sat within 0.0057 LSB of the same code's static level (worst
-near code 155), the STROBEs' codes matched, and the endpoint INL of the samples read 0.258 LSB.
+`make testmode-ramp` reads all 256 codes that way at ss_hot, outside CI. Run once on the commit
+"README: make test runs the configurations side by side ..." (Gray-coded tree, 300 ohm string unit,
+power-down; extracted buffer, the other blocks schematic), it took 70.9 CPU-minutes on one core (1 h 11 min
+of wall time on a machine running seven other simulations). ATEST at each of the 256 STROBEs sat within
+0.0061 LSB of the same code's static level (worst at code 227; every other code within 0.0009 LSB), the
+STROBEs' codes matched, and the samples' endpoint INL read 0.152 LSB and DNL 0.0028 LSB (static levels:
+INL 0.152 LSB).
 
 ## Views shipped
 
