@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NETLISTS := spice/gs_string.spice spice/gs_tree.spice
 MODEL_CODES := model/gs_dac_parameters.vams model/gs_dac_select.vams
 
-.PHONY: all netlists model sweep ramp sequencer-bench sequencer-flow testmode-ramp cases test layout plots datasheet-table plots-layout crossings
+.PHONY: all netlists model sweep ramp sequencer-bench sequencer-flow testmode-ramp tree-record cases test layout plots datasheet-table plots-layout crossings
 
 all: netlists
 
@@ -51,6 +51,14 @@ sequencer-flow:
 testmode-ramp: netlists layout
 	TESTMODE_LAST=255 $(SIGNOFF) sim signoff/gulch_string.toml testmode --corner ss_hot \
 	  --samples 0 --out build/testmode-ramp
+
+# TREE RECORD, outside CI: the tree bench's path resistance and leakage at all 256
+# codes and five corners, each code's figures in its run's log (the tree bench reads
+# 16 of the codes). Its ff_cold run takes some half an hour of one core.
+TREE_RECORD_JOBS ?= 2
+tree-record: netlists
+	$(SIGNOFF) sim signoff/gulch_string.toml tree_record --corner tt,ss_cold,ss_hot,ff_cold,ff_hot \
+	  --samples 0 -j $(TREE_RECORD_JOBS) --out build/tree-record
 
 # TESTS
 cases:

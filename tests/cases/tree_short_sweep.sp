@@ -30,7 +30,7 @@ BTN MID TN I = (abs(v(code) - 5) >= 0.5) * (v(MID) - v(TN)) / (5k + 1k * v(code)
 BLEAK 0 MID I = 1.6n - 0.2n * v(code)
 
 .control
-let ncodes = 8
+let codes = vector(8)
 .endc
 .include "../../benches/tree_measure.inc"
 .control

@@ -192,6 +192,7 @@ make sequencer-flow  # the sequencer through the stock OpenROAD flow, slow and f
 make test            # layout, model, known-answer cases, then signoff run on each configuration, side by side
 make crossings       # each block's shortest bench at the crossings of the specification's ranges, outside CI
 make testmode-ramp   # all 256 codes of the test mode through the sequencer at ss_hot, outside CI
+make tree-record     # the tree's path resistance and leakage at all 256 codes and five corners, outside CI
 make plots           # the datasheet's curves (doc/plots), outside CI
 ```
 
