@@ -142,8 +142,9 @@ proc fit_string {} {
 VCODE CODE 0 0
 XCODE CODE D0 D1 D2 D3 D4 D5 D6 D7 0 code_bits
 
-* as in the tree bench: gmin stepping in steps of 3 where Newton alone fails at ff_cold
-.option gminfactor=3
+* where Newton alone fails, as at ff_cold, gmin stepping in steps of 2 takes 9 % fewer
+* iterations than in steps of 3 (design notes, Tree rows at 16 codes)
+.option gminfactor=2
 
 .control
 foreach code [join $::fit_codes]

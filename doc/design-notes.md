@@ -878,3 +878,100 @@ largest near code 144 (18.6 uV), so the shunts load the path a little; the steps
 node left to leakage. The overlap's lower edge moved down 38 mV with the N tail's extra 0.1 uA; the
 cause of so large a move was not analysed. Row overlap_window still misses at ss_cold: the handover
 window there is 208 mV wide. Each sweep took about 8 minutes of one core.
+
+## Tree rows at 16 codes (R29)
+
+The tree bench solved 256 operating points, one `tf` a code; at ff_cold the direct Newton solve
+fails and gmin stepping follows at nearly every point, so its ff_cold run took 36 minutes of one
+core here and ended CI's run. The rows tree_ron and tree_leak now read 16 codes, chosen where the
+256-code record peaks at the five corners. The record stays outside CI: `make tree-record` runs
+its own bench entry, tree_record (`benches/tree_record.sp`), which no row reads, so `signoff run`
+leaves it out. Both decks include one fixture with the 256 tap sources (`benches/tree_fixture.inc`)
+and one measurement (`benches/tree_measure.inc`), which now reads the codes of a vector set by the
+deck, echoes each code's figures on a line of its own and names the codes of both worsts (cases
+tree_codes_subset, tree_codes_reversed, tree_no_codes, tree_code_not_tap).
+
+**The record.** Today's deck (commit "README: make test runs the configurations side by side; the
+datasheet-table target", with one scratch line echoing each code's figures), `signoff sim
+signoff/gulch_string.toml tree --corner C --samples 0 -j 1`, schematic tree, at each corner:
+
+- The path resistance has one hump where the NMOS hand over to the PMOS, and its peak moves with
+  the corner: code 147 at ss_cold (narrow: 35.79 kOhm at 143, 31.65 at 155), 165 at ss_hot, 199 at
+  tt, 238 at ff_cold, and at ff_hot it still rises at 255.
+- The leakage is largest at code 0 at the cold corners and at tt (some 0.06 nA, falling over the
+  codes), and at the top taps at the hot corners (255, with local peaks at codes of the form 4k + 3
+  where a level's off sibling lies farthest away: 251, 247, 243 and down to 127 and 63).
+
+**The codes.** 0, 127, 128, 136, 143, 147, 151, 155, 165, 175, 199, 238, 247, 251, 254, 255: both
+ends, mid-rail and the major carry, the hump every 4 to 8 codes round the narrow ss_cold peak and
+at the other corners' peaks, and the top taps for the leakage.
+
+**The figures.** Record as above; 16-code bench at commit "Tree bench: path resistance and leakage
+at 16 codes where the 256-code record peaks at the five corners; ...", `signoff sim
+signoff/gulch_string.toml tree --corner C --samples 0 -j 1`. Both schematic. CPU seconds are user
+plus system from `/usr/bin/time -v` around each command, one run at a time on this machine while
+other work loaded it (load 6 to 9 on 8 cores).
+
+| corner | R_on, 256 codes (code) | R_on, 16 codes | leakage, 256 codes (code) | leakage, 16 codes | CPU s, 256 codes | CPU s, 16 codes |
+|---|---|---|---|---|---|---|
+| tt | 7.9868 kOhm (199) | 7.9868 kOhm | 0.057682 nA (0) | 0.057682 nA | 184.6 | 15.6 |
+| ss_cold | 37.622 kOhm (147) | 37.622 kOhm | 0.05058 nA (0) | 0.05058 nA | 173.7 | 18.3 |
+| ss_hot | 13.002 kOhm (165) | 13.002 kOhm | 1.3936 nA (255) | 1.3936 nA | 170.4 | 20.1 |
+| ff_cold | 4.5614 kOhm (238) | 4.5614 kOhm | 0.064625 nA (0) | 0.064625 nA | 2150.7 | 120.2 |
+| ff_hot | 5.5266 kOhm (255) | 5.5266 kOhm | 1.6067 nA (255) | 1.6067 nA | 166.1 | 12.4 |
+
+The 16-code bench reads each corner's 256-code worst of both figures exactly; each code's figures
+agree with the record's to the last printed digit (every point is solved afresh, whatever the
+order). The five corners take 187 CPU seconds instead of 2,846; ff_cold is still the longest, at
+some 7.5 s a code. The next code of the set reads at most 4.9 % under the peak (ss_cold, 143) and
+within 3 % at the other corners (ss_hot 175, ff_cold 247, ff_hot 254), so a peak that moves a few
+codes, as at other supplies, costs the row little; tt's broad hump has no second code near 199
+(238 reads 6.27 kOhm, 175 reads 5.99). The crossings of `make crossings` use the same bench and
+now read these 16 codes; they were not run again here.
+
+**Time-outs.** The tree bench's 2.0 minutes at ff_cold alone sets its 7 minutes; the record's 35.9
+minutes at ff_cold (today's deck, above) set tree_record's 108.
+
+**The model's string fit at the cold corners.** The same cold operating points cost the model's
+fit of the string and tree (`fit_string`, 37 operating points of string, tree and off ATEST switch):
+at ff_cold each needs gmin stepping. Tried on a scratch copy of its deck from a model_records run
+at ff_cold (the fit's header and netlist, six of its codes: 0, 64, 127, 128, 200, 255), one
+ngspice at a time, iterations from ngspice's `rusage all` (CPU seconds under the shifting load
+varied by a quarter between runs of the same iterations, so the iterations are the measure):
+
+| deck options | iterations, 6 points | CPU s | kept |
+|---|---|---|---|
+| gminfactor=3 (as it was) | 5,396 | 101.6 | |
+| gminfactor=2 | 4,924 | 51.9 | yes |
+| gminfactor=10 | 6,149 | 93.3 | no |
+| gminfactor=3, itl1=20 | 5,396 (the limit did not act) | 79.0 | no |
+| gminfactor=3, noopiter | 4,790 | 78.6 | no |
+| gminfactor=2, noopiter | 4,318 | 65.0 | no |
+| gminfactor=1.5, noopiter | 4,264 | 70.2 | no |
+| gminfactor=3, noopiter, itl2=100 | 4,788 | 64.6 | no |
+| gminfactor=10, noopiter, itl2=200 | 9,944 | 131.8 | no |
+| gminfactor=3, nodesets on the 256 taps at their ideal voltages | 5,408, gmin stepping at every point still | 247.9 | no |
+| gminfactor=3, klu | first point not solved in 10 minutes, stopped | | no |
+| no gmin or source stepping | ngspice falls back to its transient operating point | 21.0 (one point) | no |
+
+Every variant that converged gave the same taps and TN as the deck as it was, within 0.0001 uV.
+The direct Newton solve fails after some 100 iterations and gmin stepping takes some 700 more a
+point, in steps of 1.5 to 3 alike (each step needs a dozen iterations or more); KLU and nodesets
+on the taps do not help, and stepping to the ngspice transient operating point is the hazard of
+the tool notes. noopiter would save another 10 %, but at tt and ff_hot the direct solve converges
+(the tt fit has no gmin stepping), and there it would put gmin stepping on every point; it was not
+taken. The fit now steps gmin by 2. Runs of `signoff sim signoff/gulch_string.toml model_records
+--corner C --samples 0 -j 1` (schematic string, tree and switch, extracted buffer; before: the
+model bench as at commit "README: make test runs the configurations side by side; the
+datasheet-table target"; after: the commit that adds this note):
+
+| corner | CPU s before | CPU s after | string deck before / after | dnl_lsb, inl_lsb, tap_error_lsb before and after | tap errors, largest change |
+|---|---|---|---|---|---|
+| ff_cold | 510.0 | 416.1 | 451.3 s / 365.7 s | 0.028084, 0.17281, 0.083717 | 1e-7 LSB |
+| tt | 89.4 | 91.7 | 46.4 s / 47.8 s | 0.027302, 0.16885, 0.073171 | 0 |
+
+The figures are unchanged. The ff_cold saving measured here (19 %) is more than the 9 % fewer
+iterations, which is what to expect under the same load. Not run: ss_cold and ss_hot (whose fits
+of 108 s and 126 s in CI suggest gmin stepping there too), the model and spectrum benches, and the
+planted string fault's rerun; they run the same deck. The fit's 37 points stay: fewer points move
+the tap errors at the hot corners beyond 0.002 LSB (CI time: step 4).
