@@ -929,6 +929,10 @@ codes, as at other supplies, costs the row little; tt's broad hump has no second
 (238 reads 6.27 kOhm, 175 reads 5.99). The crossings of `make crossings` use the same bench and
 now read these 16 codes; they were not run again here.
 
+`make tree-record TREE_RECORD_JOBS=1` at the same commit read the same figures at every code of
+every corner as the record above (to the last printed digit), in 40 min 1 s of wall time and
+2,401.7 CPU seconds for the five corners; with `-j 1` signoff ran two corners at a time on one core.
+
 **Time-outs.** The tree bench's 2.0 minutes at ff_cold alone sets its 7 minutes; the record's 35.9
 minutes at ff_cold (today's deck, above) set tree_record's 108.
 
@@ -971,7 +975,9 @@ datasheet-table target"; after: the commit that adds this note):
 | tt | 89.4 | 91.7 | 46.4 s / 47.8 s | 0.027302, 0.16885, 0.073171 | 0 |
 
 The figures are unchanged. The ff_cold saving measured here (19 %) is more than the 9 % fewer
-iterations, which is what to expect under the same load. Not run: ss_cold and ss_hot (whose fits
-of 108 s and 126 s in CI suggest gmin stepping there too), the model and spectrum benches, and the
+iterations, which is what to expect under the same load. At ss_cold, after the change only, 25 of
+the 37 points needed gmin stepping (model_records 248.0 CPU s, its string deck 199.0 s; dnl_lsb
+0.027537, inl_lsb 0.17045). Not run: ss_cold before the change, ss_hot (whose fit of 126 s in CI
+suggests gmin stepping there too), the model and spectrum benches, and the
 planted string fault's rerun; they run the same deck. The fit's 37 points stay: fewer points move
 the tap errors at the hot corners beyond 0.002 LSB (CI time: step 4).
