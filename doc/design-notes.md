@@ -891,7 +891,7 @@ and one measurement (`benches/tree_measure.inc`), which now reads the codes of a
 deck, echoes each code's figures on a line of its own and names the codes of both worsts (cases
 tree_codes_subset, tree_codes_reversed, tree_no_codes, tree_code_not_tap).
 
-**The record.** Today's deck (commit "README: make test runs the configurations side by side; the
+**The record.** The deck as it was (commit "README: make test runs the configurations side by side; the
 datasheet-table target", with one scratch line echoing each code's figures), `signoff sim
 signoff/gulch_string.toml tree --corner C --samples 0 -j 1`, schematic tree, at each corner:
 
@@ -899,8 +899,8 @@ signoff/gulch_string.toml tree --corner C --samples 0 -j 1`, schematic tree, at 
   the corner: code 147 at ss_cold (narrow: 35.79 kOhm at 143, 31.65 at 155), 165 at ss_hot, 199 at
   tt, 238 at ff_cold, and at ff_hot it still rises at 255.
 - The leakage is largest at code 0 at the cold corners and at tt (some 0.06 nA, falling over the
-  codes), and at the top taps at the hot corners (255, with local peaks at codes of the form 4k + 3
-  where a level's off sibling lies farthest away: 251, 247, 243 and down to 127 and 63).
+  codes), and at the top taps at the hot corners (255, with smaller local peaks at codes of the form
+  4k + 3: 251, 247, 243 and down to 127 and 63).
 
 **The codes.** 0, 127, 128, 136, 143, 147, 151, 155, 165, 175, 199, 238, 247, 251, 254, 255: both
 ends, mid-rail and the major carry, the hump every 4 to 8 codes round the narrow ss_cold peak and
@@ -925,7 +925,7 @@ agree with the record's to the last printed digit (every point is solved afresh,
 order). The five corners take 187 CPU seconds instead of 2,846; ff_cold is still the longest, at
 some 7.5 s a code. The next code of the set reads at most 4.9 % under the peak (ss_cold, 143) and
 within 3 % at the other corners (ss_hot 175, ff_cold 247, ff_hot 254), so a peak that moves a few
-codes, as at other supplies, costs the row little; tt's broad hump has no second code near 199
+codes costs the row little; tt's broad hump has no second code near 199
 (238 reads 6.27 kOhm, 175 reads 5.99). The crossings of `make crossings` use the same bench and
 now read these 16 codes; they were not run again here.
 
@@ -933,8 +933,8 @@ now read these 16 codes; they were not run again here.
 every corner as the record above (to the last printed digit), in 40 min 1 s of wall time and
 2,401.7 CPU seconds for the five corners; with `-j 1` signoff ran two corners at a time on one core.
 
-**Time-outs.** The tree bench's 2.0 minutes at ff_cold alone sets its 7 minutes; the record's 35.9
-minutes at ff_cold (today's deck, above) set tree_record's 108.
+**Time-outs.** The tree bench's 2.0 minutes at ff_cold alone sets its 7 minutes (three times,
+rounded up); the record's 35.9 minutes at ff_cold (the deck as it was, above) set tree_record's 108.
 
 **The model's string fit at the cold corners.** The same cold operating points cost the model's
 fit of the string and tree (`fit_string`, 37 operating points of string, tree and off ATEST switch):
