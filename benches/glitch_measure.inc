@@ -1,21 +1,25 @@
 * Glitch impulse and peak of v($probe) at each code step. Needs the vectors edges
 * (the measured steps' times), codes_from and codes_to (the codes before and after
-* each), hold_s (time from an edge to the end of its hold) and lsb, and a finished
-* transient. A step's band runs from OUT's initial value (the average over the
-* 0.5 us before its edge) to its final value (the average over the last 0.5 us of
-* its hold). The impulse is the area of OUT outside that band from the edge to the
-* end of the hold, the peak its largest excursion outside it; impulse_nvs and
-* peak_lsb are the worst over the steps. A record that ends early, a missing node,
-* or a step whose OUT does not move by its codes' difference within 0.5 LSB (the
-* code did not reach the pins) prints no figure.
+* each), skewed (0 for a step with the bits together, 1 with D7 ahead, 2 with D7
+* behind), hold_s (time from an edge to the end of its hold) and lsb, and a
+* finished transient. A step's band runs from OUT's initial value (the average
+* over the 0.5 us before its edge) to its final value (the average over the last
+* 0.5 us of its hold). The impulse is the area of OUT outside that band from the
+* edge to the end of the hold, the peak its largest excursion outside it;
+* impulse_nvs and peak_lsb are the worst over the steps with the bits together,
+* skew_impulse_nvs and skew_peak_lsb over the skewed steps, each pair printed
+* where it has a step. A record that ends early, a missing node, a list of the
+* wrong length, or a step whose OUT does not move by its codes' difference within
+* 0.5 LSB (the code did not reach the pins) prints no figure.
 .control
 let nsteps = length(edges)
 let tend = time[length(time) - 1]
 let nfrom = length(codes_from)
 let nto = length(codes_to)
+let nskewed = length(skewed)
 let measured = 1
-if (nfrom ne nsteps) or (nto ne nsteps)
-  echo "glitch: codes_from and codes_to hold $&nfrom and $&nto entries for $&nsteps steps"
+if (nfrom ne nsteps) or (nto ne nsteps) or (nskewed ne nsteps)
+  echo "glitch: codes_from, codes_to and skewed hold $&nfrom, $&nto and $&nskewed entries for $&nsteps steps"
   let measured = 0
 end
 if edges[0] < 0.5e-6
@@ -29,6 +33,10 @@ end
 
 let impulse_nvs = 0
 let peak_lsb = 0
+let skew_impulse_nvs = 0
+let skew_peak_lsb = 0
+let together_steps = 0
+let skewed_steps = 0
 let k = 0
 repeat $&nsteps
   if measured = 1
@@ -38,8 +46,15 @@ repeat $&nsteps
     let tavg = t1 - 0.5e-6
     let from_code = codes_from[k]
     let to_code = codes_to[k]
+    let kind = skewed[k]
+    if (kind ne 0) and (kind ne 1) and (kind ne 2)
+      echo "glitch: step $&from_code to $&to_code, skewed is $&kind, not 0, 1 or 2"
+      let measured = 0
+    end
+  end
 
-    * band
+  * band
+  if measured = 1
     let vinit = -1000
     let vfinal = -1000
     meas tran vinit avg v($probe) from=$&tpre to=$&t0
@@ -79,18 +94,39 @@ repeat $&nsteps
   if measured = 1
     let step_nvs = area * 1e9
     let step_lsb = largest / lsb
-    echo "glitch step: code $&from_code to $&to_code, $&step_nvs nV*s, peak $&step_lsb LSB"
-    if step_nvs gt impulse_nvs
-      let impulse_nvs = step_nvs
-    end
-    if step_lsb gt peak_lsb
-      let peak_lsb = step_lsb
+    if kind = 0
+      echo "glitch step: code $&from_code to $&to_code, $&step_nvs nV*s, peak $&step_lsb LSB"
+      let together_steps = together_steps + 1
+      if step_nvs gt impulse_nvs
+        let impulse_nvs = step_nvs
+      end
+      if step_lsb gt peak_lsb
+        let peak_lsb = step_lsb
+      end
+    else
+      if kind = 1
+        echo "glitch step, D7 ahead: code $&from_code to $&to_code, $&step_nvs nV*s, peak $&step_lsb LSB"
+      else
+        echo "glitch step, D7 behind: code $&from_code to $&to_code, $&step_nvs nV*s, peak $&step_lsb LSB"
+      end
+      let skewed_steps = skewed_steps + 1
+      if step_nvs gt skew_impulse_nvs
+        let skew_impulse_nvs = step_nvs
+      end
+      if step_lsb gt skew_peak_lsb
+        let skew_peak_lsb = step_lsb
+      end
     end
   end
   let k = k + 1
 end
 
 if measured = 1
-  print impulse_nvs peak_lsb
+  if together_steps gt 0
+    print impulse_nvs peak_lsb
+  end
+  if skewed_steps gt 0
+    print skew_impulse_nvs skew_peak_lsb
+  end
 end
 .endc

@@ -5,6 +5,9 @@ glitch measure: glitches below the band only
 *   128 to 127: below the new level, 2 LSB, 30 ns: 0.7645 nV*s
 * The worst area is the second step's, the worst peak the first's.
 * The steps that only set a code up follow their edge by 1 ns, as OUT follows the pins.
+* No step is skewed, so no skewed figure is printed.
+* reject: skew_impulse_nvs =
+* reject: skew_peak_lsb =
 .param lsb = {1.2/256}
 .func level(c) {0.2 + c*lsb}
 .func alpha(t0, a, tau) {a*lsb * u(time - t0) * (time - t0)/tau * exp(1 - (time - t0)/tau)}
@@ -23,6 +26,7 @@ tran 0.1n 18u 0 0.5n
 compose edges values 2e-6 4e-6 8e-6 10e-6 14e-6 16e-6
 compose codes_from values 127 128 63 64 191 192
 compose codes_to values 128 127 64 63 192 191
+compose skewed values 0 0 0 0 0 0
 let hold_s = 2e-6
 let lsb = 1.2 / 256
 set probe = out

@@ -16,6 +16,7 @@ tran 0.1n 18u 0 0.5n
 compose edges values 2e-6 4e-6 8e-6 10e-6 14e-6 16e-6
 compose codes_from values 127 128 63 64 191 192
 compose codes_to values 128 127 64 63 192 191
+compose skewed values 0 0 0 0 0 0
 let hold_s = 2e-6
 let lsb = 1.2 / 256
 set probe = out

@@ -4,6 +4,8 @@ glitch measure: a carry that never reaches OUT
 * expect: glitch: step 63 to 64 moves v(out) by 0 LSB
 * reject: impulse_nvs =
 * reject: peak_lsb =
+* reject: skew_impulse_nvs =
+* reject: skew_peak_lsb =
 .param lsb = {1.2/256}
 .func level(c) {0.2 + c*lsb}
 .func step(t0, c0, c1) {u(time - t0) * (level(c1) - level(c0))}
@@ -18,6 +20,7 @@ tran 0.1n 18u 0 0.5n
 compose edges values 2e-6 4e-6 8e-6 10e-6 14e-6 16e-6
 compose codes_from values 127 128 63 64 191 192
 compose codes_to values 128 127 64 63 192 191
+compose skewed values 0 0 0 0 0 0
 let hold_s = 2e-6
 let lsb = 1.2 / 256
 set probe = out

@@ -30,6 +30,12 @@ set name = dcgain_db
 .endc
 .include "check.inc"
 .control
+let tol = 0.05
+let want = 76.479
+set name = gm_db
+.endc
+.include "check.inc"
+.control
 echo "CASE DONE"
 .endc
 .end

@@ -6,6 +6,7 @@ loop measure: a loop whose open run never reaches 0 dB
 * expect: the gain never falls through 0 dB
 * reject: pm_deg =
 * reject: dcgain_db =
+* reject: gm_db =
 VINJ INN OUT DC 0 AC 1
 G1 N1 0 INN 0 100u
 R1 N1 0 1Meg

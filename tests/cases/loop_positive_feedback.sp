@@ -5,6 +5,7 @@ loop measure: a two-pole loop with its feedback sign turned
 * expect: feedback is positive at 10 Hz
 * reject: pm_deg =
 * reject: dcgain_db =
+* reject: gm_db =
 VINJ INN OUT DC 0 AC 1
 G1 N1 0 INN 0 100u
 R1 N1 0 1Meg
