@@ -209,3 +209,34 @@ their input in a transient instead of a .dc sweep ..."), with the buffer core ex
        least 1 um, the row order chosen with the gradient and strap terms written down
      - the string's layout and its configuration of kind analog
      - open: the string is not drawn yet (next step)
+   * - R21
+     - the Gray select is quiet only when the data bits change together: with D7 0.5 ns ahead of
+       D0..D6 at 127 to 128 the tree passes through code 255 (6.3 LSB at tt, 1.45 nV*s at ff_hot at
+       the review), behind them through code 0
+     - medium
+     - the glitch bench reads the carry 127 to 128 and back with D7 ahead and behind by a deck
+       parameter (0.5 ns by default) as figures of their own; the datasheet gives the glitch
+       against skew; a register of D on a load edge weighed in the design notes, not built
+     - ``glitch`` at five corners with ``--at skew=0,0.1n,0.2n,0.3n,0.5n`` (commit "Glitch, loop and
+       supply benches: data-bit skew, gain margin and test-mode current ...")
+     - rows met with up to 0.2 ns of skew at every corner (worst 0.0024 nV*s, 0.110 LSB); 0.3 ns
+       reads 5.99 LSB at ff_cold; 0.5 ns up to 2.52 nV*s and 12.7 LSB (ff_cold), extracted buffer;
+       stated in the datasheet
+   * - R22
+     - the follower's gain margin is 7 to 9 dB at ss_cold with 1.4 V in while the phase margin
+       reads 81 degrees, and no row reads it
+     - medium
+     - the loop bench prints gm_db, the worse of both loads, with a lower bound where the phase
+       stays above -180 degrees; project stretch row gain_margin of at least 10 dB
+     - ``loop`` at five corners (same commit)
+     - 7.82 dB at ss_cold, 8.97 dB at ff_cold, 9.91 dB at tt, 1.4 V in, 50 kOhm the worse load;
+       11.1 to 22.9 dB elsewhere (extracted buffer); missed, listed in ``signoff/pending``
+       (gain-margin), its remedy the follower's second pole
+   * - R23
+     - VDD's current with TEST high and PD low, a tester's budget, is read by no bench
+     - low
+     - the supply bench raises TEST after its idd window and averages VDD's current at codes 255
+       and 0, checked settled; project row test_idd of at most 2 uA at every corner
+     - ``supply`` at five corners (same commit)
+     - 0.500 uA at ff_hot, 0.056 uA at ss_hot, a few nA at tt and the cold corners (extracted
+       buffer); met; idd unchanged (115.26 uA at tt)

@@ -193,12 +193,42 @@ project row settling_steps in the table.
 Loop gain and phase of the follower with 1.4 V in and 5 pF alone (`loop` bench, extracted buffer, same
 run): phase margin 73.0 deg at tt and 62.9 deg at ff_hot, unity gain near 11 to 16 MHz.
 
+The same bench prints the open loop's gain margin, -|T| where its phase falls through -180 degrees,
+the worse of 5 pF alone and with 50 kOhm (project stretch row gain_margin, at least 10 dB; `signoff sim
+signoff/gulch_string.toml loop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, commit "Glitch,
+loop and supply benches: data-bit skew, gain margin and test-mode current ...", extracted buffer):
+
+| input | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| 0.2 V | 19.9 | 17.5 | 19.2 | 19.5 | 22.9 | dB |
+| 0.8 V | 13.4 | 11.1 | 13.5 | 14.2 | 16.6 | dB |
+| 1.4 V | 9.91 | 7.82 | 11.3 | 8.97 | 12.4 | dB |
+
+The phase crosses -180 degrees at 37 to 65 MHz, with 50 kOhm the worse load everywhere.
+
+**Glitch against data-bit skew.** The glitch figures in the tables above assume D0..D7 switching
+together. The `glitch` bench also reads the carry 127 to 128 and back with D7 ahead of D0..D6 and
+behind them (`signoff sim signoff/gulch_string.toml glitch --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--at skew=0,0.1n,0.2n,0.3n,0.5n --samples 0`, same commit, extracted buffer); worst of the four
+skewed steps:
+
+| skew | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| 0, 0.1, 0.2 ns | at most 0.0001 / 0.023 | at most 0.0024 / 0.077 | at most 0.0001 / 0.052 | at most 0.0001 / 0.019 | at most 0.0001 / 0.110 | nV s / LSB |
+| 0.3 ns | 0.0001 / 0.027 | 0.0023 / 0.078 | 0.0001 / 0.050 | 1.17 / 5.99 | 1.23 / 3.09 | nV s / LSB |
+| 0.5 ns | 2.15 / 6.72 | 1.10 / 5.31 | 1.57 / 5.05 | 2.52 / 12.7 | 2.27 / 6.21 | nV s / LSB |
+
+The glitch rows (2 nV s, 4 LSB) hold with up to 0.2 ns of skew between the D pins at every corner;
+0.3 ns misses at ff_cold, and 0.5 ns (the bench's printed skew_impulse_nvs and skew_peak_lsb, 0.5 ns
+by default) passes a whole code at every corner. Drive D0..D7 from one register with matched routing,
+as the sequencer does.
+
 ## Modes and power-down
 
 | PD | TEST | follower | OUT | ATEST path | string | VDD current |
 |---|---|---|---|---|---|---|
 | 0 | 0 | on | driven, 0.2 to 1.4 V | open; its guard holds the switch's middle at OUT | on | 115 uA at tt, code 255 (row idd) |
-| 0 | 1 | parked | pulled to VSS | TN to ATEST | on | not read by a bench |
+| 0 | 1 | parked | pulled to VSS | TN to ATEST | on | at most 0.50 uA (ff_hot), a few nA at tt (row test_idd, below) |
 | 1 | 0 or 1 | parked | pulled to VSS | open | cut at VREFL and at VREFH | at most 0.47 uA (below) |
 
 PD wins over TEST. In power-down the bias lines are grounded or held at VDD (VBN and VCN low, VBP and
@@ -222,6 +252,21 @@ round its final level. The worse of the two holds, and the slowest of the three 
 
 At ff_hot about 0.41 uA of the 0.47 uA is the follower's drawn core, whose park inverter keeps a PMOS
 at L = 0.15 um (design notes, Power-down).
+
+In test mode (TEST high, PD low) the `supply` bench (whole DAC, extracted buffer; `signoff sim
+signoff/gulch_string.toml supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`, commit "Glitch,
+loop and supply benches: data-bit skew, gain margin and test-mode current ...") raises TEST after its
+normal-mode window, lets ATEST go to a 100 MOhm and 20 pF meter, and averages VDD's current over the
+last 5 us of a 10 us hold at code 255 and then at code 0, each checked settled. The worse of the two
+(project row test_idd, at most 2 uA at every corner):
+
+| figure | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|---|---|
+| VDD current in test mode, codes 255 and 0 | test_idd | at most 2 | 0.0033 | 0.0019 | 0.056 | 0.0028 | 0.500 | uA |
+
+The parked follower and bias draw only leakage from VDD (the 5 uA on IBIAS comes from its own supply,
+the string from its references); at tt and the cold corners the figure is a few nA, at the
+resolution of the transient.
 
 The `startup` bench (extracted buffer, same circuits) ramps VDD and the references from 0 in 1 us and
 brings the 5 uA on at 2 us, then leaves the modes in the orders below; each case is timed from the
@@ -259,6 +304,9 @@ Sequencer timing (10 MHz clock, L = 64 x 2^HOLD clocks, 6.4 us at HOLD = 0):
 The sequencer through the kit's stock OpenROAD flow (sky130hd, slow and fast Liberty corners, 5 %
 derate, 100 ns clock) and its self-checking bench are rows sequencer_* in the table; the whole DAC run
 in test mode by the sequencer's RTL through d_cosim is row testmode_atest (codes 0 to 8, every corner).
+VDD's current while TEST is high and PD low is row test_idd: at most 0.50 uA (ff_hot) and a few nA at
+tt, codes 255 and 0 (Modes and power-down, above); the tester's budget needs no more than that, besides
+the 5 uA on IBIAS and the string's current from VREFH (about 16 uA).
 `make testmode-ramp` reads all 256 codes that way at ss_hot, outside CI: on 2026-12-25 (extracted
 buffer) ATEST at each of the 256 STROBEs sat within 0.0057 LSB of the same code's static level (worst
 near code 155), the STROBEs' codes matched, and the endpoint INL of the samples read 0.258 LSB.
@@ -296,6 +344,11 @@ The model's parameters, each from a block bench at the corner (`benches/model.tc
 - The closed follower's answer at ss_cold with 1.4 V in reads as a second-order margin of 48 degrees
   (0.9 dB of peaking) against the project's 50: the open loop has 7 to 9 dB of gain margin there,
   though its phase margin reads over 80 degrees (design notes, closed-loop margin).
+- The glitch figures hold with the D pins switching within 0.2 ns of each other; with 0.5 ns of skew
+  the major carry reads up to 2.52 nV s and 12.7 LSB (Dynamic, glitch against data-bit skew). A
+  register of D on a load edge is weighed in the design notes, not built.
+- The open loop's gain margin with 1.4 V in reads 7.8 dB at ss_cold, 9.0 dB at ff_cold and 9.9 dB at tt
+  against the project's stretch aim of 10 dB (Dynamic).
 - The noise figures are estimates from .noise with a stand-in for the string's thermal noise; the
   kit's poly resistors are silent in ngspice, so the follower's nulling resistor and the VSW divider
   are left out.

@@ -509,7 +509,10 @@ movement is the root gates' charge, and OUT left its band by 0.003 LSB (ff_cold)
 The margin rests on the pins switching together, as the bench's equal 1 kOhm drivers do. By hand,
 not run: a skew between D_i and D_(i+1) longer than the XOR's own delay, some 100 ps at ff_cold,
 puts a pulse about that long on G_i and switches level i for that time, so the code should reach
-the pins from one register, as the sequencer's does.
+the pins from one register, as the sequencer's does. The glitch bench now reads it (Data-bit skew at
+the major carry, below): 0.2 ns of skew leaves the carry quiet at every corner, 0.3 ns does not at
+ff_cold.
+
 ## CI time: step 4
 
 Measured with `signoff sim signoff/gulch_string.toml BENCH --corner C --samples 0`, one core a run,
@@ -878,3 +881,145 @@ largest near code 144 (18.6 uV), so the shunts load the path a little; the steps
 node left to leakage. The overlap's lower edge moved down 38 mV with the N tail's extra 0.1 uA; the
 cause of so large a move was not analysed. Row overlap_window still misses at ss_cold: the handover
 window there is 208 mV wide. Each sweep took about 8 minutes of one core.
+
+## Gain margin of the follower (R22)
+
+The phase margin row read 81.4 degrees at ss_cold with 1.4 V in while the closed follower there
+read as a 48-degree loop: the open loop's phase drops steeply past unity gain, and nothing read the
+gain margin. The loop bench now prints gm_db, -|T| in dB where T's phase first falls through -180
+degrees, the worse of 5 pF alone and 5 pF with 50 kOhm, and the project's stretch row gain_margin
+asks for 10 dB at each input. The phase is read with `cph`, continuous from about 0 degrees at 10 Hz.
+
+A loop whose phase stays above -180 degrees up to the sweep's top (1 GHz) has no crossing to read.
+Printing nothing there would fail a loop that is better than any crossing, and printing a large
+constant would claim what the sweep did not see, so the bench prints the loop's attenuation at 1 GHz,
+which bounds the margin from below as long as |T| keeps falling beyond the sweep, and its log says
+"gain margin at least". Where |T| at the top is not below 0 dB and falling (a resonance above the
+sweep, say), nothing bounds the margin and gm_db is not printed, so the row fails as a missing figure
+does; the phase margin and gain are printed as before. Cases: loop_gain_margin (three poles, 9.544
+dB, the 50 kOhm run the worse), loop_gain_margin_open (20.001 dB from the open run), loop_load_gain
+(two poles, no crossing below 1 GHz: at least 76.479 dB), loop_gain_rising (a resonance at 1.5 GHz:
+no gm_db), and the earlier cases with no 0 dB crossing or positive feedback print no gm_db either.
+
+`signoff sim signoff/gulch_string.toml loop supply --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+--samples 0 -j 2` on the commit "Glitch, loop and supply benches: data-bit skew, gain margin and
+test-mode current (work in progress)", extracted buffer. Gain margin in dB, 5 pF with 50 kOhm / 5 pF
+alone, and the frequency of the -180-degree crossing with 50 kOhm:
+
+| corner | 0.2 V in | 0.8 V in | 1.4 V in |
+|---|---|---|---|
+| tt | 19.9 / 20.6, 54.8 MHz | 13.4 / 15.5, 49.7 MHz | 9.91 / 12.1, 44.8 MHz |
+| ss_cold | 17.5 / 18.1, 59.9 MHz | 11.1 / 12.7, 49.2 MHz | 7.82 / 9.88, 48.1 MHz |
+| ss_hot | 19.2 / 20.0, 45.8 MHz | 13.5 / 15.5, 39.5 MHz | 11.3 / 13.7, 37.4 MHz |
+| ff_cold | 19.5 / 20.2, 64.7 MHz | 14.2 / 16.2, 60.9 MHz | 8.97 / 10.9, 52.3 MHz |
+| ff_hot | 22.9 / 23.6, 44.9 MHz | 16.6 / 18.8, 46.1 MHz | 12.4 / 14.3, 39.3 MHz |
+
+Every run crosses -180 degrees inside the sweep. The row misses at 1.4 V in at ss_cold (7.82 dB),
+ff_cold (8.97 dB) and tt (9.91 dB), with 50 kOhm the worse load at every point; it is listed in
+signoff/pending. The review's reading at ss_cold (-8.5 and -7 dB, the closed-loop margin above) came
+from a scratch sweep; this bench reads 7.8 dB with 50 kOhm and 9.9 dB with 5 pF alone. The phase
+margins, the gains at 10 Hz and the rows phase_margin and loop_gain read the same as before the
+change at all fifteen points. More margin needs the follower's second pole moved up (its output
+stage or the folding nodes), a change of the drawn core left for its next layout. The fifteen runs
+took 574 s of one core (522 s before the change; the longest 61 s, ff_cold at 1.4 V).
+
+## Supply current in test mode (R23)
+
+No bench read VDD's current with TEST high and PD low, the state a tester holds for the whole ramp.
+The supply bench now raises TEST at 25 us, after the idd window (20 to 25 us, unchanged), lets go of
+ATEST (held at 0 V through 1 mOhm until then, a 100 MOhm and 20 pF meter after), holds code 255 to 35
+us and code 0 to 45 us, and averages the current over the last 5 us of each hold. A window whose two
+halves differ by more than 2 % of its current and 2 nA counts as not settled and prints no figure.
+idd_test_ua is the worse of the two codes; the project row test_idd holds it to 2 uA, the power-down
+row's bound, at every corner, so the bench now runs at all five (the idd row stays at tt).
+
+Same run as above (extracted buffer), VDD current in test mode, uA:
+
+| corner | code 255 | code 0 | idd (normal mode, code 255) |
+|---|---|---|---|
+| tt | 0.0033 | 0.0013 | 115.26 |
+| ss_cold | 0.0019 | 0.0013 | 111.32 |
+| ss_hot | 0.056 | 0.045 | 114.92 |
+| ff_cold | 0.0028 | 0.0020 | 116.80 |
+| ff_hot | 0.500 | 0.480 | 119.47 |
+
+The parked follower and bias draw nothing from VDD but leakage: the 5 uA on IBIAS comes from its own
+supply, and the string from its references. At tt and the cold corners the figure is a few nA and
+at the resolution of the transient: a scratch copy of the tt deck that averaged every 0.5 us read
+0.3 to 8.8 nA from window to window with TEST high, around the 3.3 nA of the 5 us average. At ff_hot
+the 0.50 uA is close to the power-down figure there (0.47 uA), most of it the follower's drawn core.
+The idd figures (and OUT's level) read the same digits as before the change at all five corners. The
+five runs took 267 s of one core (135 s before, when CI ran only tt's 28 s); the longest 61 s at
+ff_cold. Cases supply_test_known and supply_test_reversed (the worse code first and last),
+supply_test_moving (a current still falling: no figure), supply_test_short_list, supply_test_cut_short
+and supply_test_sinking (no figure).
+
+## Data-bit skew at the major carry (R21)
+
+The Gray-coded tree is quiet at 127 to 128 only while D0..D7 change together (Quiet major carry,
+above). Each level's select is D_i xor D_(i+1); at the carry D6 and D7 change in opposite directions,
+so a D7 edge that leads or lags the others by more than the gates' own spread switches level 7 alone
+for that time, and the tree passes through code 255 or code 0. The glitch bench now reads the carry
+127 to 128 and back twice more, with D7 ahead of D0..D6 by `skew` and then behind them by `skew`,
+and prints skew_impulse_nvs and skew_peak_lsb, the worst of those four steps, apart from the rows'
+six steps with the bits together. `skew` is a parameter of the deck (0.5 ns by default), swept with
+`--at skew=...`. A skewed step's band and area start at its first pin's edge. The record grew from 18
+to 26 us. Cases glitch_skew_steps and glitch_skew_reversed (the two groups' worst figures on
+different steps and in both orders, each group's larger figure where folding would show), and
+glitch_skew_short_list and glitch_skew_garbled (a list of the wrong length, an unknown kind: no
+figure); the earlier cases now also reject a skewed figure where no step is skewed.
+
+`signoff sim signoff/gulch_string.toml glitch --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at
+skew=0,0.1n,0.2n,0.3n,0.5n --samples 0 -j 2` on the commit "Glitch, loop and supply benches:
+data-bit skew, gain margin and test-mode current (work in progress)", extracted buffer; worst of the
+four skewed steps, nV*s / LSB:
+
+| skew | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 0 | 0.00006 / 0.023 | 0.0016 / 0.070 | 0.00006 / 0.048 | 0.00003 / 0.017 | 0.0001 / 0.110 |
+| 0.1 ns | 0.00005 / 0.018 | 0.0024 / 0.064 | 0.00008 / 0.052 | 0.00003 / 0.011 | 0.0001 / 0.108 |
+| 0.2 ns | 0.00006 / 0.023 | 0.0020 / 0.077 | 0.00006 / 0.049 | 0.00003 / 0.019 | 0.0001 / 0.108 |
+| 0.3 ns | 0.00006 / 0.027 | 0.0023 / 0.078 | 0.00006 / 0.050 | 1.17 / 5.99 | 1.23 / 3.09 |
+| 0.5 ns | 2.15 / 6.72 | 1.10 / 5.31 | 1.57 / 5.05 | 2.52 / 12.7 | 2.27 / 6.21 |
+
+The glitch rows' own figures (bits together) read the same as before the change in all 25 runs:
+0.0031 nV*s and 0.096 LSB at tt, worst 0.0217 nV*s and 0.342 LSB at ss_hot. The skew either does
+nothing or passes a whole code: at ff_cold the gates are fastest, and 0.3 ns already puts 6 LSB on
+OUT; at tt, ss_cold and ss_hot the threshold lies between 0.3 and 0.5 ns. Which step glitches
+depends on the edges' directions: at 0.5 ns D7 ahead at 128 to 127 (through code 0) is the worst
+at tt, ss_cold and ss_hot (tt 2.15 nV*s and 6.72 LSB; 127 to 128 through 255 read 1.13 nV*s and 5.87
+LSB, near the review's 6.3 LSB), D7 ahead at 127 to 128 at ff_cold. The largest skew of the sweep that
+keeps both glitch rows' limits (2 nV*s, 4 LSB) at every corner is 0.2 ns; 0.3 ns misses at ff_cold.
+A scratch copy of the tt deck at 0.5 ns with a 2 ns step limit read 2.148 nV*s and 6.81 LSB against
+2.145 and 6.72 at 5 ns (415 s against 290 s), so the step limit holds for these wider glitches too.
+The 25 runs took 6008 CPU s (51 minutes on two cores), 181 to 344 s each; the five at the default
+0.5 ns took 1194 s together, against 766 s for the 18 us record before (141 to 163 s a corner).
+
+**A latch of D on a load edge.** The usual cure of a parallel-input DAC is a register of the eight
+bits clocked by a load pin, so that the tree sees the register's outputs, not the pins. Weighed, not
+built here:
+
+- What it buys: the skew at the tree becomes the spread of the register's clock-to-Q, not the
+  board's or the chip's routing. The kit's sky130_fd_sc_hd__dfxtp_1 reads 0.269 ns rising and 0.265
+  ns falling at tt (1.8 V, 25 C, 0.5 fF, 10 ps clock slew, from its Liberty tables), 0.166 and 0.169
+  ns at ff_n40C_1v95 and 0.611 and 0.538 ns at ss_n40C_1v60: at the carry D7 and D0..D6 move in
+  opposite directions, so that rise-fall difference, 73 ps at the slow cold corner, is the residual
+  skew, inside the 0.2 ns shown above. The glitch rows would then hold without a condition on the
+  pins, and several DACs could update together.
+- Area: eight such flip-flops are 160 um² by the kit's Liberty (20.0 um² each), with a balanced LOAD
+  tree beside them; the follower's drawn core alone is 12697 um².
+- A pin: LOAD (the pin list grows by one), which the sequencer can drive from its own clock, inverted
+  so that D is settled half a period (50 ns at 10 MHz) before each load edge.
+- Timing: D has a setup and hold against LOAD, and the code reaches OUT one load edge later. The
+  eight outputs must see matched loads and LOAD must reach the eight clocks together (tens of ps),
+  or the register's own skew replaces the pins'.
+- Its own glitch: every LOAD edge switches the flip-flops' clock stages (1.79 fF a clock pin at tt,
+  more inside) whether the code changes or not. That charge comes from VDD and the substrate in a
+  fraction of a nanosecond, and the follower rejects VDD by only 7 to 10 dB at 1 MHz (datasheet,
+  PSRR), so the feedthrough has to be read by a bench (load edges with no code change) before the
+  mode can be chosen; the latch needs its own supply pin or a quiet digital one to keep it off the
+  follower's VDD.
+
+In test mode the sequencer drives D from one register already. The register is a candidate mode for
+the top level once every block is drawn; until then the datasheet states the skew the glitch figures
+assume.
