@@ -386,7 +386,7 @@ XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=2u
 set nobreak
 pre_osdi $library
 save v(out) v(outmodel)
-tran 10n 512u 0 100n
+tran 10n 512u 0 400n
 let hold_s = 2e-6
 set probe = out
 .endc

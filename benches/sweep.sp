@@ -20,11 +20,14 @@ VATEST ATEST 0 0
 * truncation test is loose. A .dc over the code took longer: ngspice in HSPICE
 * mode solves every point from scratch, with gmin stepping at each code. KLU
 * takes a third less time a Newton iteration here than the default solver.
+* Step limit 400 ns: the settled end of a hold takes 4 points instead of 15, and
+* the figures stay within 0.0001 LSB of a 100 ns limit. Most of the time is the
+* tree's select logic switching in the 2 ns after each code edge.
 .option method=gear trtol=200 klu
 
 .control
 save v(out)
-tran 10n 512u 0 100n
+tran 10n 512u 0 400n
 let hold_s = 2e-6
 set probe = out
 .endc

@@ -878,3 +878,108 @@ largest near code 144 (18.6 uV), so the shunts load the path a little; the steps
 node left to leakage. The overlap's lower edge moved down 38 mV with the N tail's extra 0.1 uA; the
 cause of so large a move was not analysed. Row overlap_window still misses at ss_cold: the handover
 window there is 208 mV wide. Each sweep took about 8 minutes of one core.
+
+## CI time: the 256-code transients (sweep, atest, model)
+
+The sweep, atest and the model bench's whole-DAC deck each step the counter through 256 codes in
+one transient, each code held 2 us (10 us in atest). The sweep and the model's whole-DAC deck now
+limit the step to 400 ns instead of 100 ns; nothing else that was tried made the runs cheaper at
+both tt and ff_cold with the figures kept, and none of it came near halving them.
+
+**Runs.** `signoff sim signoff/gulch_string.toml BENCH --corner C --samples 0 -j 1`, "before" at
+the commit "README: make test runs the configurations side by side; the datasheet-table target",
+"after" at the commit of this section, extracted buffer, user plus system time from
+`/usr/bin/time -v` (signoff's extraction of the buffer, some 10 s, is in each). Other work kept all
+8 cores of the machine busy, and a run's CPU time moved by up to a quarter with that load (the same
+runs took about half as long on a quiet machine, CI time: step 4), so the Newton iterations of the
+scratch runs below are the firmer measure of a change.
+
+| bench | corner | CPU s before | CPU s after | figures before | figures after |
+|---|---|---|---|---|---|
+| sweep | tt | 325.2 | 244.5 | DNL 0.00016556, INL 0.0044352 LSB, 255 rising steps | DNL 0.00022959, INL 0.0045154 LSB, 255 |
+| sweep | ff_cold | 836.3 | 694.6 | DNL 0.00025748, INL 0.0050981 LSB, 255 | DNL 0.00030016, INL 0.0051835 LSB, 255 |
+| sweep | ss_hot | 254.6 (scratch, 100 ns) | 231.3 | DNL 0.0017761, INL 0.10172 LSB, 255 | DNL 0.0017761, INL 0.10168 LSB, 255 |
+| sweep | ss_cold | 233.7 (scratch, 100 ns) | 224.6 | DNL 0.0015070, INL 0.030413 LSB, 255 | DNL 0.0015497, INL 0.0304 LSB, 255 |
+| atest | tt | 286.7 | deck unchanged | INL 0.040249 LSB | |
+| atest | ff_cold | 712.9 | deck unchanged | INL 0.024587 LSB | |
+| model | tt | 460.8 (whole-DAC deck 389.1 s) | 297.6 (236.8 s) | dev 0.0059733 LSB (code 173) | dev 0.0059733 LSB (code 174) |
+| model | ff_cold | 1392.0 (whole-DAC deck 832.3 s) | 1098.0 (665.2 s) | dev 0.0093867 LSB (code 255) | dev 0.0093867 LSB (code 255) |
+
+The "before" at ss_hot and ss_cold is the after run's run.sp with the 100 ns limit put back, run
+with `ngspice -b` under signoff's start-up file (no extraction in its time). ff_hot was not run. At
+the four corners run, DNL and INL moved by 0.00009 LSB at most. The model's string fit, which did
+not change, took 561.2 s before and 416.7 s after at ff_cold (56.0 and 43.9 s at tt): the load moved
+the CPU times by as much as the deck did, and the iterations below are the measure of the change. At
+tt the model's worst code moved from 173 to 174 with the same deviation to the printed digits.
+
+**Where the time goes.** Scratch copies of the sweep's run.sp from the before runs, with the one
+change named, run with `ngspice -b` under signoff's start-up file on one core; `rusage` gives the
+Newton iterations and time points of the transient. Each code costs about 130 Newton iterations at
+tt and 370 at ff_cold, and most of them follow the edge. Cut at 8 us + t (the edge from code 3 to
+4) and read against the run cut at 8 us, with the 100 ns limit:
+
+| after the edge | tt: iterations, time points | ff_cold: iterations, time points |
+|---|---|---|
+| 0 to 1 ns (the pin edge) | 31, 4 | 33, 4 |
+| 1 to 2 ns | 23, 4 | 252, 12 (2 rejected) |
+| 2 to 5 ns | 18, 4 | 9, 3 |
+| 5 to 500 ns | 24, 9 | 24, 9 |
+| 0.5 to 2 us (settled, 100 ns steps) | 30, 15 | 30, 15 |
+
+The tree's select logic (XOR, three-inverter chains, 3.8 pF select lines) switches in the first
+2 ns, with edges of tens of ps; the step falls to a few ps there and then doubles a point up to the
+limit. At ff_cold a time point in the switching takes some 20 Newton iterations. The settled end of
+a hold costs 2 iterations a point, about a quarter of the cost at tt and a tenth at ff_cold, so no
+step limit or hold can halve the runs.
+
+**Full runs, scratch.** Today's deck in the scratch set-up read the signoff runs' figures exactly
+(33,699 iterations and 349.0 CPU s at tt, 94,664 and 802.3 at ff_cold). "Apart" is the largest
+difference of one code's reading from today's.
+
+| change | corner | iterations | CPU s | DNL, INL (LSB) | apart (LSB) |
+|---|---|---|---|---|---|
+| step limit 400 ns (kept) | tt | 28,390 (-16 %) | 314.9 | 0.000230, 0.004515 | 0.0002 |
+| step limit 400 ns (kept) | ff_cold | 89,438 (-6 %) | 890.1 | 0.000300, 0.005183 | 0.0002 |
+| step limit 400 ns, read 1.48 us after the edge | tt | same run | | 0.001297, 0.004340 | 0.0016 |
+| step limit 1 us | tt | 30,040 (-11 %) | 331.9 | 0.001019, 0.004361 | 0.0012 |
+| hold 1.5 us | tt | 31,021 (-8 %) | 342.1 | 0.000166, 0.004435 | 0.00002 |
+| hold 1.5 us | ff_cold | 89,118 (-6 %) | 745.3 | 0.000257, 0.005098 | 0.0000 |
+| 100 ns limit, read 0.98 us after the edge | ff_cold | today's run | | 0.000257, 0.005099 | 0.0002 |
+| 100 ns limit, read 0.48 us after the edge | ff_cold | today's run | | 0.001601, 0.005000 | 0.0019 |
+
+The 400 ns limit saves more than the 1.5 us hold at tt, where 17 of the sweep's 21 runs in CI sit (tt and its 16
+mismatch samples), and keeps the hold at twice the settling limit for the slow corners. The two do
+not add: with the larger limit OUT reads settled later (0.0016 LSB apart at 1.48 us), so a 1.5 us
+hold with it would leave no margin. The scratch CPU time at ff_cold with 400 ns (890 s) was
+higher than today's (802 s) with 6 % fewer iterations: the load, not the deck.
+
+**Tried and not kept**, on the first 8 codes at ff_cold (16 us; 2,176 iterations, 328 time points,
+38.6 s with today's deck):
+
+| change | iterations | time points | CPU s |
+|---|---|---|---|
+| pin edges 0.1 ns | 2,828 | 370 | 49.0 |
+| pin edges 0.5 ns | 2,692 | 360 | 43.5 |
+| pin edges 2 ns | 4,401 | 394 | 59.7 |
+| pin edges 5 ns | 6,622 | 470 | 82.8 |
+| pin edges 50 ns (32 codes) | not finished | | stopped at 320 s; 100.3 s with 1 ns edges |
+| ideal steps from B sources, no edge breakpoints, a breakpoint at each read | 6,299 | 561 | 83.3 |
+| step limit 50 ns | 2,478 | 480 | 47.9 |
+| trtol 7 (ngspice's default) | 2,855 | 584 | 40.7 |
+| trtol 20 | 2,082 | 423 | 32.7 |
+| itl4 5 or 50 | 2,176 | 328 | the same run |
+| bypass = 1 | 2,375 | 331 | 35.1 |
+
+Slower edges leave the select logic's inputs between the rails longer, and its stages then switch
+one after another, each with its own run of small steps: the 1 ns edge is the cheapest of those
+tried. Without breakpoints the jump of the code fails Newton and the step is cut by 8 again and
+again. trtol 20 saved 4 % on the piece, with its figures not proven; not taken. The atest bench's
+points are almost all in the doubling chain after the edge (a 2 us limit in a 10 us hold whose
+length is set by ss_hot), so it is unchanged; its figures and times are in the table above.
+
+**Time-outs.** `minutes` is three times the longest run measured here: sweep 43 (14.2 minutes at
+ff_cold, before), atest 37 (12.2), model 71 (23.5, of which the string fit took 9.4 and the
+whole-DAC deck 13.9).
+
+The levers left change the circuit or the count of runs, not the decks: the select logic's edges
+(its final stages drive 3.8 pF in tens of ps at ff, -40 C), or fewer 256-code runs in CI.
