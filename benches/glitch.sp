@@ -63,8 +63,8 @@ VATEST ATEST 0 0
 * one LSB wide. The 5 ns step limit resolves glitches of some 10 ns; the spike that the
 * XORs leave at a carry is narrower, and its peak at ss_cold read 0.090 LSB at 5 ns against
 * 0.130 at 2 ns and 0.143 at 1 ns (impulse 0.0039, 0.0039 and 0.0042 nV*s), at 40 % of
-* the 2 ns run's time.
-.option method=gear
+* the 2 ns run's time. KLU, as in the sweep, for its speed.
+.option method=gear klu
 
 .control
 save v(out) v(vrefh) v(vrefl) v(skew)

@@ -84,5 +84,8 @@ RLOAD OUT 0 50k
 * LOOP BREAK
 VINJ INN OUT DC 0 AC 1
 
+* KLU solver
+.option klu
+
 .include "loop_measure.inc"
 .end

@@ -14,6 +14,9 @@ VPD PDDRV 0 0
 RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
+* KLU, as in the sweep, for its speed
+.option klu
+
 .control
 save v(out) v(vrefh) v(vrefl)
 tran 10n 20u 0 200n

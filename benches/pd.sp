@@ -30,8 +30,8 @@ VPD PDDRV 0 PWL(0 {vdd} 14u {vdd} 14.001u 0 20u 0 20.001u {vdd} 24u {vdd} 24.001
 RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
-* Gear integration, as in the other code benches
-.option method=gear
+* Gear integration and KLU, as in the other code benches
+.option method=gear klu
 
 .control
 save v(out) v(vrefh) v(vrefl) i(vdd) i(vrefh) i(vatest)

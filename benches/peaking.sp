@@ -26,6 +26,9 @@ RPD PDDRV PD 1k
 VATEST ATEST 0 0
 IKICK 0 OUT PULSE(0 2u 2u 1n 1n 10n 1)
 
+* KLU, as in the sweep, for its speed; the AC answers read the same
+.option klu
+
 .control
 save v(out) v(xdac.tn)
 set input = xdac.tn

@@ -17,6 +17,9 @@ RPD PDDRV PD 1k
 VATEST ATEST 0 0
 IPROBE 0 OUT DC 0 AC 0
 
+* KLU solver
+.option klu
+
 .control
 save v(out)
 op

@@ -32,8 +32,8 @@ RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
 * Gear integration, as in the other code benches: the trapezoidal rule rings by a
-* fraction of an LSB round a settled level.
-.option method=gear
+* fraction of an LSB round a settled level. KLU, as in the sweep, for its speed.
+.option method=gear klu
 
 .control
 save v(out) v(vrefh) v(vrefl) v(xdac.vsw)

@@ -69,7 +69,8 @@ VATEST ATEST 0 0
 * Gear integration: with the trapezoidal rule at the 100 ns step OUT rang by about
 * 1 mV round its final value for microseconds after the code-255 wake at ss_cold,
 * and the band was left as late as 6.4 us; with Gear it is settled within 2 us.
-.option method=gear
+* KLU, as in the sweep, for its speed.
+.option method=gear klu
 
 .control
 save v(out) v(vrefh) v(vrefl)

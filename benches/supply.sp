@@ -32,6 +32,9 @@ BHOLD ATEST 0 I = v(atest) * v(hold) * 1000
 CTESTER ATEST 0 20p
 RTESTER ATEST 0 100Meg
 
+* KLU solver
+.option klu
+
 .control
 save v(out) i(vdd)
 tran 10n 45u 0 200n

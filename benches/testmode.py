@@ -107,7 +107,7 @@ def main():
         f'.include "{root}/benches/pin_driver.inc"',
         f'.model seq d_cosim simulation="ivlng" sim_args=["{vvp}"]',
         f'.include "{root}/benches/testmode_ramp.inc"',
-        ".option method=gear",
+        ".option method=gear klu",
         ".control", "save v(atest) v(strobe) " + " ".join(f"v(d{bit})" for bit in range(8)),
         f"tran 10n {STOP_US}u 0 100n", *measures,
         # one STROBE more than the codes read means the ramp ran ahead of its holds

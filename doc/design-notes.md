@@ -1231,3 +1231,36 @@ whole-DAC deck 13.9).
 
 The levers left change the circuit or the count of runs, not the decks: the select logic's edges
 (its final stages drive 3.8 pF in tens of ps at ff, -40 C), or fewer 256-code runs in CI.
+
+## KLU in the other whole-DAC benches (CI time: step 5)
+
+The sweep, atest, ramp and the model's transient decks already ran with KLU, which takes a third less
+time a Newton iteration on the whole DAC than ngspice's default sparse solver. The other benches on the
+whole DAC, or on the follower with the string and tree, did not. They now set `.option klu` too:
+startup, settle, pd, glitch, offset, peaking, loop, supply, psrr and the test-mode run. The noise bench
+stays on the default solver, because KLU breaks `.noise`, and so does the tree bench, whose operating
+points KLU made far worse (The tree's DC sweep at ff_cold).
+
+Each pair below ran side by side on the same loaded machine, `signoff sim signoff/gulch_string.toml
+BENCH --corner C --samples 0 -j 1` (offset with `--samples 3`, peaking and loop with `--at vin=1.4`),
+on a scratch copy of the commit named and on the same copy with KLU added. CPU seconds are user plus
+system from `/usr/bin/time` around the command, so signoff's extraction of the buffer (some 10 s) is in
+each. Extracted buffer throughout.
+
+| bench | corner | commit | CPU s, sparse | CPU s, KLU | figures, sparse and KLU |
+|---|---|---|---|---|---|
+| startup | ff_cold | "Merge branch 'tree'" | 326.6 | 240.7 | start 1.0298 and 1.0301 us, end error 0.3914 mV both |
+| settle | ff_cold | the same | 81.6 | 53.3 | 239.02 ns, VSW kick 62.252 mV, both |
+| pd | ff_cold | the same | 67.6 | 44.7 | idd 1.7551 and 1.7558 nA, iref 0.01392 nA, ATEST 0.03168 nA, wake 1.0161 us, both |
+| offset | tt, 3 samples | the same | 48.0 | 33.9 | 1.8112 to 2.6181 mV, both |
+| peaking | ff_cold, 1.4 V | the same | 98.4 | 52.9 | pm_closed 52.527 deg, kick 1.6263 mV, both |
+| testmode | ff_cold | the same | 264.5 | 231.1 | 4.7221e-05 LSB, both |
+| glitch | ff_cold | "Merge the review's bench repairs ..." | 203.9 | 124.1 | impulse 0.00145 nV*s, peak 0.092938 LSB, skewed 2.5225 nV*s and 12.687 LSB, both |
+| loop | ff_cold, 1.4 V | the same | 41.4 | 26.1 | PM 65.158 deg, 91.725 dB at 10 Hz, gain margin 8.9746 dB, both |
+| supply | ff_cold | the same | 43.7 | 32.9 | idd 116.8 uA, test-mode current 0.0027526 uA, both |
+| psrr | ff_cold | the same | 44.7 | 26.0 | 58.66 dB at 10 Hz, 48.513 at 10 kHz, 10.15 at 1 MHz, output 1.1313 ohm, both |
+
+Every figure reads the same to the printed digits, apart from the power-down supply current's fourth
+digit at the nanoampere level. The saving is 13 % on the test-mode run, whose time goes into the
+d_cosim ramp's code edges, and 25 to 47 % on the others. The other corners were not run with KLU alone;
+the clean-clone CI run runs them all.
