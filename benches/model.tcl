@@ -27,6 +27,7 @@ set netlist [setting SIGNOFF_NETLIST]
 set vdd [setting SIGNOFF_VDD]
 set vrefh [setting SIGNOFF_VREFH]
 set vrefl [setting SIGNOFF_VREFL]
+set temp [setting SIGNOFF_TEMP]
 set lsb [expr {($vrefh - $vrefl) / 256.0}]
 cd $run
 
@@ -129,8 +130,15 @@ proc deck_top {title {cells 1}} {
 # sides of the major carry: at ff_hot these read within 0.005 LSB of all 256
 # points, every 16th code within 0.011. The reference current at code 0 gives the
 # string's resistance.
-set fit_codes {0 1 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127 128 129 136 144
-               152 160 168 176 184 192 200 208 216 224 232 240 248 254 255}
+# Below 0 C the path leaks picoamperes, the tap errors do not bow, and each point
+# needs gmin stepping: both ends and both sides of the carry read within 0.0002 LSB
+# of the 37 points there (design notes, CI time: step 5).
+if {$temp < 0} {
+    set fit_codes {0 127 128 255}
+} else {
+    set fit_codes {0 1 8 16 24 32 40 48 56 64 72 80 88 96 104 112 120 127 128 129 136 144
+                   152 160 168 176 184 192 200 208 216 224 232 240 248 254 255}
+}
 # tap 0 is the string's foot, behind its power-down switch
 set tap0_node sb
 

@@ -44,6 +44,8 @@ FIGURES = [
     ("noise", "noise_uvrms", "output noise, 10 Hz to 1 MHz, code 128", "uV rms"),
     ("glitch", "impulse_nvs", "glitch impulse, worst of 127/128, 63/64, 191/192 both ways", "nV s"),
     ("glitch", "peak_lsb", "glitch peak, the same steps", "LSB"),
+    ("glitch", "skew_impulse_nvs", "glitch impulse at 127/128 both ways, D7 0.5 ns early or late", "nV s"),
+    ("glitch", "skew_peak_lsb", "glitch peak, the same skewed steps", "LSB"),
     ("spectrum", "sndr_db", "SNDR, full-scale sine at 1 MHz updates, 1024 samples", "dB"),
     ("spectrum", "sfdr_db", "SFDR, the same record", "dB"),
     ("spectrum", "enob_bits", "effective bits, (SNDR - 1.76 dB) / 6.02 dB", "bits"),
