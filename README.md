@@ -63,17 +63,16 @@ runs there, and model_agreement compares it with the whole DAC on transistors at
 too long for CI on transistors (tag "model"). The sequencer's rows come from its RTL in Icarus and
 from its routed layout in the stock OpenROAD flow.
 
-The figures come from one run of `.ci/run` on a clean clone of the commit "Pending: closed_margin's
-figure with the keep-alive" on 2026-12-25, with an empty HOME and a read-only copy of the shared
-documents beside it: `signoff run signoff/gulch_string.toml` gave SIGNOFF OPEN (spec group 2124 s, 32
-of 33 items, the one failure on `signoff/pending`; faults 2 of 2) and `signoff run
-signoff/gs_buffer.toml` SIGNOFF PASS. signoff's own table words these rows "on the schematic", because
-the string, tree, bias and ATEST switch have no layout; the tag below says "extracted buffer" where the
-bench holds the drawn follower. In that run the tree bench at ff_cold passed its time-out of 15
-minutes, so rows tree_ron and tree_leak went unmeasured there (stretch rows, printed and gating
-nothing); the time-out is now 55 minutes. The bench run alone at ff_cold on the same commit
-(`signoff sim signoff/gulch_string.toml tree --corner ff_cold`, 16.3 minutes) read 4.56 kOhm and
-0.065 nA, inside the worst of the other four corners below.
+The figures come from one run of `.ci/run` on a clean clone of the commit "Time-outs at three times
+each bench's longest run in the clean-clone CI run's folders ..." (87636b6) on 2026-12-26, with an
+empty HOME and a read-only copy of the shared documents beside it: `signoff run
+signoff/gulch_string.toml` gave SIGNOFF OPEN (spec group 2583 s, 33 of 34 items, the one failure,
+overlap_window, recorded out of reach and on `signoff/pending`; faults 2 of 2) and `signoff run
+signoff/gs_buffer.toml` SIGNOFF PASS. signoff's own table words these rows "on the schematic",
+because the string, tree, bias and ATEST switch have no layout; the tag below says "extracted
+buffer" where the bench holds the drawn follower. Every figure below reads the same in the run
+before it (commit 1b01031) but for the model's records at the cold corners, which moved by at most
+0.00003 LSB when the model's fit there was cut to four codes (design notes, CI time: step 5).
 
 | row | what | limit | worst | where | bench | tag |
 |---|---|---|---|---|---|---|
@@ -107,14 +106,16 @@ nothing); the time-out is now 55 minutes. The bench run alone at ff_cold on the 
 | pd_iref (project) | current at VREFH in power-down | ≤ 10 nA | 1.77 nA | ff_hot | `pd` | extracted buffer |
 | pd_atest (project) | current into ATEST's 0 V source in power-down | ≤ 1 nA | 0.131 nA | ff_hot | `pd` | extracted buffer |
 | pd_wake (project) | PD falling to OUT within 0.5 LSB, codes 0, 128, 255 | ≤ 2 us | 1.37 us | ss_cold | `pd` | extracted buffer |
+| test_idd (project) | VDD current with TEST high and PD low, codes 255 and 0 | ≤ 2 uA | 0.500 uA | ff_hot | `supply` | extracted buffer |
 | spectrum_agreement (project) | \|SNDR of the model − SNDR of the transistors\|, 64-sample sine | ≤ 1 dB | 0.0034 dB | tt (row at tt only) | `spectrum_check` | model and extracted buffer |
 | testmode_atest (project) | \|ATEST at STROBE − static ATEST\|, code 0's eight holds and codes 1 to 8, sequencer RTL through d_cosim | ≤ 0.5 LSB | 0.00007 LSB | ss_cold | `testmode` | extracted buffer |
 | model_dnl (project) | the model's \|DNL\| over 100 fixed-seed draws of the string's mismatch | ≤ 0.5 LSB | 0.028 LSB | ff_cold | `model_records` | model |
 | model_inl (project) | the model's endpoint \|INL\|, the same draws | ≤ 1 LSB | 0.266 LSB | ss_hot | `model_records` | model |
 | model_settling (project) | the model's 0→255 step to 0.5 LSB | ≤ 1000 ns | 298 ns | ss_hot | `model_records` | model |
-| tree_ron (project, stretch) | largest tap-to-TN path resistance | ≤ 40 kOhm | 37.6 kOhm | ss_cold | `tree` | schematic |
-| tree_leak (project, stretch) | off-gate leakage into the path | ≤ 2 nA | 1.61 nA | ff_hot | `tree` | schematic |
+| tree_ron (project, stretch) | largest tap-to-TN path resistance, 16 codes where the 256-code record peaks | ≤ 40 kOhm | 37.6 kOhm | ss_cold | `tree` | schematic |
+| tree_leak (project, stretch) | off-gate leakage into the path, the same codes | ≤ 2 nA | 1.61 nA | ff_hot | `tree` | schematic |
 | loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 72.1 dB | ff_hot, 0.2 V | `loop` | extracted buffer |
+| gain_margin (project, stretch) | open loop's -\|T\| where its phase reaches -180 deg, 0.2, 0.8, 1.4 V, the worse load | ≥ 10 dB | 7.82 dB: missed | ss_cold, 1.4 V | `loop` | extracted buffer |
 | closed_margin (project, stretch) | closed follower's damping read as a second-order margin, with a kick that must die away | ≥ 50 deg | 48.3 deg: missed | ss_cold, 1.4 V | `peaking` | extracted buffer |
 | transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.9 dB: missed | ff_hot, 0.2 V | `transfer` | extracted buffer |
 | transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.04 mV: missed | ff_hot | `transfer` | extracted buffer |
@@ -148,28 +149,44 @@ The DAC's own planted faults, from `signoff run signoff/gulch_string.toml` in th
 caught: the string's bottom unit left on the narrow unit's device line (res_high_po_1p41, l = 1) when
 the others were widened (row model_dnl read 0.742 to 0.823 LSB over the five corners against 0.028
 clean) and the sequencer's hold counter loaded one clock too long (row sequencer_bench, 516
-failures). The test-mode run over all 256 codes at ss_hot (`make testmode-ramp`, outside CI,
-extracted buffer) put ATEST at each STROBE within 0.0057 LSB of the same code's static level (worst
-near code 155); it was run on the binary tree and the narrow string and has not been repeated.
+failures).
+
+The glitch rows hold with the D pins switching together. The glitch bench also prints the carry 127
+to 128 and back with D7 0.5 ns early and late, as figures of their own: up to 2.52 nV·s and 12.7 LSB
+(ff_cold) in the same CI run. The rows hold with up to 0.2 ns of skew at every corner (datasheet,
+glitch against data-bit skew).
+
+The test-mode run over all 256 codes at ss_hot (`make testmode-ramp`, outside CI, extracted buffer,
+commit 1d7c394, whose circuits are those of the CI run) put ATEST at each STROBE within 0.0061 LSB of
+the same code's static level (worst at code 227), in 70.9 CPU-minutes on one core.
 
 Everything that fails stands in `signoff/pending` with its reason. The design review and its status are
 in `doc/design_review.rst`, and each design failure with its cause and fix in `doc/design-notes.md`.
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME, on 8 cores: 40 min 44 s of wall time and 272.5
-CPU-minutes (user 270.9 and system 1.7, from `time`), of which `make test` took 2444 s, with the two
-configurations side by side (gulch_string: spec 2124 s, faults 295 s; gs_buffer some 5 minutes). On
-the same machine, idle, `make sweep` took 3 min 6 s of wall time and 3.1 CPU-minutes. The wall time
-is within the 45 minutes set for this step, but over the specification's aim of 30 minutes, and the
-CPU time is over the 200 CPU-minutes that a 2-core machine would fit into CI's 120 minutes: ci-time
-stays on `signoff/pending`. From the run folders' times, under the load of eight runs at once: the
-sweep's 21 runs took 90 minutes, the model bench 30, the tree bench 22 (its ff_cold run alone 15, cut
-at its time-out), atest 18, start-up 13, the closed-loop bench 12, model_records 12, the test-mode run
-11 and the spectrum 10. At the cold corners each operating point of the tree needs gmin stepping,
-since its PMOS were lengthened against the hot crossing's leakage (R18): the model's fit of the string
-and tree takes 4.4 minutes at ff_cold in each of the model benches, and the tree bench at ff_cold took
-16.3 minutes alone. The design notes (CI time: step 4) give what was tried and measured.
+`.ci/run` on a clean clone of 87636b6 with an empty HOME, on this machine's 8 cores, from `time`:
+49 min 49 s of wall time and 342.6 CPU-minutes (user 338.6, system 4.0), of which `make test` took
+2989 s, the two configurations side by side (gulch_string: spec 2583 s, faults 366 s; gs_buffer
+spec 89 s, faults 135 s). The longest single run was the model bench at ff_cold, 16.4 minutes in that
+run's folders, so the two-core bound is 342.6 / 2 + 16.4 = 188 minutes, past CI's 120. The run before
+it, of commit 1b01031, took 44 min 27 s and 309.4 CPU-minutes (longest run 18.5 minutes, bound 173
+minutes). Both are over this step's 200 CPU-minutes, the second over its 45 minutes too, and both
+far over the specification's aim of 30 minutes: ci-time stays on `signoff/pending`.
+
+The benches that did not change ran 10 to 65 % longer in the second run than in the first, and 30 % longer among
+eight runs than among four: eight ngspice runs at once share the memory bandwidth and the last-level
+cache, so a run's CPU time depends on what runs beside it. From the second run's folders: the sweep's
+21 runs took 113 minutes, the model bench 43, atest 32, start-up 20, the test-mode run 18, the
+closed-loop bench 16, glitch 14, the string fault's reruns 13, model_records 12 and the spectrum 11. This
+step cut the tree bench from some 22 minutes to 2.6 (16 codes), put KLU into every other whole-DAC
+bench (a quarter to a half less CPU a run), limited the 256-code transients' step to 400 ns, and
+solved the model's fit at four codes below 0 C; it also added the skewed carries to the glitch bench
+and ran the supply bench at every corner. The 256-code transients (sweep, atest, the model's
+agreement) are some 175 of the 343 CPU-minutes, most of it in the few nanoseconds after each code
+edge, where the tree's select logic switches (design notes, CI time: the 256-code transients, and CI
+time: step 5). Each bench's time-out is three times its longest run in the two runs' folders.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs

@@ -59,35 +59,36 @@ notes (section "Crossings of the specification's ranges"), not in CI.
 ## Electrical characteristics
 
 <!-- characteristics: typed out by doc/datasheet_table.py, do not edit by hand -->
-From the clean-clone CI run of the commit "Pending: closed_margin's figure with the keep-alive" (`signoff run signoff/gulch_string.toml`, 2026-12-25). Least and greatest are over the corners of the row (the worst sample for a
+From the clean-clone CI run of the commit "Time-outs at three times each bench's longest run ..." (87636b6, 2026-12-26). Least and greatest are over the corners of the row (the worst sample for a
 mismatch row); typical is tt where the row is read there.
 
 | row | what | limit | least | typical (tt) | greatest | unit | tag |
 |---|---|---|---|---|---|---|---|
-| dnl | \|DNL\|, buffered output, all 256 codes, transistors | at most 0.5 | 0.0001656 | 0.0001656 | 0.01755 | LSB | extracted buffer |
-| dnl_mismatch | \|DNL\|, buffered output, all 256 codes, fixed-seed mismatch run | at most 0.5 | 0.01578 | - | 0.02801 | LSB | extracted buffer |
-| inl | endpoint \|INL\|, buffered output, all 256 codes, transistors | at most 1.0 | 0.004435 | 0.004435 | 0.1922 | LSB | extracted buffer |
+| dnl | \|DNL\|, buffered output, all 256 codes, transistors | at most 0.5 | 0.0002296 | 0.0002296 | 0.01755 | LSB | extracted buffer |
+| dnl_mismatch | \|DNL\|, buffered output, all 256 codes, fixed-seed mismatch run | at most 0.5 | 0.01578 | - | 0.02814 | LSB | extracted buffer |
+| inl | endpoint \|INL\|, buffered output, all 256 codes, transistors | at most 1.0 | 0.004515 | 0.004515 | 0.1922 | LSB | extracted buffer |
 | offset | \|output - 0.8 V\| at code 128, untrimmed, fixed-seed mismatch run | at most 12 | 0.0292 | - | 3.986 | mV | extracted buffer |
 | settling | code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 239 | 270.5 | 379.6 | ns | extracted buffer |
 | phase_margin | buffer loop phase margin as a follower, 5 pF load, inputs 0.2, 0.8 and 1.4 V | at least 50 | 62.9 | - | 96.66 | deg | extracted buffer |
 | atest_inl | endpoint \|INL\| at ATEST with TEST high, into 100 MOhm and 20 pF, all 256 codes | at most 0.5 | 0.02459 | 0.04025 | 0.1506 | LSB | extracted buffer |
 | idd | VDD current at code 255 into 50 kOhm, bench reference and bias currents excluded | at most 200 | 115.3 | 115.3 | 115.3 | uA | extracted buffer |
 | overlap | input range where both complementary pairs conduct (at least one LSB wide) | at least 4.6875 | 94.07 | 529.9 | 1046 | mV | extracted buffer |
-| dnl_mismatch_stretch | \|DNL\| over the mismatch run, stretch goal | at most 0.25 (stretch) | 0.01578 | - | 0.02801 | LSB | extracted buffer |
+| dnl_mismatch_stretch | \|DNL\| over the mismatch run, stretch goal | at most 0.25 (stretch) | 0.01578 | - | 0.02814 | LSB | extracted buffer |
 | settling_stretch | code 0 to 255 settling, stretch goal | at most 500 (stretch) | 239 | 270.5 | 379.6 | ns | extracted buffer |
 | monotonic | rising steps of the buffered output over the 256-code sweep | at least 255 | 255 | 255 | 255 | steps | extracted buffer |
 | ramp | \|DNL\| of the buffered output sampled in a transient that holds each code for 1 us | at most 0.5 | 0.0001656 | 0.0001656 | 0.0001656 | LSB | extracted buffer |
-| startup | after VDD rises, and after TEST falls, OUT within 0.5 LSB of its final value | at most 10 | 0.7641 | 1.076 | 1.378 | us | extracted buffer |
+| startup | after VDD rises, and after TEST falls, OUT within 0.5 LSB of its final value | at most 10 | 0.7641 | 1.075 | 1.378 | us | extracted buffer |
 | model_agreement | largest \|model - transistors\| over all 256 output codes at the same corner | at most 0.25 | 0.005973 | 0.005973 | 0.1565 | LSB | model and extracted buffer |
 | sequencer_bench | self-checking bench of the code-ramp sequencer | at most 0 | 0 | 0 | 0 | failures | RTL |
 | sequencer_reset | sequencer outputs unknown after reset, in Icarus | at most 0 | 0 | 0 | 0 | outputs | RTL |
 | sequencer_setup | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 77.64 | 77.64 | 77.64 | ns | routed sequencer |
 | sequencer_hold | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.099 | 0.099 | 0.099 | ns | routed sequencer |
 | sequencer_route | detailed-route violations of the sequencer | at most 0 | 0 | 0 | 0 | violations | routed sequencer |
-| tree_ron | largest path resistance from tap to TN over the codes, at mid-rail and both ends | at most 40 (stretch) | not read | | | kOhm | |
-| tree_leak | largest leakage of the off gates into the selected path | at most 2 (stretch) | not read | | | nA | |
+| tree_ron | largest path resistance from tap to TN over 16 codes: both ends, mid-rail and where the 256-code record peaks at the five corners | at most 40 (stretch) | 4.561 | 7.987 | 37.62 | kOhm | schematic |
+| tree_leak | largest leakage of the off gates into the selected path over the same 16 codes, the top taps among them | at most 2 (stretch) | 0.05058 | 0.05768 | 1.607 | nA | schematic |
 | transfer_gain | least incremental gain 1/(de/dvin) of the closed follower over 0.2 to 1.4 V with 50 kOhm and 5 pF: loop gain and the offset's change with input together | at least 70 (stretch) | 34.88 | 76.58 | 76.58 | dB | extracted buffer |
 | loop_gain | the follower's open-loop gain at 10 Hz, loop opened between OUT and INN, at inputs of 0.2, 0.8 and 1.4 V | at least 70 (stretch) | 72.09 | - | 91.73 | dB | extracted buffer |
+| gain_margin | the follower's open-loop gain margin, -\|T\| where its phase first falls through -180 degrees, loop opened between OUT and INN, 5 pF with and without 50 kOhm, the worse; at least the attenuation at 1 GHz where the phase stays above -180 degrees and \|T\| falls there | at least 10 (stretch) | 7.822 | - | 22.9 | dB | extracted buffer |
 | closed_margin | the closed follower's answer at its own input, 5 pF with and without 50 kOhm: its damping where the phase reaches -90 degrees, read as a second-order loop's phase margin, with a kick that must die away | at least 50 (stretch) | 48.3 | - | 81.85 | deg | extracted buffer |
 | transfer_vos | change of the follower's systematic offset over 0.2 to 1.4 V | at most 0.3 (stretch) | 0.02869 | 0.02869 | 1.043 | mV | extracted buffer |
 | tswitch_ron | ATEST switch resistance, TN to ATEST, test mode, 0.2 to 1.4 V | at most 5 (stretch) | 0.4165 | 0.7509 | 4.556 | kOhm | extracted buffer |
@@ -106,17 +107,16 @@ mismatch row); typical is tt where the row is read there.
 | psrr | rejection of VDD at OUT at 10 Hz, code 128, 5 pF and 50 kOhm on OUT | at least 50 (stretch) | 58.38 | 60.42 | 60.42 | dB | extracted buffer |
 | noise | output noise at code 128 from 10 Hz to 1 MHz, rms, with a stand-in for the string's thermal noise (the kit's poly resistors are silent in .noise) | at most 200 (stretch) | 52.35 | 59.73 | 75.39 | uV | extracted buffer |
 | startup_level | worst \|OUT - (VREFL + code LSB)\| at the end of the ten start-up cases | at most 12 | 0.3528 | 0.3528 | 1.713 | mV | extracted buffer |
-| pd_idd | VDD current in power-down at code 255, TEST low and high, averaged over the last 2 us of each 6 us hold; the worse | at most 2 | 0.001231 | 0.001924 | 0.4969 | uA | extracted buffer |
-| pd_iref | size of the current at VREFH in power-down, the worse of TEST low and high | at most 10 | 0.005279 | 0.009741 | 1.769 | nA | extracted buffer |
+| test_idd | VDD current in test mode, TEST high and PD low, codes 255 and 0, ATEST into 100 MOhm and 20 pF, averaged over the last 5 us of each 10 us hold once settled; the worse | at most 2 | 0.001868 | 0.003335 | 0.5003 | uA | extracted buffer |
+| pd_idd | VDD current in power-down at code 255, TEST low and high, averaged over the last 2 us of each 6 us hold; the worse | at most 2 | 0.001232 | 0.001924 | 0.4969 | uA | extracted buffer |
+| pd_iref | size of the current at VREFH in power-down, the worse of TEST low and high | at most 10 | 0.00528 | 0.009741 | 1.769 | nA | extracted buffer |
 | pd_atest | current into the tester's 0 V source on ATEST in power-down, the worse of TEST low and high | at most 1 | 0.02592 | 0.02881 | 0.1313 | nA | extracted buffer |
 | pd_wake | PD falling to OUT within 0.5 LSB of its final level, codes 0, 128 and 255, the slowest | at most 2 | 0.7657 | 1.063 | 1.368 | us | extracted buffer |
 <!-- end of characteristics -->
 
 Notes to the table:
-- tree_ron and tree_leak read "not read" because the tree bench's run at ff_cold passed its 15-minute
-  time-out in that CI run; the time-out is now 55 minutes. The other four corners read 7.99 to 37.6
-  kOhm and 0.051 to 1.61 nA, and the bench run alone at ff_cold on the same commit (`signoff sim
-  signoff/gulch_string.toml tree --corner ff_cold`) read 4.56 kOhm and 0.065 nA (16.3 minutes).
+- tree_ron and tree_leak read 16 codes chosen where the 256-code record peaks at each corner;
+  `make tree-record` reads all 256 (design notes, tree rows at 16 codes).
 - dnl_mismatch and offset are fixed-seed mismatch runs at tt (16 and 32 samples).
 - model_dnl and model_inl are the model's figures over 100 fixed-seed draws of the string's mismatch
   at each corner, too long a record for CI on transistors; the model is fitted at that corner to block
@@ -136,7 +136,7 @@ full-scale sine at 1 MHz updates (`spectrum`, the model's 1024 samples, 31 perio
 Signed errors are printed as they fall; the least and greatest are over the corners.
 
 <!-- figures: typed out by doc/datasheet_table.py, do not edit by hand -->
-From the clean-clone CI run of the commit "Pending: closed_margin's figure with the keep-alive" (`signoff run signoff/gulch_string.toml`, 2026-12-25), the same runs as the table above; a blank is a corner where the bench
+From the clean-clone CI run of the commit "Time-outs at three times each bench's longest run ..." (87636b6, 2026-12-26), the same runs as the table above; a blank is a corner where the bench
 does not run.
 
 | figure | bench | least | typical (tt) | greatest | unit | tag |
@@ -153,12 +153,14 @@ does not run.
 | output noise, 10 Hz to 1 MHz, code 128 | `noise` | 52.35 | 59.73 | 75.39 | uV rms | extracted buffer |
 | glitch impulse, worst of 127/128, 63/64, 191/192 both ways | `glitch` | 0.0003303 | 0.003099 | 0.02169 | nV s | extracted buffer |
 | glitch peak, the same steps | `glitch` | 0.06976 | 0.09644 | 0.3419 | LSB | extracted buffer |
+| glitch impulse at 127/128 both ways, D7 0.5 ns early or late | `glitch` | 1.096 | 2.145 | 2.522 | nV s | extracted buffer |
+| glitch peak, the same skewed steps | `glitch` | 5.048 | 6.719 | 12.69 | LSB | extracted buffer |
 | SNDR, full-scale sine at 1 MHz updates, 1024 samples | `spectrum` | 49.89 | 49.96 | 49.96 | dB | model |
 | SFDR, the same record | `spectrum` | 65.76 | 65.76 | 65.76 | dB | model |
 | effective bits, (SNDR - 1.76 dB) / 6.02 dB | `spectrum` | 7.995 | 8.007 | 8.007 | bits | model |
 | SNDR of a 64-sample record on transistors | `spectrum_check` | 48.16 | 48.16 | 48.16 | dB | model and extracted buffer |
 | SNDR of the same record on the model | `spectrum_check` | 48.15 | 48.15 | 48.15 | dB | model and extracted buffer |
-| VDD current in power-down, code 255, TEST low and high | `pd` | 0.001231 | 0.001924 | 0.4969 | uA | extracted buffer |
+| VDD current in power-down, code 255, TEST low and high | `pd` | 0.001232 | 0.001924 | 0.4969 | uA | extracted buffer |
 | wake from power-down to 0.5 LSB, codes 0, 128, 255 | `pd` | 0.7657 | 1.063 | 1.368 | us | extracted buffer |
 <!-- end of figures -->
 
@@ -329,7 +331,7 @@ The model's parameters, each from a block bench at the corner (`benches/model.tc
 
 | parameter | meaning | from |
 |---|---|---|
-| e0 .. e255 | tap error of each code, LSB | string, tree and off ATEST switch, each code held 1 us |
+| e0 .. e255 | tap error of each code, LSB | operating points of the string, tree and off ATEST switch at 37 codes (4 below 0 C) |
 | offset, gain | the follower's straight line over the 256 levels | follower over a 256-step staircase |
 | bandwidth | small-signal corner of the output node | a 4 LSB step, settling time matched |
 | slew_rise, slew_fall | bound of the output node's charging current | 0 to 255 and back, settling time matched |

@@ -1264,3 +1264,90 @@ Every figure reads the same to the printed digits, apart from the power-down sup
 digit at the nanoampere level. The saving is 13 % on the test-mode run, whose time goes into the
 d_cosim ramp's code edges, and 25 to 47 % on the others. The other corners were not run with KLU alone;
 the clean-clone CI run runs them all.
+
+## CI time: step 5
+
+**The clean-clone run after the first cuts.** `.ci/run` on a clean clone of the commit "KLU in the
+remaining whole-DAC benches ..." (tree rows at 16 codes, the 400 ns step limit, gmin steps of 2 in
+the model's fit, KLU, and the new skew, gain-margin and test-mode figures), with an empty HOME and a
+read-only copy of the shared documents beside it, took 44 min 27 s of wall time and 309.4
+CPU-minutes (user 305.8, system 3.7, from `time`): more than the 272.5 of the run before it, though
+every bench that changed had been measured cheaper. Minutes of each bench in that run's folders
+(run.sp or command.log.cmd written to run.log or command.log last written):
+
+| bench | runs | minutes | longest run |
+|---|---|---|---|
+| sweep | 21 | 101.9 | 13.1 (ff_cold) |
+| model | 5 | 44.5 | 18.5 (ff_cold) |
+| atest | 5 | 27.2 | 11.1 (ff_cold) |
+| model_records | 5 | 17.4 | 6.7 (ff_cold) |
+| startup | 5 | 16.7 | 4.5 (ff_cold) |
+| the string fault's model_records | 5 | 15.3 | 5.9 (ff_cold) |
+| spectrum | 5 | 15.1 | 6.7 (ff_cold) |
+| peaking | 15 | 11.3 | 1.0 |
+| testmode | 5 | 10.9 | 4.1 (ff_cold) |
+| glitch | 5 | 10.5 | 2.3 (ff_cold) |
+| loop, the buffer's configuration and its fault | 30 | 15.7 | 0.9 |
+| every other bench | | under 6 each | |
+
+The runs in CI are slower than the same runs measured one or four at a time: the sweep at tt took
+5.1 minutes among eight runs, 3.9 minutes (233.8 CPU s) with four at once, and its mismatch samples
+about 4 minutes each. Eight ngspice runs at once share the memory bandwidth and the last-level
+cache, so the CPU-minutes of a run depend on how many run beside it.
+
+**The model's fit at the cold corners.** Below 0 C each of the fit's 37 operating points of the
+string and tree needs gmin stepping (some 900 Newton iterations), and the fit cost some 5 minutes of
+each of the four benches that run it at ff_cold (model, model_records, spectrum and the string fault's
+rerun) and 3 at ss_cold. There the path leaks picoamperes and the tap errors do not bow. From that
+run's own operating points (`op_CODE` in the model_records folders), `tap_errors` with fewer codes
+against all 37, largest change of a code's tap error:
+
+| codes | ff_cold | ss_cold | tt | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 0, 1, 64, 127, 128, 129, 192, 254, 255 | 0.00012 | 0.00012 | 0.00011 | 0.0040 | 0.022 |
+| 0, 127, 128, 255 | 0.00017 | 0.00013 | 0.00014 | 0.0079 | 0.029 |
+| 0, 255 | 0.00019 | 0.00028 | 0.00016 | 0.010 | 0.025 |
+
+The fit now solves both ends and both sides of the major carry below 0 C and keeps the 37 points
+elsewhere. `signoff sim signoff/gulch_string.toml BENCH --corner C --samples 0 -j 1` at the commit
+that makes the change, three runs at once, extracted buffer, against the CI run above:
+
+| bench | corner | CI run (37 points) | 4 points | CPU s with 4 points |
+|---|---|---|---|---|
+| model_records | ff_cold | DNL 0.0280843, INL 0.172814 LSB, step 206.737 ns, 6.7 minutes | DNL 0.028083, INL 0.17284 LSB, step 206.74 ns | 83.6 |
+| model_records | ss_cold | DNL 0.0275375, INL 0.170452 LSB, step 289.368 ns | DNL 0.027538, INL 0.17045 LSB, step 289.37 ns | 67.8 |
+| model | ff_cold | dev 0.00938667 LSB (code 255), 18.5 minutes | dev 0.0093867 LSB (code 255) | 735.5 |
+
+The string deck at ff_cold now takes 36 s of the model bench (4 points, about 9 s each).
+
+**Tried on the cold operating points and not kept.** A transient through the 37 codes with 5 us
+holds, Gear and a 400 ns limit, in place of the operating points (scratch copy of the fit's deck from
+a model_records run at ff_cold, `ngspice -b` under signoff's start-up file): 26,565 Newton
+iterations over 1,979 time points and 239 CPU s against some 370 s for the 37 points, each code
+edge taking the select logic's dozen-iteration points, and KLU failed its first operating point.
+On the tree bench's deck at ff_cold (codes 0, 128 and 255, 1,506 iterations): rshunt = 1e12 gave
+1,494, rshunt = 1e10 1,460, gmin = 1e-11 1,476, vntol = 1e-5 1,505; reltol = 1e-3 and abstol = 1e-10
+gave the same 1,506, and itl1 = 500 2,706, the direct solve failing all the same. With the select
+logic replaced by ideal sources at code 0 the tree alone still needed gmin stepping (163 iterations
+against 413), with rshunt = 1e9 too: the direct solve fails in the cold lvt gates themselves, not on
+floating nodes.
+
+**The clean-clone run of the final step.** `.ci/run` on a clean clone of the commit "Time-outs at
+three times each bench's longest run ..." (the four-code fit, time-outs from the run above) took
+49 min 49 s and 342.6 CPU-minutes (user 338.6, system 4.0). Every figure read the same as in the run
+above but for the model's records at the cold corners (model_dnl 0.0280834 against 0.0280843 LSB at
+ff_cold, model_inl 0.17284 against 0.172814). The model benches' fits at ff_cold and ss_cold fell
+from some 5 and 3 minutes to under one, yet every bench that did not change ran 10 to 65 % longer
+than in the run above (sweep 112.7 minutes against 101.9, atest 32.1 against 27.2, the test-mode run
+18.1 against 10.9), and the whole run took 33 CPU-minutes more: the machine, not the change, set
+the difference between the two runs. The two-core bound (CPU-minutes / 2 plus the longest run, the
+model bench at ff_cold, 16.4 minutes) is 188 minutes, against CI's 120.
+
+**What is left.** Three attempts are recorded in this step (the tree rows at 16 codes with the 400 ns
+limit and gmin steps of 2; KLU in every other whole-DAC bench; the four-code fit at the cold corners),
+and ci-time stays listed. The 256-code transients are some 175 of the 343 CPU-minutes, and the
+sweep's 16 mismatch samples at tt 60 of them; at ss_hot the model's fit still solves 37 points with
+gmin stepping (6.0 minutes for model_records there). What would cut it further changes more than a
+bench's options: fewer code edges in the static runs (a .dc that Newton follows, which HSPICE mode
+does not allow), a select logic that switches in fewer Newton iterations at -40 C, or fewer runs
+of 256 codes in CI, each a change of the plan to be reviewed before it is made.
