@@ -76,7 +76,7 @@ compose edges values 2e-6 4e-6 6e-6 8e-6 10e-6 12e-6 16e-6 18e-6 22e-6 24e-6
 compose codes_from values 127 128 127 128 127 128 63 64 191 192
 compose codes_to values 128 127 128 127 128 127 64 63 192 191
 compose skewed values 0 0 1 1 2 2 0 0 0 0
-* a skewed step is read from its first pin's edge, whichever sign skew has
+* a skewed step is read from skew before its nominal edge, ahead of either pin
 let edges = edges - abs(skew_s) * (skewed gt 0)
 let hold_s = 2e-6
 let lsb = (v(vrefh)[0] - v(vrefl)[0]) / 256

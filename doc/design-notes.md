@@ -936,8 +936,9 @@ now read these 16 codes; they were not run again here.
 every corner as the record above (to the last printed digit), in 40 min 1 s of wall time and
 2,401.7 CPU seconds for the five corners; with `-j 1` signoff ran two corners at a time on one core.
 
-**Time-outs.** The tree bench's 2.0 minutes at ff_cold alone sets its 7 minutes (three times,
-rounded up); the record's 35.9 minutes at ff_cold (the deck as it was, above) set tree_record's 108.
+**Time-outs.** The tree bench's 2.0 minutes at ff_cold alone set its 7 minutes (three times,
+rounded up), since replaced by three times its longest run in CI (CI time: step 5); the record's
+35.9 minutes at ff_cold (the deck as it was, above) set tree_record's 108.
 
 **The model's string fit at the cold corners.** The same cold operating points cost the model's
 fit of the string and tree (`fit_string`, 37 operating points of string, tree and off ATEST switch):
@@ -1225,9 +1226,9 @@ again. trtol 20 saved 4 % on the piece, with its figures not proven; not taken. 
 points are almost all in the doubling chain after the edge (a 2 us limit in a 10 us hold whose
 length is set by ss_hot), so it is unchanged; its figures and times are in the table above.
 
-**Time-outs.** `minutes` is three times the longest run measured here: sweep 43 (14.2 minutes at
-ff_cold, before), atest 37 (12.2), model 71 (23.5, of which the string fit took 9.4 and the
-whole-DAC deck 13.9).
+**Time-outs.** `minutes` was set at three times the longest run measured here: sweep 43 (14.2
+minutes at ff_cold, before), atest 37 (12.2), model 71 (23.5, of which the string fit took 9.4 and
+the whole-DAC deck 13.9); the clean-clone CI runs have since set every bench's (CI time: step 5).
 
 The levers left change the circuit or the count of runs, not the decks: the select logic's edges
 (its final stages drive 3.8 pF in tens of ps at ff, -40 C), or fewer 256-code runs in CI.
