@@ -78,13 +78,20 @@ test: netlists model layout cases
 	done; exit $$status
 
 # LAYOUT
-# The buffer core is built in a fresh folder: a stale .mag there breaks gds write.
+# Each drawn cell is built in a fresh folder of its own (a stale .mag there breaks gds
+# write) and writes build/gds/CELL.gds; the pair of string and tree comes last, as it
+# reads their GDS.
+LAYOUT_CELLS := $(filter $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)),gs_buffer gs_string gs_tree gs_pair)
 layout:
-	rm -rf build/layout build/gds/gs_buffer.gds
-	mkdir -p build/layout build/gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  ../../layout/gs_buffer.tcl < /dev/null > magic.log 2>&1
-	@test -s build/gds/gs_buffer.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS written" >&2; exit 1; }
+	@mkdir -p build/gds
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -rf build/layout/$$cell build/gds/$$cell.gds; \
+	  mkdir -p build/layout/$$cell; \
+	  echo "layout: $$cell"; \
+	  ( cd build/layout/$$cell && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    ../../../layout/$$cell.tcl < /dev/null > magic.log 2>&1 ); \
+	  test -s build/gds/$$cell.gds || { tail -20 build/layout/$$cell/magic.log; echo "layout: no GDS written for $$cell" >&2; exit 1; }; \
+	done
 
 # DATASHEET PLOTS
 # The datasheet's curves, outside CI. Each bench runs through signoff sim and its deck

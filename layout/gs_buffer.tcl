@@ -504,5 +504,5 @@ foreach net $nets {
 }
 
 select top cell
-gds write ../gds/gs_buffer.gds
+gds write ../../gds/gs_buffer.gds
 quit -noprompt
