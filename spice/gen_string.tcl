@@ -42,11 +42,5 @@ for {set k 1} {$k < 255} {incr k} {
     puts $out "XR$k T$k T[expr {$k + 1}] VSS sky130_fd_pr__res_high_po_5p73 l=4"
 }
 puts $out "XR255 T255 ST VSS sky130_fd_pr__res_high_po_5p73 l=4"
-puts $out ""
-puts $out "* wire load"
-puts $out "* about 2 fF a tap for the metal that runs to the tree's leaf"
-for {set k 1} {$k < 256} {incr k} {
-    puts $out "CW$k T$k VSS 2f"
-}
 puts $out ".ends gs_string"
 close $out
