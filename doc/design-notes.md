@@ -1352,3 +1352,88 @@ gmin stepping (6.0 minutes for model_records there). What would cut it further c
 bench's options: fewer code edges in the static runs (a .dc that Newton follows, which HSPICE mode
 does not allow), a select logic that switches in fewer Newton iterations at -40 C, or fewer runs
 of 256 codes in CI, each a change of the plan to be reviewed before it is made.
+
+## The drawn string: row order, turns and sign-off (Step 6, R19, R30)
+
+`layout/gs_string.tcl` draws the string in the shared floorplan (`layout/floorplan.tcl`): 16 rows of
+16 res_high_po_5p73 units at l = 4 um, each turned so that its body lies along x, every unit and
+dummy the same generated cell in the same orientation; a shorted dummy at positions -1 and 16 of
+every row and two dummy rows of 18 where rows -1 and 16 would be. Neighbours in a row join head to
+head on metal 1 (5.69 um wide, 1.84 um long); a row-end dummy lies under one metal 1 plate with its
+neighbour's head, the lower dummy row under one plate on VSS, the upper one on VDD. The row turns
+run on metal 2, 2.5 um wide in the 3 um turn lanes and 4.6 um over the row-end dummies, with a via
+array on each head. The foot switch (one 12-finger NMOS) sits left of unit 0, the top switch (one
+24-finger PMOS in its own well) left of unit 255, both left of the left lane; the two inverters of
+the power-down drivers sit at the foot, and PDT and VDD rise on metal 3 at x = -37.25 and -34.5 um
+to the top. Over the tree's width (x from -10 to 170 um) and in the lanes, the string has nothing
+in a tree band but the lane straps and the tap landings (a region query of the GDS in KLayout);
+left of the left lane its drivers, the VSS tie to the lower dummy row and the metal 3 lines of
+PDT and VDD lie at the bands' height. No wire loads remain in `spice/gen_string.tcl`.
+
+**Row order: plain serpentine.** The two terms, each from the cumulative sum of unit resistances
+to each tap and the endpoint INL and DNL of `benches/linearity.inc` (256 units of 300 ohm):
+
+- Gradient. A unit resistance that changes linearly by a fraction a from row 0 to row 15 (512 um)
+  gives 33.9a LSB of INL in plain order, at mid-scale (0.034 LSB at a = 0.1 %, 0.34 LSB at 1 %),
+  and 0.5a LSB of DNL. The interleaved order 0, 15, 1, 14 ... leaves 8.0a.
+- Turns. Metal 2 at 0.125 ohm/sq, 2.5 um wide up a 32 um row pitch: 1.6 ohm a pitch. Extracted, a
+  plain turn (one pitch up the lane, two runs over the dummies, two via arrays) puts 7.45 to
+  7.53 ohm between the two units' contacts at T16, T32 and T128, against 5.29 ohm at T100 inside a
+  row: the turn adds 2.2 ohm, 0.7 % of a unit. (The 5.3 ohm of every junction is the heads' local
+  interconnect and contacts, alike at all 256 and so a gain, not INL.) Plain order: 0.0068 LSB of
+  DNL at each turn and 0.0064 LSB of INL. Interleaved, the turns span 1 to 15 pitches, 120 in all:
+  192 ohm more, 0.17 LSB of INL at mid-scale and 0.079 LSB of DNL with no gradient at all.
+- Sum. Plain order holds the row's 0.05 LSB up to a gradient of about 0.13 % across the array
+  ((0.05 - 0.0064) / 33.9). Interleaved never holds it, its turns alone being 0.17 LSB, and would
+  only do better than plain above a = (0.17 - 0.0064) / (33.9 - 8.0) = 0.63 %, where neither holds
+  it. The lanes are 3 um wide, so wider straps cannot buy the interleaved turns back. With thin
+  metal 1 turns (22 ohm a pitch, R19) the same sum gives 2.25 LSB for interleaved at mid-scale.
+
+**Sign-off.** `signoff/gs_string.toml` (kind analog, the five corners, the string extracted with
+`parasitics = "rc"`), bench `string_dc` (`benches/string_dc.sp`: VREFH, VREFL, PD low and VDD,
+one operating point, the 256 taps SB, T1 to T255 read by `benches/string_dc_measure.inc` into
+`linearity.inc`; cases string_dc_step and string_dc_missing_tap). `signoff run -j 3
+signoff/gs_string.toml` at commit b16af26 ("String fault patch: context of the regenerated header"): DRC clean in Magic and KLayout, LVS match, both faults
+caught, SIGNOFF PASS. Extracted, no mismatch:
+
+| corner | string_inl (LSB) | string_dnl (LSB) |
+|---|---|---|
+| tt | 0.00624 | 0.00665 |
+| ss_cold | 0.00564 | 0.00602 |
+| ss_hot | 0.00526 | 0.00561 |
+| ff_cold | 0.00741 | 0.00791 |
+| ff_hot | 0.00691 | 0.00738 |
+
+The schematic reads 0 for both (1.5e-9 and 2.8e-11 LSB at tt, `signoff sim signoff/gs_string.toml
+string_dc --corner tt --samples 0 --schematic`). The worst of each is the turn: the model above with a
+2.2 ohm turn gives 0.0064 and 0.0068 LSB at tt, against 0.0062 and 0.0067 extracted. The whole run,
+DRC, LVS, extraction, five corners and both faults, took 32 s and 0.92 CPU-minutes (user plus system from `/usr/bin/time -v`; signoff ran the faults'
+reruns on up to three cores).
+
+**Extraction size.** `signoff extract signoff/gs_string.toml gs_string`: 1,501 nodes, 1,994 resistors, 730
+capacitors and 364 devices (256 units, 68 dummies, 40 MOS fingers). The
+schematic has 296 devices (256 units, 12 + 24 switch devices, 4 drivers) on 258 nets. Of the
+resistors, 858 are on VDD and VSS (the wells under the top switch and the drivers, and the
+resistor bodies' substrate terminals), which carry no current at DC; a tap inside a row has 3
+(landing wire, and one to each unit's contact), a turn node 10 (with its two dummies' ends).
+
+**Faults.** `tests/faults/fault_circuit_string.patch` now draws unit 0 as res_high_po_1p41 at
+l = 1 um in the layout script and types it so in the generator (R30): LVS still matches, and the
+extracted string reads 0.69 to 0.77 LSB of DNL over the corners (caught by spec:string_dnl).
+`tests/faults/fault_layout_string_turn.patch` leaves out the lane strap of the turn from row 7 to
+row 8 (left lane): LVS fails, T128 lacking a resistor end.
+
+**Design failures met.**
+- The switches' sources and drains shorted (SB to VREFL, ST to VREFH). The buffer's script puts
+  the fingers at a pitch of l + 0.29; at l = 0.15 the kit's generator puts them 0.48 um apart, so
+  the vias fell between columns. Fix: pitch max(l + 0.29, 0.48).
+- Half the switch fingers' gates floated. At l = 0.15 the generator gives each finger one gate
+  pad, below on even fingers and above on odd ones. Fix: both rows of pads strapped and joined by
+  a bar left of the first column.
+- Metal 1 spacing at the gate via (Magic and KLayout): on a finger's pad the via came 0.075 um
+  from the drain column. Fix: the via on the joining bar, below the pads, the bar 0.32 um wide and
+  0.65 um from the first column.
+- A drawing procedure named `switch` replaced Tcl's own command and the script failed. Renamed.
+- The first whole run read a schematic still regenerated with the fault by hand (LVS: XR0 of the
+  old kind in the schematic only); `signoff run` reads the working tree, so netlists are rebuilt
+  (`make -B netlists`) before a run.
