@@ -207,10 +207,16 @@ for {set r 0} {$r < 15} {incr r} {
 
 # FOOT AND TOP SWITCHES
 # Both ends of the string are at the left: the foot beside unit 0, the top beside unit
-# 255. Drain columns onto the string's strap by vias 1.6 um above the centre line,
-# source columns onto the reference's track 2 um below it; the gate pads below and above
+# 255. Each is one device of the schematic's total width in six fingers, which LVS
+# merges with the schematic's parallel devices. Every finger's body and source and drain
+# are nodes of the extraction with wire resistance, which the whole DAC's benches solve
+# at each point: 12 and 24 fingers gave 1,994 resistors, six and six 1,367, with the
+# same drops across both switches (0.37 and 0.44 mV at tt, 16 uA). Fewer fingers of the
+# foot raise its drop (1.08 mV with two), of the top gain nothing (0.48 mV with 12).
+# Drain columns onto the string's strap by vias 1.6 um above the centre line, source
+# columns onto the reference's track 2 um below it; the gate pads below and above
 # joined by a bar left of the first column, which takes the gate's via below the pads.
-# Returns the half width of the tap ring.
+# Returns the tap ring's corners.
 proc string_switch {name model x_switch w nf yc} {
     global head
     device $name $model $x_switch $yc $w 0.15 $nf
@@ -226,21 +232,21 @@ proc string_switch {name model x_switch w nf yc} {
     set yu [strap $name 1]
     rect m1 $xb [expr {$yl - 0.65}] [expr {$xb + 0.32}] [expr {$yu + 0.115}]
     foreach yp [list $yl $yu] { rect m1 $xb [expr {$yp - 0.115}] [finger $name 0] [expr {$yp + 0.115}] }
-    expr {([column $name $nf] - [column $name 0]) / 2.0 + 1.6}
+    set half [expr {([column $name $nf] - [column $name 0]) / 2.0 + 1.6}]
+    list [expr {$x_switch - $half}] [expr {$yc - $w / 2.0 - 1.8}] [expr {$x_switch + $half}] [expr {$yc + $w / 2.0 + 1.2}]
 }
 
-# foot: 12 x 5/0.15 as one 12-finger NMOS, SB to VREFL, gate on PDB
+# foot: 12 x 5/0.15 drawn as six fingers of 10 um, SB to VREFL, gate on PDB
 set y_foot [uy 0]
 set x_foot -18.5
-set half_foot [string_switch XMFOOT nfet_01v8 $x_foot 5 12 $y_foot]
-ring psd [expr {$x_foot - $half_foot}] [expr {$y_foot - 4.5}] [expr {$x_foot + $half_foot}] [expr {$y_foot + 4.5}]
+set foot_ring [string_switch XMFOOT nfet_01v8 $x_foot 10 6 $y_foot]
+ring psd {*}$foot_ring
 set vrefl_track [list [expr {[column XMFOOT 1] - 0.2}] [expr {$y_foot - 2.2}] [expr {[column XMFOOT 1] + 0.2}] [expr {$y_foot - 1.8}]]
 
-# top: 24 x 10/0.15 as one 24-finger PMOS in its own well, ST to VREFH, gate on PDT
+# top: 24 x 10/0.15 drawn as six fingers of 40 um in its own well, ST to VREFH, gate on PDT
 set y_top [uy 15]
 set x_top -22.0
-set half_top [string_switch XMTOP pfet_01v8 $x_top 10 24 $y_top]
-set top_ring [list [expr {$x_top - $half_top}] [expr {$y_top - 6.8}] [expr {$x_top + $half_top}] [expr {$y_top + 6.2}]]
+set top_ring [string_switch XMTOP pfet_01v8 $x_top 40 6 $y_top]
 ring nsd {*}$top_ring
 lassign $top_ring x1 y1 x2 y2
 rect nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
@@ -316,9 +322,9 @@ via2 $x_vdd $y_dummy_top
 via1 $x_vdd $y_dummy_top
 rect m1 [expr {$x_vdd - 0.5}] [expr {$y_dummy_top - $half_head}] [expr {[ux 16] + 4.02}] [expr {$y_dummy_top + $half_head}]
 
-set x_vss [expr {$x_foot - $half_foot}]
+set x_vss [lindex $foot_ring 0]
 set y_dummy_bottom [uy -1]
-set vss_line [list [expr {$x_vss - 0.25}] $y_dummy_bottom [expr {$x_vss + 0.25}] [expr {$y_foot - 4.5}]]
+set vss_line [list [expr {$x_vss - 0.25}] $y_dummy_bottom [expr {$x_vss + 0.25}] [lindex $foot_ring 1]]
 rect m1 {*}$vss_line
 rect m1 [expr {$x_pt + 2.5}] [expr {$y_n - 3.915}] $x_vss [expr {$y_n - 3.685}]
 rect m1 [expr {$x_vss - 0.25}] [expr {$y_dummy_bottom - $half_head}] [expr {[ux 16] + 4.02}] [expr {$y_dummy_bottom + $half_head}]
