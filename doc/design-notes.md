@@ -1362,13 +1362,14 @@ every row and two dummy rows of 18 where rows -1 and 16 would be. Neighbours in 
 head on metal 1 (5.69 um wide, 1.84 um long); a row-end dummy lies under one metal 1 plate with its
 neighbour's head, the lower dummy row under one plate on VSS, the upper one on VDD. The row turns
 run on metal 2, 2.5 um wide in the 3 um turn lanes and 4.6 um over the row-end dummies, with a via
-array on each head. The foot switch (one 12-finger NMOS) sits left of unit 0, the top switch (one
-24-finger PMOS in its own well) left of unit 255, both left of the left lane; the two inverters of
-the power-down drivers sit at the foot, and PDT and VDD rise on metal 3 at x = -37.25 and -34.5 um
-to the top. Over the tree's width (x from -10 to 170 um) and in the lanes, the string has nothing
-in a tree band but the lane straps and the tap landings (a region query of the GDS in KLayout);
-left of the left lane its drivers, the VSS tie to the lower dummy row and the metal 3 lines of
-PDT and VDD lie at the bands' height. No wire loads remain in `spice/gen_string.tcl`.
+array on each head. The foot switch (12 x 5/0.15, drawn as six fingers of 10 um) sits left of unit
+0, the top switch (24 x 10/0.15, six fingers of 40 um in its own well) left of unit 255, both left
+of the left lane; the two inverters of the power-down drivers sit at the foot, and PDT and VDD rise
+on metal 3 at x = -37.25 and -34.5 um to the top. Over the tree's width (x from -10 to 170 um) and
+in the lanes, the string has nothing in a tree band but the lane straps and the tap landings (a
+region query of the GDS in KLayout); left of the left lane its drivers, the VSS tie to the lower
+dummy row and the metal 3 lines of PDT and VDD lie at the bands' height. No wire loads remain in
+`spice/gen_string.tcl`.
 
 **Row order: plain serpentine.** The two terms, each from the cumulative sum of unit resistances
 to each tap and the endpoint INL and DNL of `benches/linearity.inc` (256 units of 300 ohm):
@@ -1393,8 +1394,9 @@ to each tap and the endpoint INL and DNL of `benches/linearity.inc` (256 units o
 `parasitics = "rc"`), bench `string_dc` (`benches/string_dc.sp`: VREFH, VREFL, PD low and VDD,
 one operating point, the 256 taps SB, T1 to T255 read by `benches/string_dc_measure.inc` into
 `linearity.inc`; cases string_dc_step and string_dc_missing_tap). `signoff run -j 3
-signoff/gs_string.toml` at commit b16af26 ("String fault patch: context of the regenerated header"): DRC clean in Magic and KLayout, LVS match, both faults
-caught, SIGNOFF PASS. Extracted, no mismatch:
+signoff/gs_string.toml` at commit 6baf173 ("String layout: foot and top switches in six fingers
+each ..."): DRC clean in Magic and KLayout, LVS match, both faults caught, SIGNOFF PASS.
+Extracted, no mismatch:
 
 | corner | string_inl (LSB) | string_dnl (LSB) |
 |---|---|---|
@@ -1405,21 +1407,27 @@ caught, SIGNOFF PASS. Extracted, no mismatch:
 | ff_hot | 0.00691 | 0.00738 |
 
 The schematic reads 0 for both (1.5e-9 and 2.8e-11 LSB at tt, `signoff sim signoff/gs_string.toml
-string_dc --corner tt --samples 0 --schematic`). The worst of each is the turn: the model above with a
-2.2 ohm turn gives 0.0064 and 0.0068 LSB at tt, against 0.0062 and 0.0067 extracted. The whole run,
-DRC, LVS, extraction, five corners and both faults, took 32 s and 0.92 CPU-minutes (user plus system from `/usr/bin/time -v`; signoff ran the faults'
-reruns on up to three cores).
+string_dc --corner tt --samples 0 --schematic`). The worst of each is the turn: the model above
+with a 2.2 ohm turn gives 0.0064 and 0.0068 LSB at tt, against 0.0062 and 0.0067 extracted. The
+whole run, DRC, LVS, extraction, five corners and both faults, took 32 s and 0.91 CPU-minutes
+(user plus system from `/usr/bin/time -v`; signoff ran the faults' reruns on up to three cores).
 
-**Extraction size.** `signoff extract signoff/gs_string.toml gs_string`: 1,501 nodes, 1,994 resistors, 730
-capacitors and 364 devices (256 units, 68 dummies, 40 MOS fingers). The
-schematic has 296 devices (256 units, 12 + 24 switch devices, 4 drivers) on 258 nets. Of the
-resistors, 858 are on VDD and VSS (the wells under the top switch and the drivers, and the
-resistor bodies' substrate terminals), which carry no current at DC; a tap inside a row has 3
-(landing wire, and one to each unit's contact), a turn node 10 (with its two dummies' ends).
+**Extraction size.** `signoff extract signoff/gs_string.toml gs_string` at 6baf173: 1,379 nodes,
+1,367 resistors, 729 capacitors and 340 devices (256 units, 68 dummies, 6 + 6 switch fingers, 4
+drivers). The schematic has 296 devices (256 units, 12 + 24 switch devices, 4 drivers) on 258
+nets. Of the resistors, 411 are on VDD and VSS (the wells under the top switch and the drivers, the
+substrate under the units), which carry no current at DC; a tap inside a row has 3 (landing wire,
+and one to each unit's contact), a turn node 10 (with its two dummies' ends). The first drawing,
+with the switches in 12 and 24 fingers of the schematic's widths, had 1,501 nodes and 1,994
+resistors, 858 of them on VDD and VSS: each finger's body, source and drain are nodes of the
+wells' and wires' networks. Six fingers each give the same drops across the switches (foot
+0.37 mV at tt and 0.43 mV at ss_hot, top 0.44 to 0.48 mV with its strap, at 16 uA: each run's
+operating point read with one scratch print line); two fingers of 30 um at the foot raised its
+drop to 1.08 mV, and 12 of 20 um at the top gained nothing (0.48 mV, 1,545 resistors).
 
 **Faults.** `tests/faults/fault_circuit_string.patch` now draws unit 0 as res_high_po_1p41 at
 l = 1 um in the layout script and types it so in the generator (R30): LVS still matches, and the
-extracted string reads 0.69 to 0.77 LSB of DNL over the corners (caught by spec:string_dnl).
+extracted string reads 0.690 to 0.771 LSB of DNL over the corners (caught by spec:string_dnl).
 `tests/faults/fault_layout_string_turn.patch` leaves out the lane strap of the turn from row 7 to
 row 8 (left lane): LVS fails, T128 lacking a resistor end.
 
