@@ -134,11 +134,13 @@ set half_head 2.845     ;# half height of a head's metal 1
 for {set k 0} {$k < 256} {incr k} {
     place XR$k res_high_po_5p73 [ux [tap_position $k]] [uy [tap_row $k]] 90 l 4 guard 0
 }
-# dummies: both row ends and two whole rows, positions -1 to 16
+# dummies: both ends of each row, and two whole rows at positions -1 to 16
+set whole {}
+for {set c -1} {$c <= 16} {incr c} { lappend whole $c }
 set d 0
 for {set r -1} {$r <= 16} {incr r} {
-    foreach c [expr {$r < 0 || $r > 15 ? [lsearch -all [lrepeat 18 x] x] : {0 17}}] {
-        place XD[incr d] res_high_po_5p73 [ux [expr {$c - 1}]] [uy $r] 90 l 4 guard 0
+    foreach c [expr {$r < 0 || $r > 15 ? $whole : {-1 16}}] {
+        place XD[incr d] res_high_po_5p73 [ux $c] [uy $r] 90 l 4 guard 0
     }
 }
 
@@ -174,9 +176,9 @@ for {set k 0} {$k < 256} {incr k} {
 
 # ROW TURNS AND STRAPS
 # The string's current crosses from row to row on metal 2, 2.5 um wide in the turn lane
-# and 4.6 um over the row-end dummies, through a via array on each head: about 2.7 ohm a
-# turn (0.125 ohm/sq), under 1 % of a unit. Even rows turn up at the right, odd rows at
-# the left.
+# and 4.6 um over the row-end dummies, through a via array on each head: extracted, a
+# turn adds 2.2 ohm to a junction between units, 0.7 % of a unit (design notes, the drawn
+# string). Even rows turn up at the right, odd rows at the left.
 proc strap_head {xh y {low -1.6}} {
     rect via1 [expr {$xh - 0.8}] [expr {$y + $low}] [expr {$xh + 0.8}] [expr {$y + 2.6}]
 }
@@ -187,16 +189,14 @@ for {set r 0} {$r < 15} {incr r} {
     if {$r % 2} {
         lassign $turn_lane_left x1 x2
         set xh [expr {[ux 0] - $head}]
-        set xl [expr {$x1 + 0.25}]
-        set xr [expr {$x2 - 0.25}]
         set xend [expr {$xh + 1.0}]
     } else {
         lassign $turn_lane_right x1 x2
         set xh [expr {[ux 15] + $head}]
-        set xl [expr {$x1 + 0.25}]
-        set xr [expr {$x2 - 0.25}]
         set xend [expr {$xh - 1.0}]
     }
+    set xl [expr {$x1 + 0.25}]
+    set xr [expr {$x2 - 0.25}]
     set lane_far [expr {$r % 2 ? $xl : $xr}]
     foreach row [list $r [expr {$r + 1}]] {
         strap_head $xh [uy $row]
