@@ -18,7 +18,8 @@ set gates {
 }
 set nlength 0.15
 
-# BIT DRIVERS: level, final inverter NMOS W, its line load in pF
+# BIT DRIVERS: level, final inverter NMOS W, and the line load in pF it was sized for: the
+# estimated select line and its gates. The drawn lines' own capacitance comes with the extraction.
 set drivers {
     0 12  3.8
     1 6   1.9
@@ -36,10 +37,6 @@ set pratio 3.75
 set plogic 0.2
 set widest 12.0
 
-# wire load in fF: tree node at each level (TN last), and each select line
-set nodewire {2 2.8 4 5.7 8 11 16 10}
-set linewire {250 125 62 31 16 8 5 5}
-
 proc num {x} {
     set s [format %.3f $x]
     regsub {0+$} $s {} s
@@ -51,7 +48,7 @@ proc num {x} {
 proc device {out name d g s b model w l} {
     global widest
     set count [expr {int(ceil($w / $widest - 1e-9))}]
-    set each [expr {$w / $count}]
+    set each [expr {double($w) / $count}]
     set area [num [expr {0.29 * $each}]]
     set perimeter [num [expr {2 * ($each + 0.29)}]]
     for {set k 0} {$k < $count} {incr k} {
@@ -123,7 +120,7 @@ foreach {level nfinal load} $drivers {
     set nmiddle [expr {max(0.42, $nfinal / 4.0)}]
     set pmiddle [expr {$pratio * $nmiddle}]
     puts $out ""
-    puts $out "* level $level, lines load [num $load] pF each"
+    puts $out "* level $level, sized for lines of [num $load] pF each"
     if {$level < 7} {
         xor $out XOR$level D$level D[expr {$level + 1}] G$level
     } else {
@@ -137,7 +134,7 @@ foreach {level nfinal load} $drivers {
         inverter $out ${name}A$level $in ${line}_A 0.42 1.6
         puts $out "* middle stage: fan-out near 4 into the final stage"
         inverter $out ${name}B$level ${line}_A ${line}_B [num $nmiddle] [num $pmiddle]
-        puts $out "* final stage: W/L $nfinal/0.15 N for edges under 2 ns at ss, 125 C into [num $load] pF"
+        puts $out "* final stage: W/L $nfinal/0.15 N for edges under 2 ns at ss, 125 C into [num $load] pF (its sizing load)"
         inverter $out ${name}C$level ${line}_B $line [num $nfinal] [num $pfinal]
     }
 }
@@ -168,22 +165,5 @@ foreach {level wn wp plength ron} $gates {
     }
 }
 
-puts $out ""
-puts $out "* wire load"
-puts $out "* tree nodes: a folded array, wire growing as the square root of the subtree"
-for {set level 1} {$level <= 8} {incr level} {
-    set count [expr {256 >> $level}]
-    set cap [lindex $nodewire [expr {$level - 1}]]
-    for {set j 0} {$j < $count} {incr j} {
-        set name [node $level $j]
-        puts $out "CW$name $name VSS [num $cap]f"
-    }
-}
-puts $out "* select lines: the leaf line runs past all 256 leaves, about 1.6 mm"
-foreach {level nfinal load} $drivers {
-    set cap [lindex $linewire $level]
-    puts $out "CWSEL$level SEL$level VSS ${cap}f"
-    puts $out "CWSELB$level SELB$level VSS ${cap}f"
-}
 puts $out ".ends gs_tree"
 close $out
