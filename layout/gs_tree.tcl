@@ -79,9 +79,11 @@ proc label_at {name layer x y} {
 }
 
 # DEVICES
-# Each distinct device is generated once and placed as copies, centred at x y. The kit's
-# generator draws the fingers at a pitch of l + 0.29, source and drain columns on metal 1
-# over the diffusion, and gate pads on metal 1 on the sides asked for (top, bottom).
+# Each distinct device is generated once and placed as copies, its diffusion centred at
+# x y. The kit's generator draws the fingers at a pitch of l + 0.29, source and drain
+# columns on metal 1 over the diffusion, and gate pads on metal 1 on the sides asked for
+# (top, bottom); with pads on one side it centres the whole cell, which moves the
+# diffusion away from the pads by 0.155 um (N) or 0.18 um (P).
 proc device {model w l nf top bottom x y} {
     global generated
     set key [list $model $w $l $nf $top $bottom]
@@ -94,6 +96,9 @@ proc device {model w l nf top bottom x y} {
         delete
         select clear
     }
+    set shift [expr {[string match n* $model] ? 0.155 : 0.18}]
+    if {$top && !$bottom} { set y [expr {$y + $shift}] }
+    if {$bottom && !$top} { set y [expr {$y - $shift}] }
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $generated($key) child 0 0
     select clear
@@ -164,7 +169,7 @@ proc unit_xs {level p} {
     set x [expr {$p * $unit_pitch}]
     if {$level == 0} { return [expr {$x + $leaf_offset}] }
     if {$level == 1} { return [expr {$x + 8.0}] }
-    return [list [expr {$x + 7.0}] [expr {$x + 9.0}]]
+    return [list [expr {$x + 7.1}] [expr {$x + 9.1}]]
 }
 
 # gate pads of a band unit dropped on metal 2 onto their lines
@@ -584,7 +589,7 @@ proc driver_row {level x_start} {
     # wells, taps and rails
     strip psd [expr {$x_start + 0.3}] $x_end $yvss
     strip nsd [expr {$x_start + 0.3}] $x_end $yvdd
-    rect nwell $x_start [expr {$pbot - 0.5}] [expr {$x_end + 0.3}] [expr {$yvdd + 0.5}]
+    rect nwell $x_start [expr {$pbot - 1.0}] [expr {$x_end + 0.3}] [expr {$yvdd + 0.5}]
     global vss_x vdd_x
     hwire m1 [expr {$vss_x - 0.4}] $x_end $yvss 0.115
     hwire m1 [expr {$vdd_x - 0.4}] $x_end $yvdd 0.115
