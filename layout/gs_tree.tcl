@@ -9,8 +9,8 @@ source [file join $here floorplan.tcl]
 set units {
     0 1 4 6 0.35
     1 1 4 6 0.35
-    2 2 3 6 0.6
-    3 2 3 8 0.6
+    2 2 4 6 0.6
+    3 2 4 8 0.6
     4 2 4 8 0.6
     5 2 4 8 0.6
     6 2 4 8 0.6

@@ -6,11 +6,15 @@
 # V_SG = -0.22 V only and leaks some 2.5 nA/um at 0.35 um, 0.07 nA/um at 0.6 um. These levels' off
 # gates see tens to hundreds of mV across them; levels 0 and 1 see 1 and 3 LSB and stay short.
 # Widths doubled to hold the drive at 0.9 V, ss, -40 C (R_on of levels 2 to 7 from device sweeps).
+# Levels 2 to 7 are two equal devices, as drawn (layout/gs_tree.tcl): the kit's models are binned
+# by device width, and split in two the level 2 and 3 NMOS of 6 um raised the path's peak from
+# 37.6 to 42.2 kOhm at ss_cold, so they are 8 um now, two of 4 um (design notes, Tree layout);
+# their R_on column is from the sweeps of the single 6 um devices.
 set gates {
     0 4 6 0.35 4.1
     1 4 6 0.35 4.1
-    2 6 12 0.6 6.0
-    3 6 16 0.6 5.0
+    2 8 12 0.6 6.0
+    3 8 16 0.6 5.0
     4 8 16 0.6 4.5
     5 8 16 0.6 4.5
     6 8 16 0.6 4.5
@@ -44,10 +48,10 @@ proc num {x} {
     return $s
 }
 
-# one device, split into equal instances no wider than the widest bin used
-proc device {out name d g s b model w l} {
+# one device, split into equal instances no wider than the widest bin used, or into count
+proc device {out name d g s b model w l {count 0}} {
     global widest
-    set count [expr {int(ceil($w / $widest - 1e-9))}]
+    if {!$count} { set count [expr {int(ceil($w / $widest - 1e-9))}] }
     set each [expr {double($w) / $count}]
     set area [num [expr {0.29 * $each}]]
     set perimeter [num [expr {2 * ($each + 0.29)}]]
@@ -148,9 +152,11 @@ puts $out "* lvt at every level: regular Vt does not conduct at 0.8 V at ss, -40
 puts $out "* for R_on at mid-rail. An off PMOS at the top taps has V_SG = -0.22 V only at 1.62 V, so the"
 puts $out "* PMOS of levels 2 to 7, whose off gates see tens to hundreds of mV, are 0.6 um long: at ff, 125 C"
 puts $out "* they leak some 0.07 nA/um against 2.5 nA/um at 0.35 um, and twice as wide for the drive."
+puts $out "* Levels 2 to 7 are two equal devices each, as drawn: the kit's models are binned by device width."
 foreach {level wn wp plength ron} $gates {
     puts $out ""
-    puts $out "* level $level (G$level): N $wn/$nlength, P $wp/$plength, R_on <= $ron kOhm at 0.7 to 1.0 V, ss, -40 C"
+    set swept [expr {$level == 2 || $level == 3 ? " (swept with N 6 um; N widened for the split)" : ""}]
+    puts $out "* level $level (G$level): N $wn/$nlength, P $wp/$plength, R_on <= $ron kOhm at 0.7 to 1.0 V, ss, -40 C$swept"
     set count [expr {256 >> $level}]
     for {set j 0} {$j < $count} {incr j} {
         set in [node $level $j]
@@ -160,8 +166,9 @@ foreach {level wn wp plength ron} $gates {
         } else {
             set ngate SELB$level; set pgate SEL$level
         }
-        device $out XN${level}_$j $output $ngate $in VSS nfet_01v8_lvt $wn $nlength
-        device $out XP${level}_$j $output $pgate $in VDD pfet_01v8_lvt $wp $plength
+        set split [expr {$level < 2 ? 1 : 2}]
+        device $out XN${level}_$j $output $ngate $in VSS nfet_01v8_lvt $wn $nlength $split
+        device $out XP${level}_$j $output $pgate $in VDD pfet_01v8_lvt $wp $plength $split
     }
 }
 
