@@ -1352,3 +1352,111 @@ gmin stepping (6.0 minutes for model_records there). What would cut it further c
 bench's options: fewer code edges in the static runs (a .dc that Newton follows, which HSPICE mode
 does not allow), a select logic that switches in fewer Newton iterations at -40 C, or fewer runs
 of 256 codes in CI, each a change of the plan to be reviewed before it is made.
+
+## Tree layout (Step 6, R25)
+
+`layout/gs_tree.tcl` draws the tree into the frame that the string and the tree share
+(`layout/floorplan.tcl`; architecture, Step 6) and is built by `make layout`. Kit devices come from
+`magic::gencell`, each distinct one generated once and placed as copies.
+
+**The subtree band.** Each string row r has a 22 um band below it that holds one 16-leaf subtree
+(levels 0 to 3, 16 + 8 + 4 + 2 gate pairs), drawn alike in all 16 rows: position c holds leaf
+gray4(c) of subtree gray(r), so each leaf reaches the tap landing straight above it on metal 2, in
+even and odd rows alike (R25). A gate pair is an N under a P, their child columns and parent columns
+joined on metal 1 across a 3.6 um gap. From the band's foot: the VSS tap strip; eight metal 3 lines
+for the N gates (SEL0-3, SELB0-3) under and over the N row; the N row (tops at 7.6 um); in the gap,
+four metal 2 tracks carrying nodes N1 to N4 from level to level; the P row in an n-well strip with
+the P gates' eight lines over it; the VDD tap strip; the landings on the band edge at 22 um. Level 0
+sits in every position under its landing, level 1 in the odd positions, level 2 in positions 2, 6,
+10 and 14, level 3 in 4 and 12 (levels 2 and up are two gate pairs side by side). Node N4 leaves the
+band on its track, climbs to metal 3 before the right turn lane and crosses it there.
+
+**The column.** Right of the right turn lane (x 170 to 173 um) stand the eight metal 2 trunks of
+SEL0-3 and SELB0-3, then the VSS and VDD trunks, then levels 4, 5 and 6 in columns of their own, each
+a metal 4 SEL line, two gate pairs, a metal 4 SELB line and the metal 3 line of the level's parent
+nodes. Level 4 sits in every row's band at the height of the band's node tracks, so N4 arrives
+straight; level 5 in the odd rows, level 6 in rows 4k + 2. The two root units (level 7) and TN sit
+below row 0 at the column's right, TN on metal 3 out to the cell's right edge (20.6 fF extracted).
+
+**The bit lines.** SEL0-3 and SELB0-3 run along every band on metal 3, twice: the N gates' line
+under the N row and the P gates' line over the P row. In the band they cross the node tracks
+(metal 2), the device columns and supply rails (metal 1) and the leaves' metal 2 risers to the
+landings; they cross the right turn lane on metal 3 and end on their trunks. They stay more than
+4 um below the band edge, where the string's landings and units begin. SEL4-7 and SELB4-7 run on
+metal 4 down the column to the drivers, over the node lines (metal 3) and stubs (metal 2).
+
+**The drivers.** Eight rows at the column's foot, one a level: the XOR, the pass gate, the front
+inverter and the two three-inverter chains as pairs of an N under a P with their gates joined across
+the gap; supply columns on metal 1 to the rails, outputs joined on metal 2, the next stage fed along
+the gap, and the other nets (D, the XOR's complements, G, F, SEL and SELB leaving the row) on metal 3
+tracks under or over the row. D0 to D7 enter on metal 4 lines at the foot's left. The cell spans
+246.3 x 763.1 um; the foot is 72 x 261 um right of and below the string's frame.
+
+**R25 read from the extraction.** `signoff extract signoff/gs_tree.toml gs_tree` (commit "Tree:
+levels 2 to 7 two equal devices in the schematic, as drawn ..."), the leaf N of each landing, with
+its N1 node and gate line, by position c = 0 to 15:
+
+- row 2 (even): T32 n1_24 selb0, T33 n1_24 sel0, T34 n1_25 sel0, T35 n1_25 selb0, T36 n1_27 selb0,
+  T37 n1_27 sel0, T38 n1_26 sel0, T39 n1_26 selb0, T40 n1_30 selb0, T41 n1_30 sel0, T42 n1_31 sel0,
+  T43 n1_31 selb0, T44 n1_29 selb0, T45 n1_29 sel0, T46 n1_28 sel0, T47 n1_28 selb0;
+- row 3 (odd): T63 n1_16 selb0, T62 n1_16 sel0, T61 n1_17 sel0, T60 n1_17 selb0, T59 n1_19 selb0,
+  T58 n1_19 sel0, T57 n1_18 sel0, T56 n1_18 selb0, T55 n1_22 selb0, T54 n1_22 sel0, T53 n1_23 sel0,
+  T52 n1_23 selb0, T51 n1_21 selb0, T50 n1_21 sel0, T49 n1_20 sel0, T48 n1_20 selb0.
+
+Both rows read the same gates position by position, and the odd row holds its taps in reverse: the
+reflected tree's own reversal is the serpentine's. The planted fault
+(`tests/faults/fault_layout_tree_leaves.patch`, taps 58 and 59 on each other's leaf) fails LVS.
+
+**Design failures met.**
+
+- *Vias without a cut.* The first LVS left the level 2 inputs of one subtree position open in all
+  16 rows. Cause: centred shapes were rounded to the 5 nm grid edge by edge, so a via whose centre
+  fell on a half step came out 0.255 um wide, too small for Magic to put a cut in it when writing
+  GDS. Fix: the centre is put on the grid first.
+- *A gate on VDD.* A many-finger driver PMOS generated with its gate pads below had every other
+  finger's pad on top, onto the VDD columns (the kit's generator alternates them). Fix: the wide
+  driver devices are one-finger devices side by side (fingers of at most 3 um N, 5.625 um P).
+- *Diffusion off centre.* With pads on one side the generator centres the whole cell, so the
+  diffusion moves 0.155 um (N) or 0.18 um (P) away from its pads; drawn as if centred, the vias on
+  the driver P columns came within 0.04 um of the gate pads (1,136 Magic met1.2 markers). Fix: each
+  device is placed by its diffusion.
+- *Implant and well spacing.* Level 0's P (L 0.35) and level 2's (L 0.6) had 0.375 um between
+  their p implants (psdm.1, 96 markers); the driver P's own n-wells reached below the painted strip
+  and left notches (nwell.2a, hvi.5). Fix: level 2 and 3 units 0.1 um further from the leaves, the
+  driver n-well strip 1 um below the P row.
+- *Width bins.* Extracted, the path resistance at ss_cold read 42.15 kOhm (code 143) against the
+  schematic's 37.62 kOhm (code 147), over the stretch row's 40. Cause: the layout draws the level 2
+  and 3 NMOS (6 um) as two of 3 um, the level 2 PMOS (12 um) as two of 6 um and the column's NMOS
+  (8 um) as two of 4 um, and the kit's models are binned by device width: a scratch schematic split
+  the same way read 42.152 kOhm. Fix: the generator now splits levels 2 to 7 as drawn, so the
+  schematic holds the drawn devices, and the level 2 and 3 NMOS are 8 um (two of 4 um): 39.48 kOhm
+  at ss_cold. Widening the column's NMOS to 10 um too read 36.54 kOhm but 1.85 nA of leakage at
+  ss_hot, against 1.59 nA with 8 um: not taken.
+- *Bit-line load, open.* Extracted, the wire alone on SEL1, SEL2 and SEL3 is 1.36, 1.31 and
+  1.13 pF (SELB3 0.90 pF; SEL0 1.31 pF), against the 1.9, 1.0 and 0.5 pF, gates included, that
+  their drivers were sized for (spice/gen_tree.tcl): each band carries every line twice at a
+  0.75 um pitch. The tree bench reads DC figures and does not see it; the drivers' edges and the
+  glitch and settling rows do. What is left: size the level 1 to 3 drivers for the extracted load
+  when the tree's layout key enters the whole DAC's configuration, after its cost is measured (R28).
+
+**Figures.** `signoff run signoff/gs_tree.toml -j 3` at commit "Tree: levels 2 to 7 two equal
+devices in the schematic, as drawn ...": SIGNOFF PASS (DRC zero in Magic and KLayout, LVS match,
+fault caught), 3.8 minutes on this machine, 6.4 CPU-minutes. The tree bench over its 16 codes,
+extracted (parasitics "c") from that run and schematic from `signoff sim signoff/gs_tree.toml tree
+--corner C --samples 0 --schematic`, same commit:
+
+| corner | ron_kohm extracted | ron_kohm schematic | leak_na extracted | leak_na schematic |
+|---|---|---|---|---|
+| tt | 8.0343 (code 199) | 8.0343 | 0.058763 (code 0) | 0.058763 |
+| ss_cold | 39.476 (147) | 39.476 | 0.051240 (0) | 0.051240 |
+| ss_hot | 12.991 (165) | 12.991 | 1.5916 (255) | 1.5916 |
+| ff_cold | 4.6305 (238) | 4.6305 | 0.066361 (0) | 0.066361 |
+| ff_hot | 5.4690 (255) | 5.4690 | 1.5799 (255) | 1.5799 |
+
+The bench solves operating points, so the extracted capacitance does not move it; the two agree to
+the digits printed. tree_leak holds with 0.41 nA to spare at ss_hot; tree_ron (stretch) with
+0.52 kOhm at ss_cold.
+
+**Cost.** The extraction holds 1,528 MOS devices (the schematic 1,504: the drivers' wide devices are
+one-finger devices in the layout) and 7,259 capacitors, 14.47 pF in all, 2,301 of them under
+0.1 fF; the schematic now has none (it had 271 estimated wire loads at the start of this step).
