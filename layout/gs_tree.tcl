@@ -5,7 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here floorplan.tcl]
 
 # SIZES SHARED WITH THE SCHEMATIC (spice/gen_tree.tcl), um
-# tree gate unit per level: tgates in parallel, each N w/0.15 and P w/l, all lvt
+# tree gate unit per level: level, tgates in parallel, each N w/0.15 and P w/l, all lvt
 set units {
     0 1 4 6 0.35
     1 1 4 6 0.35
@@ -16,8 +16,8 @@ set units {
     6 2 4 8 0.6
     7 2 4 8 0.6
 }
-# bit drivers: level, final inverter N W (P 3.75 times, at L = 0.2)
 foreach {level count wn wp lp} $units { set size($level) [list $count $wn $wp $lp] }
+# bit drivers: level, final inverter N W (P 3.75 times, at L = 0.2)
 set finals {0 12 1 6 2 3 3 1.5 4 1.5 5 0.84 6 0.84 7 0.84}
 set pratio 3.75
 
