@@ -1460,3 +1460,8 @@ the digits printed. tree_leak holds with 0.41 nA to spare at ss_hot; tree_ron (s
 **Cost.** The extraction holds 1,528 MOS devices (the schematic 1,504: the drivers' wide devices are
 one-finger devices in the layout) and 7,259 capacitors, 14.47 pF in all, 2,301 of them under
 0.1 fF; the schematic now has none (it had 271 estimated wire loads at the start of this step).
+The tree bench at ff_cold, each run alone (`signoff sim signoff/gs_tree.toml tree --corner ff_cold
+--samples 0`, with and without `--schematic`, commit "Tree layout: comments on the size tables"):
+173.7 CPU-seconds extracted against 117.0 schematic, 1.48 times, for the same figures. It is the
+first measure of what the whole DAC's benches will pay per operating point once the tree's layout
+key is in (R28); their transients were not run on the extraction here.
