@@ -23,7 +23,9 @@ set gates {
 set nlength 0.15
 
 # BIT DRIVERS: level, final inverter NMOS W, and the line load in pF it was sized for: the
-# estimated select line and its gates. The drawn lines' own capacitance comes with the extraction.
+# estimated select line and its gates. The drawn lines' own capacitance comes with the extraction:
+# the wire alone on SEL1 to SEL3 is 1.13 to 1.36 pF, more than levels 2 and 3 were sized for (design
+# notes, Tree layout).
 set drivers {
     0 12  3.8
     1 6   1.9

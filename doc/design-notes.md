@@ -1465,3 +1465,6 @@ The tree bench at ff_cold, each run alone (`signoff sim signoff/gs_tree.toml tre
 173.7 CPU-seconds extracted against 117.0 schematic, 1.48 times, for the same figures. It is the
 first measure of what the whole DAC's benches will pay per operating point once the tree's layout
 key is in (R28); their transients were not run on the extraction here.
+
+The layout plot `doc/plots/gs_tree_layout.png` is `klayout -zz -rd gds=build/gds/gs_tree.gds -rd
+png=doc/plots/gs_tree_layout.png -r doc/plots/gs_buffer_layout.py` on the same commit's `make layout`.
