@@ -1435,9 +1435,16 @@ reflected tree's own reversal is the serpentine's. The planted fault
 - *Bit-line load, open.* Extracted, the wire alone on SEL1, SEL2 and SEL3 is 1.36, 1.31 and
   1.13 pF (SELB3 0.90 pF; SEL0 1.31 pF), against the 1.9, 1.0 and 0.5 pF, gates included, that
   their drivers were sized for (spice/gen_tree.tcl): each band carries every line twice at a
-  0.75 um pitch. The tree bench reads DC figures and does not see it; the drivers' edges and the
-  glitch and settling rows do. What is left: size the level 1 to 3 drivers for the extracted load
-  when the tree's layout key enters the whole DAC's configuration, after its cost is measured (R28).
+  0.75 um pitch. The tree bench reads DC figures and does not see it. A scratch deck (the extracted
+  tree, all taps at 0.8 V, D0, D2, D4 and D6 stepped at once, ss, 125 C, 1.62 V, plain `ngspice -b`
+  under the kit's ss corner files, commit "Tree layout plot; ...") read these 10-90 % edges of
+  SEL rising and SELB falling, in ns, against the 2 ns the final stages were sized for:
+  SEL0 1.36 and 1.54, SEL1 2.64 and 2.38, SEL2 4.95 and 5.00, SEL3 8.02 and 6.56, SEL4 1.11 and
+  1.36, SEL5 1.57 and 1.70, SEL6 1.19 and 1.04. The schematic, which has no wire load now, reads
+  1.47 and 1.52 for SEL3 and 0.48 and 0.46 for SEL0 in the same deck. What is left: the level 1 to 3
+  final stages sized for the drawn lines (in proportion, some 10, 10 and 8 um of NMOS against 6, 3
+  and 1.5), checked with the glitch, overlap and settling rows once the tree's layout key enters the
+  whole DAC's configuration after its cost is measured (R28). Not done here: those rows were not run.
 
 **Figures.** `signoff run signoff/gs_tree.toml -j 3` at commit "Tree: levels 2 to 7 two equal
 devices in the schematic, as drawn ...": SIGNOFF PASS (DRC zero in Magic and KLayout, LVS match,
