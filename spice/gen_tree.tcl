@@ -24,8 +24,8 @@ set nlength 0.15
 
 # BIT DRIVERS: level, final inverter NMOS W, and the line load in pF it was sized for: the
 # estimated select line and its gates. The drawn lines' own capacitance comes with the extraction:
-# the wire alone on SEL1 to SEL3 is 1.13 to 1.36 pF, more than levels 2 and 3 were sized for (design
-# notes, Tree layout).
+# the wire alone on SEL1 to SEL3 is 1.13 to 1.36 pF, more than levels 1 to 3 were sized for, and
+# their edges at ss, 125 C are 2.4 to 8 ns (design notes, Tree layout).
 set drivers {
     0 12  3.8
     1 6   1.9
