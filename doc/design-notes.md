@@ -1405,7 +1405,9 @@ its N1 node and gate line, by position c = 0 to 15:
 
 Both rows read the same gates position by position, and the odd row holds its taps in reverse: the
 reflected tree's own reversal is the serpentine's. The planted fault
-(`tests/faults/fault_layout_tree_leaves.patch`, taps 58 and 59 on each other's leaf) fails LVS.
+(`tests/faults/fault_layout_tree_leaves.patch`, taps 58 and 59 on each other's leaf) is caught by
+LVS, which finds sel0 and selb0 wired differently (`signoff run signoff/gs_tree.toml --only faults`,
+commit "Design notes: the tree's floorplan, ...", 46 s).
 
 **Design failures met.**
 
