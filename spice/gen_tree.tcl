@@ -6,11 +6,15 @@
 # V_SG = -0.22 V only and leaks some 2.5 nA/um at 0.35 um, 0.07 nA/um at 0.6 um. These levels' off
 # gates see tens to hundreds of mV across them; levels 0 and 1 see 1 and 3 LSB and stay short.
 # Widths doubled to hold the drive at 0.9 V, ss, -40 C (R_on of levels 2 to 7 from device sweeps).
+# Levels 2 to 7 are two equal devices, as drawn (layout/gs_tree.tcl): the kit's models are binned
+# by device width, and split in two the level 2 and 3 NMOS of 6 um raised the path's peak from
+# 37.6 to 42.2 kOhm at ss_cold, so they are 8 um now, two of 4 um (design notes, Tree layout);
+# their R_on column is from the sweeps of the single 6 um devices.
 set gates {
     0 4 6 0.35 4.1
     1 4 6 0.35 4.1
-    2 6 12 0.6 6.0
-    3 6 16 0.6 5.0
+    2 8 12 0.6 6.0
+    3 8 16 0.6 5.0
     4 8 16 0.6 4.5
     5 8 16 0.6 4.5
     6 8 16 0.6 4.5
@@ -18,7 +22,10 @@ set gates {
 }
 set nlength 0.15
 
-# BIT DRIVERS: level, final inverter NMOS W, its line load in pF
+# BIT DRIVERS: level, final inverter NMOS W, and the line load in pF it was sized for: the
+# estimated select line and its gates. The drawn lines' own capacitance comes with the extraction:
+# the wire alone on SEL1 to SEL3 is 1.13 to 1.36 pF, more than levels 1 to 3 were sized for, and
+# their edges at ss, 125 C are 2.4 to 8 ns (design notes, Tree layout).
 set drivers {
     0 12  3.8
     1 6   1.9
@@ -36,10 +43,6 @@ set pratio 3.75
 set plogic 0.2
 set widest 12.0
 
-# wire load in fF: tree node at each level (TN last), and each select line
-set nodewire {2 2.8 4 5.7 8 11 16 10}
-set linewire {250 125 62 31 16 8 5 5}
-
 proc num {x} {
     set s [format %.3f $x]
     regsub {0+$} $s {} s
@@ -47,11 +50,11 @@ proc num {x} {
     return $s
 }
 
-# one device, split into equal instances no wider than the widest bin used
-proc device {out name d g s b model w l} {
+# one device, split into equal instances no wider than the widest bin used, or into count
+proc device {out name d g s b model w l {count 0}} {
     global widest
-    set count [expr {int(ceil($w / $widest - 1e-9))}]
-    set each [expr {$w / $count}]
+    if {!$count} { set count [expr {int(ceil($w / $widest - 1e-9))}] }
+    set each [expr {double($w) / $count}]
     set area [num [expr {0.29 * $each}]]
     set perimeter [num [expr {2 * ($each + 0.29)}]]
     for {set k 0} {$k < $count} {incr k} {
@@ -123,7 +126,7 @@ foreach {level nfinal load} $drivers {
     set nmiddle [expr {max(0.42, $nfinal / 4.0)}]
     set pmiddle [expr {$pratio * $nmiddle}]
     puts $out ""
-    puts $out "* level $level, lines load [num $load] pF each"
+    puts $out "* level $level, sized for lines of [num $load] pF each"
     if {$level < 7} {
         xor $out XOR$level D$level D[expr {$level + 1}] G$level
     } else {
@@ -137,7 +140,7 @@ foreach {level nfinal load} $drivers {
         inverter $out ${name}A$level $in ${line}_A 0.42 1.6
         puts $out "* middle stage: fan-out near 4 into the final stage"
         inverter $out ${name}B$level ${line}_A ${line}_B [num $nmiddle] [num $pmiddle]
-        puts $out "* final stage: W/L $nfinal/0.15 N for edges under 2 ns at ss, 125 C into [num $load] pF"
+        puts $out "* final stage: W/L $nfinal/0.15 N for edges under 2 ns at ss, 125 C into [num $load] pF (its sizing load)"
         inverter $out ${name}C$level ${line}_B $line [num $nfinal] [num $pfinal]
     }
 }
@@ -151,9 +154,11 @@ puts $out "* lvt at every level: regular Vt does not conduct at 0.8 V at ss, -40
 puts $out "* for R_on at mid-rail. An off PMOS at the top taps has V_SG = -0.22 V only at 1.62 V, so the"
 puts $out "* PMOS of levels 2 to 7, whose off gates see tens to hundreds of mV, are 0.6 um long: at ff, 125 C"
 puts $out "* they leak some 0.07 nA/um against 2.5 nA/um at 0.35 um, and twice as wide for the drive."
+puts $out "* Levels 2 to 7 are two equal devices each, as drawn: the kit's models are binned by device width."
 foreach {level wn wp plength ron} $gates {
     puts $out ""
-    puts $out "* level $level (G$level): N $wn/$nlength, P $wp/$plength, R_on <= $ron kOhm at 0.7 to 1.0 V, ss, -40 C"
+    set swept [expr {$level == 2 || $level == 3 ? " (swept with N 6 um; N widened for the split)" : ""}]
+    puts $out "* level $level (G$level): N $wn/$nlength, P $wp/$plength, R_on <= $ron kOhm at 0.7 to 1.0 V, ss, -40 C$swept"
     set count [expr {256 >> $level}]
     for {set j 0} {$j < $count} {incr j} {
         set in [node $level $j]
@@ -163,27 +168,11 @@ foreach {level wn wp plength ron} $gates {
         } else {
             set ngate SELB$level; set pgate SEL$level
         }
-        device $out XN${level}_$j $output $ngate $in VSS nfet_01v8_lvt $wn $nlength
-        device $out XP${level}_$j $output $pgate $in VDD pfet_01v8_lvt $wp $plength
+        set split [expr {$level < 2 ? 1 : 2}]
+        device $out XN${level}_$j $output $ngate $in VSS nfet_01v8_lvt $wn $nlength $split
+        device $out XP${level}_$j $output $pgate $in VDD pfet_01v8_lvt $wp $plength $split
     }
 }
 
-puts $out ""
-puts $out "* wire load"
-puts $out "* tree nodes: a folded array, wire growing as the square root of the subtree"
-for {set level 1} {$level <= 8} {incr level} {
-    set count [expr {256 >> $level}]
-    set cap [lindex $nodewire [expr {$level - 1}]]
-    for {set j 0} {$j < $count} {incr j} {
-        set name [node $level $j]
-        puts $out "CW$name $name VSS [num $cap]f"
-    }
-}
-puts $out "* select lines: the leaf line runs past all 256 leaves, about 1.6 mm"
-foreach {level nfinal load} $drivers {
-    set cap [lindex $linewire $level]
-    puts $out "CWSEL$level SEL$level VSS ${cap}f"
-    puts $out "CWSELB$level SELB$level VSS ${cap}f"
-}
 puts $out ".ends gs_tree"
 close $out
