@@ -14,7 +14,7 @@ VREFH VREFH 0 {vrefh}
 VREFL VREFL 0 {vrefl}
 VPD PD 0 0
 * At ff_cold the direct Newton solve fails on the tree; gmin steps of 3, as in the
-* tree bench.
+* tree bench. (KLU failed the operating point on the schematic: not used.)
 .option gminfactor=3
 
 * CODE PINS

@@ -18,7 +18,7 @@ set units {
 }
 foreach {level count wn wp lp} $units { set size($level) [list $count $wn $wp $lp] }
 # bit drivers: level, final inverter N W (P 3.75 times, at L = 0.2)
-set finals {0 12 1 6 2 3 3 1.5 4 1.5 5 0.84 6 0.84 7 0.84}
+set finals {0 12 1 12 2 9 3 9 4 1.5 5 0.84 6 0.84 7 0.84}
 set pratio 3.75
 
 drc off

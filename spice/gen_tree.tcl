@@ -22,15 +22,17 @@ set gates {
 }
 set nlength 0.15
 
-# BIT DRIVERS: level, final inverter NMOS W, and the line load in pF it was sized for: the
-# estimated select line and its gates. The drawn lines' own capacitance comes with the extraction:
-# the wire alone on SEL1 to SEL3 is 1.13 to 1.36 pF, more than levels 1 to 3 were sized for, and
-# their edges at ss, 125 C are 2.4 to 8 ns (design notes, Tree layout).
+# BIT DRIVERS: level, final inverter NMOS W, and the line load in pF it is sized for: the
+# select line's gates and, from the drawn tree's extraction, its wire. Each band carries every
+# line of levels 0 to 3, so their wire is 1.1 to 1.4 pF a line; levels 1 to 3 were first sized
+# for 1.9, 1.0 and 0.5 pF in all and their drawn edges at ss, 125 C were 2.4 to 8 ns. Their final
+# stages are now in proportion to those edges, for some 1.5 ns as level 0, in whole fingers
+# of 3 um as drawn (design notes, Tree layout). Levels 4 to 7 run in the column, where the wire is short.
 set drivers {
-    0 12  3.8
-    1 6   1.9
-    2 3   1.0
-    3 1.5 0.5
+    0 12  4.9
+    1 12  3.1
+    2 9   2.2
+    3 9   1.6
     4 1.5 0.35
     5 0.84 0.18
     6 0.84 0.09
