@@ -109,9 +109,13 @@ plots: netlists layout $(PLOT_PYTHON)
 datasheet-table:
 	python3 doc/datasheet_table.py build/signoff/gulch_string/spec/values.csv "$(RUN)"
 
-# layout plot for the docs, outside CI
+# layout plots for the docs, outside CI: the follower, the tree, and the string and tree
+# placed together
+PLOT_LAYOUTS := gs_buffer gs_tree gs_pair
 plots-layout: layout
-	klayout -zz -rd gds=build/gds/gs_buffer.gds -rd png=doc/plots/gs_buffer_layout.png -r doc/plots/gs_buffer_layout.py
+	for cell in $(PLOT_LAYOUTS); do \
+	  klayout -zz -rd gds=build/gds/$$cell.gds -rd png=doc/plots/$${cell}_layout.png -r doc/plots/layout_plot.py || exit 1; \
+	done
 
 # CROSSINGS
 # The shortest bench of each block at the crossings of the specification's ranges,

@@ -1568,5 +1568,5 @@ The tree bench at ff_cold, each run alone (`signoff sim signoff/gs_tree.toml tre
 first measure of what the whole DAC's benches will pay per operating point once the tree's layout
 key is in (R28); their transients were not run on the extraction here.
 
-The layout plot `doc/plots/gs_tree_layout.png` is `klayout -zz -rd gds=build/gds/gs_tree.gds -rd
-png=doc/plots/gs_tree_layout.png -r doc/plots/gs_buffer_layout.py` on the same commit's `make layout`.
+The layout plot `doc/plots/gs_tree_layout.png` was first made with `klayout -zz -rd gds=build/gds/gs_tree.gds -rd
+png=doc/plots/gs_tree_layout.png -r doc/plots/gs_buffer_layout.py` on the same commit's `make layout`; `make plots-layout` now makes it with those of the follower and the pair (the script renamed `doc/plots/layout_plot.py`).
