@@ -1527,7 +1527,7 @@ commit "Design notes: the tree's floorplan, ...", 46 s).
   schematic holds the drawn devices, and the level 2 and 3 NMOS are 8 um (two of 4 um): 39.48 kOhm
   at ss_cold. Widening the column's NMOS to 10 um too read 36.54 kOhm but 1.85 nA of leakage at
   ss_hot, against 1.59 nA with 8 um: not taken.
-- *Bit-line load, open.* Extracted, the wire alone on SEL1, SEL2 and SEL3 is 1.36, 1.31 and
+- *Bit-line load* (mended after this section was written: Tree drivers for the drawn select lines). Extracted, the wire alone on SEL1, SEL2 and SEL3 is 1.36, 1.31 and
   1.13 pF (SELB3 0.90 pF; SEL0 1.31 pF), against the 1.9, 1.0 and 0.5 pF, gates included, that
   their drivers were sized for (spice/gen_tree.tcl): each band carries every line twice at a
   0.75 um pitch. The tree bench reads DC figures and does not see it. A scratch deck (the extracted
@@ -1570,3 +1570,71 @@ key is in (R28); their transients were not run on the extraction here.
 
 The layout plot `doc/plots/gs_tree_layout.png` was first made with `klayout -zz -rd gds=build/gds/gs_tree.gds -rd
 png=doc/plots/gs_tree_layout.png -r doc/plots/gs_buffer_layout.py` on the same commit's `make layout`; `make plots-layout` now makes it with those of the follower and the pair (the script renamed `doc/plots/layout_plot.py`).
+
+## The pair of string and tree (Step 6, R25, R31)
+
+`layout/gs_pair.tcl` reads the two drawn cells' GDS, places both at one origin in a cell of its own,
+as the top level will (the two share the frame of `layout/floorplan.tcl`: each row's tap landings
+meet those of the subtree below it), and labels the pair's ports in its own top cell over the
+cells' own port labels. `spice/gs_pair.spice` is its SPICE wrapper, joining the two cells by tap;
+VDD and VSS stand in both cells and are taken as joined by the level above (`joined`).
+`signoff/gs_pair.toml` (kind analog, the five corners) checks the pair's DRC and LVS, where a tap on
+the wrong leaf or a row offset by a unit pitch shows, and holds row pair_ron: the tree's path
+resistance at the tree bench's 16 codes with the drawn string feeding the taps
+(`benches/pair_path.sp`, one transfer-function analysis a code from a test current at TN to the
+voltage between TN and the selected tap's net, read by `benches/pair_measure.inc`; cases pair_*).
+
+**Capacitance only.** With `parasitics = "rc"` the pair's netlist held 34,978 resistors and 28,498
+capacitors, and the path bench's first operating point (tt, gmin stepping) had not converged after
+40 minutes; KLU made the schematic's operating point fail outright (gmin and source stepping
+failed). The pair is extracted with capacitance only, which holds the coupling of the bit lines to
+the tap wires across the cells' edge; the string's wire resistance is read by its own
+configuration, and by the whole DAC's benches, which take the string with "rc".
+
+**Figures.** `signoff run signoff/gs_pair.toml -j 2` at commit "Tree drivers of levels 1 to 3 sized
+for the drawn select lines ...": DRC zero in Magic and KLayout, LVS match, SIGNOFF PASS, 234,030 um²
+(reported only). pair_ron, extracted, against the tree bench on the tree alone (tree's own
+configuration, same commit's layout):
+
+| corner | pair_ron (kOhm) | tree_ron, tree alone (kOhm) |
+|---|---|---|
+| tt | 8.0345 | 8.0343 |
+| ss_cold | 39.484 | 39.476 |
+| ss_hot | 12.990 | 12.991 |
+| ff_cold | 4.6310 | 4.6305 |
+| ff_hot | 5.4682 | 5.4690 |
+
+The path through the drawn string reads within 0.01 kOhm of the tree alone: the landings and leaf
+wires add nothing that the devices do not dwarf. The bench ran 47 s (ff_hot) to 328 s (ff_cold,
+gmin stepping) a corner.
+
+**Tap-to-leaf pairs (R25).** From the pair's extraction (`build/signoff/gs_pair/netlists/gs_pair.spice`
+of that run), the NMOS of level 0 on each tap, with its level-1 node and its gate, in the order of
+the physical positions 0 to 15 (tap:node/gate), labelled by reading each record of the netlist:
+
+- row 0 (even, taps rising left to right): T0:n1_0/selb0 T1:n1_0/sel0 T2:n1_1/sel0 T3:n1_1/selb0
+  T4:n1_3/selb0 T5:n1_3/sel0 T6:n1_2/sel0 T7:n1_2/selb0 T8:n1_6/selb0 T9:n1_6/sel0 T10:n1_7/sel0
+  T11:n1_7/selb0 T12:n1_5/selb0 T13:n1_5/sel0 T14:n1_4/sel0 T15:n1_4/selb0
+- row 1 (odd, taps falling left to right): T31:n1_8/selb0 T30:n1_8/sel0 T29:n1_9/sel0
+  T28:n1_9/selb0 T27:n1_11/selb0 T26:n1_11/sel0 T25:n1_10/sel0 T24:n1_10/selb0 T23:n1_14/selb0
+  T22:n1_14/sel0 T21:n1_15/sel0 T20:n1_15/selb0 T19:n1_13/selb0 T18:n1_13/sel0 T17:n1_12/sel0
+  T16:n1_12/selb0
+
+Position c holds leaf gray4(c) in both rows (tap k's leaf is gray(k), its level-1 node gray(k)/2):
+the same gates in the same places, the odd row's node numbers 8 higher, and every tap on the leaf
+straight below it; the odd row's reversal is the reflected tree's own, and no tap crosses a row.
+
+## Tree drivers for the drawn select lines
+
+The tree's layout found the select lines of levels 1 to 3 slower than the 2 ns their drivers were
+sized for (Tree layout, bit-line load): each band carries every line of levels 0 to 3, some 1.1 to
+1.4 pF of wire a line, against the 1.9, 1.0 and 0.5 pF (gates included) that levels 1 to 3 were
+sized for; SEL3 rose in 8.0 ns at ss, 125 C. Fix: the final stages of levels 1, 2 and 3 at 12, 9
+and 9 um of NMOS (P 3.75 times, at 0.2 um), against 6, 3 and 1.5, in proportion to the edges that
+were read, and in whole fingers of 3 um as level 0's.
+
+A design failure on the way: drawn at 10, 10 and 8 um, the one-finger devices of 2.5 and 2.67 um
+were extracted as 2 um wide (LVS: XNTRUEC1 W=10 in the schematic, 8 in the layout), while the same
+generator's 2.5 um middle stage and its 3 um fingers extract whole. The cause was not found; the
+sizes were taken in whole fingers of 3 um instead, and LVS matches (`signoff run
+signoff/gs_tree.toml`, SIGNOFF PASS).
