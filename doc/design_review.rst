@@ -4,8 +4,7 @@ Design review
 The plan's review found R1 to R11 before any circuit existed, a second review of the plan
 added S1 and S2, a review of the first circuit added R12 to R14, a review of the signed-off
 part and of the plan for power-down and layout added R15 to R20, and a review of that part
-and of the plan for the drawn string and tree added R21 to R32 (R25, R30 and R31 belong to the
-drawn string and tree, and are not in this table yet). Each row gives the failing case in
+and of the plan for the drawn string and tree added R21 to R32. Each row gives the failing case in
 short, its severity, the fix (or the reason for none), the run and the figure that shows it.
 
 "CI run" in a row is the clean-clone run of ``.ci/run`` recorded in the README (commit
@@ -215,10 +214,15 @@ the figures that the review found.
      - the string's own sign-off would be blind to its wiring: capacitance-only extraction reads
        the schematic's tap INL whatever the straps add
      - medium
-     - for the drawn string: ``parasitics = "rc"`` in its own configuration, metal-2 turns of at
-       least 1 um, the row order chosen with the gradient and strap terms written down
-     - the string's layout and its configuration of kind analog
-     - open: the string is not drawn yet (next step)
+     - the drawn string (``layout/gs_string.tcl``) in its own configuration with
+       ``parasitics = "rc"``; row turns of metal 2, 2.5 um wide in the lanes; plain serpentine,
+       chosen with the gradient term (33.9a LSB plain, 8.0a interleaved) and the turns' (0.0064
+       LSB plain, 0.17 LSB interleaved) written down (design notes, The drawn string); the whole
+       DAC's benches take the string with wire resistance too
+     - ``signoff run signoff/gs_string.toml`` at five corners, CI run
+     - string_inl and string_dnl, extracted with wire resistance, no mismatch: 0.0074 and 0.0079
+       LSB at worst (ff_cold) against 0.05, the schematic 0; the turn adds 2.2 ohm to a 300 ohm
+       unit; shown
    * - R21
      - the Gray select is quiet only when the data bits change together: with D7 0.5 ns ahead of
        D0..D6 at 127 to 128 the tree passes through code 255 (6.3 LSB at tt, 1.45 nV*s at ff_hot at
@@ -259,6 +263,18 @@ the figures that the review found.
        marked with their command and commit
      - this table against the README's CI run
      - shown
+   * - R25
+     - a drawn tree whose leaves don't follow the serpentine would connect an odd row's taps to
+       leaves at the far end, crossing the row
+     - medium
+     - one subtree drawing in every row's band, position c holding leaf gray4(c) of subtree
+       gray(r): the reflected tree reverses the odd rows by itself, and each tap lands on the leaf
+       straight below it (design notes, Tree layout)
+     - ``signoff run signoff/gs_tree.toml`` (LVS) and ``signoff/gs_pair.toml`` (LVS of the two
+       placed together), CI run; the tap-to-leaf pairs of rows 0 and 1 read from the pair's
+       extraction (design notes, The pair of string and tree)
+     - LVS match in both; row 1's taps T31 to T16 sit on the same gates in the same places as row
+       0's T0 to T15, their level-1 nodes 8 higher; shown
    * - R26
      - ``make testmode-ramp`` was last run before power-down and the Gray tree, and its guessed
        40 minutes set the testmode bench's time-out of 120 minutes
@@ -300,6 +316,31 @@ the figures that the review found.
        at 16 codes); ``tree`` in the CI run
      - the 16 codes read each corner's 256-code worst exactly; 187 CPU s for five corners instead
        of 2,846 (measured alone); 2.6 minutes for five corners in the CI run (1.7 at ff_cold); shown
+   * - R30
+     - the planted string fault patched the generator alone: with the string's layout in the
+       DAC's configuration the benches would simulate the unpatched extraction
+     - medium
+     - the patch draws unit 0 as res_high_po_1p41 at l = 1 um in the layout script and types it
+       so in the generator; its build is ``make -B netlists layout``; a second planted fault
+       leaves out one row turn's strap
+     - ``signoff run`` of ``signoff/gs_string.toml`` and ``signoff/gulch_string.toml``, faults
+       group, CI run
+     - LVS still matches with the patch; string_dnl reads 0.690 to 0.771 LSB (own configuration,
+       commit 6baf173) and model_dnl fails in the DAC's (CI run); the left-out turn fails LVS
+       (T128 lacking a resistor end); shown
+   * - R31
+     - the string and tree were never checked together: a tap on the wrong leaf, or a row offset
+       by a unit pitch, would first show at the top level's LVS, and no extraction held the bit
+       lines' coupling to the taps across the cells' edge
+     - medium
+     - the pair cell (``layout/gs_pair.tcl``: both drawn cells at one origin as the top level
+       places them; ``spice/gs_pair.spice`` its wrapper) with its own configuration: DRC, LVS and
+       row pair_ron, the path from the selected tap's landing to TN at 16 codes with the drawn
+       string feeding the taps, capacitance only (with wire resistance its operating point did
+       not converge in 40 minutes)
+     - ``signoff run signoff/gs_pair.toml`` at five corners, CI run
+     - DRC zero, LVS match; pair_ron 39.48 kOhm at worst (ss_cold) against 40, within 0.01 kOhm
+       of the tree alone at every corner; shown
    * - R32
      - time-outs set from runs on an idle machine: the tree bench and the sweep would time out
        in CI, and the testmode bench's 120 minutes would let a stalled run hold a core
