@@ -1638,3 +1638,41 @@ were extracted as 2 um wide (LVS: XNTRUEC1 W=10 in the schematic, 8 in the layou
 generator's 2.5 um middle stage and its 3 um fingers extract whole. The cause was not found; the
 sizes were taken in whole fingers of 3 um instead, and LVS matches (`signoff run
 signoff/gs_tree.toml`, SIGNOFF PASS).
+
+## Cost of the drawn string and tree in the whole DAC (R28)
+
+Each layout key was entered in `signoff/gulch_string.toml` only after the sweep's and the model's
+cost at ff_cold with it was measured (`signoff sim signoff/gulch_string.toml BENCH --corner ff_cold
+--samples 0 -j 1`, user CPU seconds from `/usr/bin/time -v`, four runs side by side on the 8-core
+machine each time, the schematic's runs beside the drawn ones so that both see the same load):
+
+| runs | commit | bench | schematic string and tree | drawn | ratio |
+|---|---|---|---|---|---|
+| string key, `parasitics = "rc"` | 3b518d7 ("Merge branch 'string'") | sweep | 856 s | 994 s | 1.16 |
+| | | model | 992 s | 1,075 s | 1.08 |
+| string ("rc") and tree ("c") keys | abab6b0 ("Tree drivers of levels 1 to 3 ...") | sweep | 983 s | 1,493 s | 1.52 |
+| | | model | 1,048 s | 1,609 s | 1.54 |
+
+The figures moved as the drawn wiring says they should: at ff_cold the sweep's DNL went from
+0.0003 to 0.0081 LSB with the string drawn (its row turns) and 0.0092 LSB with both, INL from
+0.0052 to 0.0096 LSB; model dev_lsb 0.0094 to 0.0092 LSB. The tree's extraction (1,528 devices and
+7,259 capacitors, most of them coupling between the select lines and the tree's nodes, where the
+schematic has none) is the larger part: the select logic's switching after each code edge, which
+already set most of the 256-code transients' cost (CI time: step 5), now solves a matrix with the
+lines' coupling in it. The keys stay in (every whole-DAC row holds the drawn blocks); what was done
+to hold the cost down:
+
+1. The string's switches in six fingers each rather than the schematic's 12 and 24 (The drawn
+   string: extraction size): 1,367 resistors instead of 1,994 for the same drops.
+2. The tree with capacitance only in the DAC's configuration: its path resistance is its devices'
+   (the pair reads the path with the drawn string at 0.01 kOhm from the tree alone), and the wire
+   resistance of the select lines would add thousands of nodes.
+3. The pair with capacitance only: with wire resistance its 35,000-resistor netlist did not reach
+   its first operating point in 40 minutes.
+
+None of them brings CI near its budget: the 256-code transients (sweep with its 16 mismatch
+samples, atest, the model's agreement) cost some 1.5 times what they did on the schematics, and
+they were already most of CI's 343 CPU-minutes. What would: fewer 256-code runs in CI, which the
+locked rows (dnl_mismatch over 16 samples, the sweep's and atest's rows at five corners) do not
+allow, or a select logic whose switching solves in fewer points. `ci-time` stays listed with the
+clean-clone run's figures (README, CI time).
