@@ -13,8 +13,10 @@ selected by D_i xor D_(i+1), so a unit code step switches exactly one level, ont
 holds the new tap, and the major carry no longer throws OUT 16 LSB off. The follower's input stage
 hands its tail current from the P pair to the N pair over a window of some 230 mV of input, set by
 VSW, so the offset step between the two pairs spreads over many codes instead of landing in one. The
-follower's core is drawn (`layout/gs_buffer.tcl`), and every bench that holds it simulates its
-extracted netlist.
+follower's core, the string and the tree are drawn (`layout/gs_buffer.tcl`, `layout/gs_string.tcl`,
+`layout/gs_tree.tcl`, in Magic), the string and tree in one shared floorplan that `layout/gs_pair.tcl`
+places together as the top level will; every bench that holds a drawn block simulates its extracted
+netlist. The bias block and the ATEST switch are schematics yet.
 
 ## Block diagram
 
@@ -31,11 +33,12 @@ extracted netlist.
 
 | block | file | contents |
 |---|---|---|
-| gs_string | `spice/gs_string.spice` | 256 res_high_po units, one instance each, body to VSS, and the power-down switches at both ends (typed out by `spice/gen_string.tcl`) |
-| gs_tree | `spice/gs_tree.spice` | 510 lvt transmission gates in a Gray-coded, reflected tree, and the eight bit drivers with their XORs (typed out by `spice/gen_tree.tcl`) |
+| gs_string | `spice/gs_string.spice`, `layout/gs_string.tcl` | 256 res_high_po units, one instance each, body to VSS, and the power-down switches at both ends (typed out by `spice/gen_string.tcl`); drawn as 16 serpentine rows of 16 with dummies, turns on metal 2 |
+| gs_tree | `spice/gs_tree.spice`, `layout/gs_tree.tcl` | 510 lvt transmission gates in a Gray-coded, reflected tree, and the eight bit drivers with their XORs (typed out by `spice/gen_tree.tcl`); drawn as one 16-leaf subtree under each string row, levels 4 to 7 in a column, the drivers at its foot |
 | gs_buffer | `spice/gs_buffer.spice`, `layout/gs_buffer.tcl` | complementary lvt pairs with tail handover and the N tail's keep-alive, folded cascode, Miller output stage, park switches; drawn in Magic |
 | gs_bias | `spice/gs_bias.spice` | mirrors of the 5 uA bench current, cascode gates, VSW divider, PARK = TEST or PD |
 | gs_atest | `spice/gs_atest.spice` | T-switch from TN to ATEST with a guard held at OUT, break-before-make drivers, closed for TEST and not PD |
+| gs_pair | `spice/gs_pair.spice`, `layout/gs_pair.tcl` | the drawn string and tree placed together, joined by tap (checked on its own, R31) |
 | gulch_string | `spice/gulch_string.spice` | top level: the five blocks and the OUT to INN wire |
 
 ## Pins
@@ -201,7 +204,7 @@ Python 3 and GNU make. `make plots` installs matplotlib into a virtual environme
 ## Use
 
 ```
-make layout          # draws the buffer core: build/gds/gs_buffer.gds
+make layout          # draws the buffer core, the string, the tree and their pair: build/gds/*.gds
 make model           # compiles the Verilog-A model with OpenVAF: build/model/gs_dac.osdi
 make sweep           # the 256-code sweep at tt: prints DNL, INL and rising steps
 make sequencer-bench # the sequencer's self-checking bench and reset test in Icarus
@@ -214,7 +217,8 @@ make plots           # the datasheet's curves (doc/plots), outside CI
 ```
 
 `make ramp` runs the 1 us-a-code ramp at tt, `make datasheet-table RUN="..."` types out the datasheet's
-two tables from the last `signoff run`, and `make plots-layout` renders the layout plot.
+two tables from the last `signoff run`, and `make plots-layout` renders the layout plots (buffer, tree,
+and the string and tree together).
 `.ci/run` installs what is missing, rebuilds the generated netlists and model tables, fails if they differ
 from the committed ones, prints `signoff/pending` and runs `make test`.
 
@@ -223,11 +227,11 @@ from the committed ones, prints `signoff/pending` and runs `make test`.
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, the top level, and the two netlist generators |
-| `layout/` | the Magic Tcl script of the drawn buffer core |
+| `layout/` | the Magic Tcl scripts of the drawn buffer core, string, tree and their pair, and the floorplan that the string and tree share |
 | `model/` | the Verilog-A model `gs_dac.va` and the generator of its 256 code parameters |
 | `rtl/` | the code-ramp sequencer `gs_sequencer.sv` |
 | `flow/` | the sequencer's stock OpenROAD flow: `config.mk`, `constraint.sdc`, the flow script and its timing scripts |
 | `benches/` | one ngspice deck a bench, the model's and the test mode's bench scripts, the sequencer's testbenches, plus the shared harness, stimulus and measurement includes |
-| `signoff/` | locked limits (copied unchanged), the two configurations, the pending list; `crossings/` holds the configuration of `make crossings`, which CI does not run |
+| `signoff/` | locked limits (copied unchanged), the DAC's configuration and one for each drawn block (gs_buffer, gs_string, gs_tree, gs_pair), the pending list, the out-of-reach records; `crossings/` holds the configuration of `make crossings`, which CI does not run |
 | `tests/` | known-answer cases for the measurement includes and the bench scripts (`tests/cases/`), their runner, planted faults (`tests/faults/`) |
 | `doc/` | datasheet, tester procedure, design review table, design notes, plots |
