@@ -13,17 +13,17 @@ from pathlib import Path
 BEGIN = "<!-- characteristics: typed out by doc/datasheet_table.py, do not edit by hand -->"
 END = "<!-- end of characteristics -->"
 
-# What each bench holds, for the tag: the buffer core is extracted wherever it is simulated.
+# What each bench holds, for the tag: the buffer core, the string and the tree are extracted
+# wherever they are simulated (the bias block and the ATEST switch are schematics).
+DAC = "extracted buffer, string and tree"
 TAGS = {
-    "sweep": "extracted buffer", "offset": "extracted buffer", "settle": "extracted buffer",
-    "atest": "extracted buffer", "supply": "extracted buffer", "ramp": "extracted buffer",
-    "startup": "extracted buffer", "testmode": "extracted buffer", "loop": "extracted buffer",
+    "sweep": DAC, "offset": DAC, "settle": DAC, "atest": DAC, "supply": DAC, "ramp": DAC,
+    "startup": DAC, "testmode": DAC, "loop": DAC, "pd": DAC, "glitch": DAC, "psrr": DAC,
+    "noise": DAC, "peaking": DAC,
     "overlap": "extracted buffer", "transfer": "extracted buffer", "tswitch": "extracted buffer",
-    "tedge": "extracted buffer", "tree": "schematic", "model": "model and extracted buffer",
+    "tedge": "extracted buffer", "tree": "extracted tree", "model": f"model and {DAC}",
     "model_records": "model", "seq_bench": "RTL", "seq_flow": "routed sequencer",
-    "pd": "extracted buffer", "glitch": "extracted buffer", "psrr": "extracted buffer",
-    "noise": "extracted buffer", "peaking": "extracted buffer", "spectrum": "model",
-    "spectrum_check": "model and extracted buffer",
+    "spectrum": "model", "spectrum_check": f"model and {DAC}",
 }
 
 FIGURES_BEGIN = "<!-- figures: typed out by doc/datasheet_table.py, do not edit by hand -->"

@@ -21,6 +21,9 @@ set tree_band 22.0      ;# height of a row's subtree band, below the row's units
 # The row turns run on metal 2 up through the tree bands in two lanes: the string's lanes
 # and nothing of the tree's on metal 2 there. Bit lines and tree nodes cross a lane on
 # metal 1 or metal 3.
+# Left of the left lane lie the string's foot and top switches and their drivers; right of
+# the right lane the tree's column of levels 4 to 7, its bit drivers at the foot below
+# the frame, and TN at the right edge.
 set turn_lane_right [list [expr {17 * $unit_pitch}] [expr {17 * $unit_pitch + 3.0}]]
 set turn_lane_left [list [expr {-1 * $unit_pitch - 3.0}] [expr {-1 * $unit_pitch}]]
 

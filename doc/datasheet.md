@@ -17,8 +17,11 @@ apart from the buffer, and a code-ramp sequencer for the tester.
   back within 0.5 LSB in under 1.5 us.
 
 Every figure below names its run and its tag: **model** (the Verilog-A model), **schematic** (SPICE
-netlists with junction areas and estimated wire loads), or **extracted buffer** (the follower's drawn
-core, extracted with capacitance only, with the other blocks as schematics). The kit's models are used
+netlists with junction areas; the bias block's and the ATEST switch's with estimated wire loads),
+**extracted buffer** (the follower's drawn core, extracted with capacitance only, with the other blocks
+it needs as schematics), **extracted buffer, string and tree** (the follower's core and the tree
+extracted with capacitance only, the string with wire resistance too, the bias block and ATEST switch
+as schematics), or **extracted tree** (the tree alone, capacitance only). The kit's models are used
 throughout (sky130A, ngspice 45).
 
 ## Pins
@@ -358,5 +361,5 @@ The model's parameters, each from a block bench at the corner (`benches/model.tc
 - The noise figures are estimates from .noise with a stand-in for the string's thermal noise; the
   kit's poly resistors are silent in ngspice, so the follower's nulling resistor and the VSW divider
   are left out.
-- Only the follower's core is drawn; the string, tree, bias and ATEST switch are schematics with
-  estimated wire loads.
+- The follower's core, the string and the tree are drawn; the bias block and the ATEST switch are
+  schematics with estimated wire loads, and the top level's wiring is not drawn yet.
