@@ -65,11 +65,16 @@ cases:
 	tclsh tests/run_cases.tcl
 
 # The configurations run side by side, each into its own log, printed when all are done.
+# The DAC's takes signoff's own share of the cores; each drawn block's own configuration
+# runs one simulation at a time beside it, so that the machine is not oversubscribed and
+# no run reaches its wall-clock time-out for want of a core (design notes, CI time: step 6).
+BLOCK_JOBS ?= 1
 test: netlists model layout cases
 	@mkdir -p build/test
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	  case $$name in gulch_string) jobs="";; *) jobs="-j $(BLOCK_JOBS)";; esac; \
+	  ( $(SIGNOFF) run $$config $$jobs > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
