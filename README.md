@@ -57,75 +57,78 @@ netlist. The bias block and the ATEST switch are schematics yet.
 ## Results
 
 Simulations with the kit's models at the five corners of the specification (tt 1.8 V 27 C; ss and ff
-at 1.62 V and 1.98 V, -40 C and 125 C). The buffer core is its extracted layout (capacitance only, tag
-"extracted buffer"); the string, tree, bias and ATEST switch are schematics with junction areas and
-estimated wire loads (a bench without the buffer is tagged "schematic"). Rows at every corner give the worst of the five corners, the mismatch rows the worst
-fixed-seed sample at tt. The Verilog-A model is fitted at each corner to block benches that its bench
-runs there, and model_agreement compares it with the whole DAC on transistors at the same corner (tag
-"model and extracted buffer"); model_dnl, model_inl and model_settling are the model's own records,
-too long for CI on transistors (tag "model"). The sequencer's rows come from its RTL in Icarus and
-from its routed layout in the stock OpenROAD flow.
+at 1.62 V and 1.98 V, -40 C and 125 C). The buffer core, the string and the tree are their extracted
+layouts: the buffer and the tree with capacitance only, the string with wire resistance too, so that
+its row turns count (tag "extracted buffer, string and tree" where a bench holds all three, "extracted
+buffer" where it holds the follower alone with the bias block); the bias block and the ATEST switch
+are schematics with junction areas and estimated wire loads. Rows at every corner give the worst of
+the five corners, the mismatch rows the worst fixed-seed sample at tt. The Verilog-A model is fitted
+at each corner to block benches that its bench runs there, on the same extracted blocks, and
+model_agreement compares it with the whole DAC on transistors at the same corner (tag "model and
+extracted buffer, string and tree"); model_dnl, model_inl and model_settling are the model's own
+records, too long for CI on transistors (tag "model"). The sequencer's rows come from its RTL in
+Icarus and from its routed layout in the stock OpenROAD flow.
 
-The figures come from one run of `.ci/run` on a clean clone of the commit "Time-outs at three times
-each bench's longest run in the clean-clone CI run's folders ..." (87636b6) on 2026-12-26, with an
-empty HOME and a read-only copy of the shared documents beside it: `signoff run
-signoff/gulch_string.toml` gave SIGNOFF OPEN (spec group 2583 s, 33 of 34 items, the one failure,
-overlap_window, recorded out of reach and on `signoff/pending`; faults 2 of 2) and `signoff run
-signoff/gs_buffer.toml` SIGNOFF PASS. signoff's own table words these rows "on the schematic",
-because the string, tree, bias and ATEST switch have no layout; the tag below says "extracted
-buffer" where the bench holds the drawn follower. Every figure below reads the same in the run
-before it (commit 1b01031) but for the model's records at the cold corners, which moved by at most
-0.00003 LSB when the model's fit there was cut to four codes (design notes, CI time: step 5).
+The figures come from the clean-clone runs of `.ci/run` of this step (CI time, below), with an empty
+HOME and a read-only copy of the shared documents beside it: the first, of commit fb235be, and the
+second, of commit 1285017 ("Time-outs at three times each bench's longest run in the first clean-clone
+CI run with the string and tree drawn ..."), which changed only time-outs, the drawn blocks'
+configurations' share of the cores and where the tree's rows are read. In the second run `signoff run
+signoff/gulch_string.toml` gave SIGNOFF OPEN (33 of 34 spec items, the one failure, overlap_window,
+recorded out of reach and on `signoff/pending`; faults 2 of 2), and the configurations of the drawn
+buffer, string, tree and pair SIGNOFF PASS. signoff's own table words the DAC's rows "on the
+schematic", because the bias block and the ATEST switch have no layout; the tag below says which blocks
+a bench holds extracted. The rows read as in the run of the last step (commit 87636b6, all on
+schematics but the buffer) within a few hundredths of an LSB and a few percent: the string's turns
+put 0.008 LSB of DNL into the ramp (0.0002 before) and the sweep's INL rose from 0.192 to 0.205 LSB.
 
 | row | what | limit | worst | where | bench | tag |
 |---|---|---|---|---|---|---|
-| dnl | \|DNL\|, 256-code sweep | ≤ 0.5 LSB | 0.018 LSB | ff_hot | `sweep` | extracted buffer |
-| dnl_mismatch | \|DNL\|, 16 fixed-seed mismatch samples | ≤ 0.5 LSB | 0.028 LSB | tt sample 4 | `sweep` | extracted buffer |
-| dnl_mismatch_stretch | the same, stretch | ≤ 0.25 LSB | 0.028 LSB | tt sample 4 | `sweep` | extracted buffer |
-| inl | endpoint \|INL\|, 256-code sweep | ≤ 1 LSB | 0.192 LSB | ff_hot | `sweep` | extracted buffer |
-| monotonic | rising steps | ≥ 255 | 255 | all corners | `sweep` | extracted buffer |
-| offset | \|OUT − 0.8 V\| at code 128, 32 mismatch samples | ≤ 12 mV | 3.99 mV | tt sample 15 | `offset` | extracted buffer |
-| settling | code 0 to 255 and back, to 0.5 LSB | ≤ 1000 ns | 380 ns | ss_cold | `settle` | extracted buffer |
-| settling_stretch | the same, stretch | ≤ 500 ns | 380 ns | ss_cold | `settle` | extracted buffer |
-| phase_margin | follower PM at 0.2, 0.8, 1.4 V, 5 pF alone and with 50 kOhm | ≥ 50 deg | 62.9 deg | ff_hot, 1.4 V | `loop` | extracted buffer |
-| atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.151 LSB | ss_hot | `atest` | extracted buffer |
-| idd | VDD current at code 255 | ≤ 200 uA | 115.3 uA | tt (row at tt only) | `supply` | extracted buffer |
+| dnl | \|DNL\|, 256-code sweep | ≤ 0.5 LSB | 0.018 LSB | ff_hot | `sweep` | extracted buffer, string and tree |
+| dnl_mismatch | \|DNL\|, 16 fixed-seed mismatch samples | ≤ 0.5 LSB | 0.031 LSB | tt sample 14 | `sweep` | extracted buffer, string and tree |
+| dnl_mismatch_stretch | the same, stretch | ≤ 0.25 LSB | 0.031 LSB | tt sample 14 | `sweep` | extracted buffer, string and tree |
+| inl | endpoint \|INL\|, 256-code sweep | ≤ 1 LSB | 0.205 LSB | ff_hot | `sweep` | extracted buffer, string and tree |
+| monotonic | rising steps | ≥ 255 | 255 | all corners | `sweep` | extracted buffer, string and tree |
+| offset | \|OUT − 0.8 V\| at code 128, 32 mismatch samples | ≤ 12 mV | 4.94 mV | tt sample 16 | `offset` | extracted buffer, string and tree |
+| settling | code 0 to 255 and back, to 0.5 LSB | ≤ 1000 ns | 380 ns | ss_cold | `settle` | extracted buffer, string and tree |
+| settling_stretch | the same, stretch | ≤ 500 ns | 380 ns | ss_cold | `settle` | extracted buffer, string and tree |
+| phase_margin | follower PM at 0.2, 0.8, 1.4 V, 5 pF alone and with 50 kOhm | ≥ 50 deg | 63.0 deg | ff_hot, 1.4 V | `loop` | extracted buffer, string and tree |
+| atest_inl | endpoint \|INL\| at ATEST, TEST high | ≤ 0.5 LSB | 0.165 LSB | ss_hot | `atest` | extracted buffer, string and tree |
+| idd | VDD current at code 255 | ≤ 200 uA | 115.3 uA | tt (row at tt only) | `supply` | extracted buffer, string and tree |
 | overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 94.1 mV | ss_cold | `overlap` | extracted buffer |
-| ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.00017 LSB | tt (row at tt only) | `ramp` | extracted buffer |
-| startup | power-up (TEST low, high, PD high), late IBIAS, wake from TEST and PD in either order, PD on a code change | ≤ 10 us | 1.38 us | ss_cold | `startup` | extracted buffer |
-| model_agreement | \|model − transistors\|, 256 codes | ≤ 0.25 LSB | 0.157 LSB | ff_hot | `model` | model and extracted buffer |
+| ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.0078 LSB | tt (row at tt only) | `ramp` | extracted buffer, string and tree |
+| startup | power-up (TEST low, high, PD high), late IBIAS, wake from TEST and PD in either order, PD on a code change | ≤ 10 us | 1.39 us | ss_cold | `startup` | extracted buffer, string and tree |
+| model_agreement | \|model − transistors\|, 256 codes | ≤ 0.25 LSB | 0.156 LSB | ff_hot | `model` | model and extracted buffer, string and tree |
 | sequencer_bench | failed checks of the sequencer's self-checking bench | = 0 | 0 (67,002 checks) | (no corner) | `seq_bench` | RTL |
 | sequencer_reset | X or Z outputs after reset | = 0 | 0 | (no corner) | `seq_bench` | RTL |
 | sequencer_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 77.64 ns | (flow) | `seq_flow` | routed sequencer |
 | sequencer_hold | hold slack, the same | ≥ 0 ns | 0.099 ns | (flow) | `seq_flow` | routed sequencer |
 | sequencer_route | detailed-route violations | = 0 | 0 | (flow) | `seq_flow` | routed sequencer |
-| settling_steps (project) | slowest of 0→255, 255→0, 0→127, 127→128, 128→127 | ≤ 1000 ns | 380 ns | ss_cold | `settle` | extracted buffer |
-| startup_level (project) | \|OUT − ideal\| at the end of each start-up case | ≤ 12 mV | 1.71 mV | ff_hot | `startup` | extracted buffer |
+| settling_steps (project) | slowest of 0→255, 255→0, 0→127, 127→128, 128→127 | ≤ 1000 ns | 380 ns | ss_cold | `settle` | extracted buffer, string and tree |
+| startup_level (project) | \|OUT − ideal\| at the end of each start-up case | ≤ 12 mV | 1.83 mV | ff_hot | `startup` | extracted buffer, string and tree |
 | overlap_window (project) | handover window inside the common range | = 1 | 0: missed, out of reach | ss_cold (met at the other four) | `overlap` | extracted buffer |
 | tedge_bbm (project) | guard and series gates both off on each TEST edge | ≥ 1 ns | 7.7 ns | ff_cold | `tedge` | extracted buffer |
-| glitch_impulse (project) | area of OUT outside its band at 127↔128, 63↔64, 191↔192 | ≤ 2 nV·s | 0.022 nV·s | ss_hot | `glitch` | extracted buffer |
-| glitch_peak (project) | peak of OUT outside its band, the same steps | ≤ 4 LSB | 0.34 LSB | ss_hot | `glitch` | extracted buffer |
-| pd_idd (project) | VDD current in power-down, TEST low and high, code 255 | ≤ 2 uA | 0.497 uA | ff_hot | `pd` | extracted buffer |
-| pd_iref (project) | current at VREFH in power-down | ≤ 10 nA | 1.77 nA | ff_hot | `pd` | extracted buffer |
-| pd_atest (project) | current into ATEST's 0 V source in power-down | ≤ 1 nA | 0.131 nA | ff_hot | `pd` | extracted buffer |
-| pd_wake (project) | PD falling to OUT within 0.5 LSB, codes 0, 128, 255 | ≤ 2 us | 1.37 us | ss_cold | `pd` | extracted buffer |
-| test_idd (project) | VDD current with TEST high and PD low, codes 255 and 0 | ≤ 2 uA | 0.500 uA | ff_hot | `supply` | extracted buffer |
-| spectrum_agreement (project) | \|SNDR of the model − SNDR of the transistors\|, 64-sample sine | ≤ 1 dB | 0.0034 dB | tt (row at tt only) | `spectrum_check` | model and extracted buffer |
-| testmode_atest (project) | \|ATEST at STROBE − static ATEST\|, code 0's eight holds and codes 1 to 8, sequencer RTL through d_cosim | ≤ 0.5 LSB | 0.00007 LSB | ss_cold | `testmode` | extracted buffer |
-| model_dnl (project) | the model's \|DNL\| over 100 fixed-seed draws of the string's mismatch | ≤ 0.5 LSB | 0.028 LSB | ff_cold | `model_records` | model |
-| model_inl (project) | the model's endpoint \|INL\|, the same draws | ≤ 1 LSB | 0.266 LSB | ss_hot | `model_records` | model |
+| glitch_impulse (project) | area of OUT outside its band at 127↔128, 63↔64, 191↔192 | ≤ 2 nV·s | 0.025 nV·s | ss_hot | `glitch` | extracted buffer, string and tree |
+| glitch_peak (project) | peak of OUT outside its band, the same steps | ≤ 4 LSB | 0.38 LSB | ss_hot | `glitch` | extracted buffer, string and tree |
+| pd_idd (project) | VDD current in power-down, TEST low and high, code 255 | ≤ 2 uA | 0.523 uA | ff_hot | `pd` | extracted buffer, string and tree |
+| pd_iref (project) | current at VREFH in power-down | ≤ 10 nA | 0.780 nA | ss_hot | `pd` | extracted buffer, string and tree |
+| pd_atest (project) | current into ATEST's 0 V source in power-down | ≤ 1 nA | 0.131 nA | ff_hot | `pd` | extracted buffer, string and tree |
+| pd_wake (project) | PD falling to OUT within 0.5 LSB, codes 0, 128, 255 | ≤ 2 us | 1.38 us | ss_cold | `pd` | extracted buffer, string and tree |
+| test_idd (project) | VDD current with TEST high and PD low, codes 255 and 0 | ≤ 2 uA | 0.527 uA | ff_hot | `supply` | extracted buffer, string and tree |
+| spectrum_agreement (project) | \|SNDR of the model − SNDR of the transistors\|, 64-sample sine | ≤ 1 dB | 0.0026 dB | tt (row at tt only) | `spectrum_check` | model and extracted buffer, string and tree |
+| testmode_atest (project) | \|ATEST at STROBE − static ATEST\|, code 0's eight holds and codes 1 to 8, sequencer RTL through d_cosim | ≤ 0.5 LSB | 0.00008 LSB | ss_cold | `testmode` | extracted buffer, string and tree |
+| model_dnl (project) | the model's \|DNL\| over 100 fixed-seed draws of the string's mismatch | ≤ 0.5 LSB | 0.032 LSB | ff_cold | `model_records` | model |
+| model_inl (project) | the model's endpoint \|INL\|, the same draws | ≤ 1 LSB | 0.249 LSB | ss_hot | `model_records` | model |
 | model_settling (project) | the model's 0→255 step to 0.5 LSB | ≤ 1000 ns | 298 ns | ss_hot | `model_records` | model |
-| tree_ron (project, stretch) | largest tap-to-TN path resistance, 16 codes where the 256-code record peaks | ≤ 40 kOhm | 37.6 kOhm | ss_cold | `tree` | schematic |
-| tree_leak (project, stretch) | off-gate leakage into the path, the same codes | ≤ 2 nA | 1.61 nA | ff_hot | `tree` | schematic |
-| loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 72.1 dB | ff_hot, 0.2 V | `loop` | extracted buffer |
-| gain_margin (project, stretch) | open loop's -\|T\| where its phase reaches -180 deg, 0.2, 0.8, 1.4 V, the worse load | ≥ 10 dB | 7.82 dB: missed | ss_cold, 1.4 V | `loop` | extracted buffer |
-| closed_margin (project, stretch) | closed follower's damping read as a second-order margin, with a kick that must die away | ≥ 50 deg | 48.3 deg: missed | ss_cold, 1.4 V | `peaking` | extracted buffer |
+| loop_gain (project, stretch) | open-loop gain at 10 Hz, 0.2, 0.8, 1.4 V | ≥ 70 dB | 72.1 dB | ff_hot, 0.2 V | `loop` | extracted buffer, string and tree |
+| gain_margin (project, stretch) | open loop's -\|T\| where its phase reaches -180 deg, 0.2, 0.8, 1.4 V, the worse load | ≥ 10 dB | 7.90 dB: missed | ss_cold, 1.4 V | `loop` | extracted buffer, string and tree |
+| closed_margin (project, stretch) | closed follower's damping read as a second-order margin, with a kick that must die away | ≥ 50 deg | 48.3 deg: missed | ss_cold, 1.4 V | `peaking` | extracted buffer, string and tree |
 | transfer_gain (project, stretch) | incremental gain 1/(de/dvin), 0.2 to 1.4 V | ≥ 70 dB | 34.9 dB: missed | ff_hot, 0.2 V | `transfer` | extracted buffer |
 | transfer_vos (project, stretch) | offset change over 0.2 to 1.4 V | ≤ 0.3 mV | 1.04 mV: missed | ff_hot | `transfer` | extracted buffer |
 | tswitch_ron (project, stretch) | ATEST switch resistance | ≤ 5 kOhm | 4.56 kOhm | ss_cold | `tswitch` | extracted buffer |
 | tswitch_leak (project, stretch) | off ATEST switch leakage into TN | ≤ 1 nA | 0.048 nA | ss_hot | `tswitch` | extracted buffer |
-| psrr (project, stretch) | VDD rejection at OUT at 10 Hz, code 128 | ≥ 50 dB | 58.4 dB | ss_cold | `psrr` | extracted buffer |
-| noise (project, stretch) | output noise 10 Hz to 1 MHz, code 128 | ≤ 200 uV | 75.4 uV | ff_hot | `noise` | extracted buffer |
+| psrr (project, stretch) | VDD rejection at OUT at 10 Hz, code 128 | ≥ 50 dB | 58.3 dB | ss_cold | `psrr` | extracted buffer, string and tree |
+| noise (project, stretch) | output noise 10 Hz to 1 MHz, code 128 | ≤ 200 uV | 75.3 uV | ff_hot | `noise` | extracted buffer, string and tree |
 | sndr (project, stretch) | the model's SNDR, 1024-sample full-scale sine at 1 MHz updates | ≥ 48 dB | 49.9 dB | ss_hot | `spectrum` | model |
 
 The datasheet gives the other figures a DAC user reads (zero-code, full-scale and gain errors, PSRR at
@@ -137,9 +140,9 @@ trapezoidal rule they read up to 0.03 LSB of numerical error in a settled level,
 read 6.39 us at ss_cold from numerical ringing (design notes).
 
 The settle bench also prints the largest excursion of the handover gate VSW after a step: 62 mV at
-worst (ff_cold), against 180 mV before the handover switch was shortened (finding R13).
+worst (ff_hot), against 180 mV before the handover switch was shortened (finding R13).
 
-The drawn buffer, from `signoff run signoff/gs_buffer.toml` in the same CI run: zero DRC errors in
+The drawn buffer, from `signoff run signoff/gs_buffer.toml` in the second CI run: zero DRC errors in
 Magic's full rules and in KLayout's deck, LVS match, 1068 fF of extracted wiring capacitance, 12697
 um² (about 112 by 113 um, reported only), phase margin 62.9 degrees at worst (ff_hot, 1.4 V, 5 pF
 alone), and both planted faults caught: the deep n-well left out (by LVS) and the nulling resistor
@@ -148,19 +151,42 @@ strapped in layout and schematic alike (by the phase-margin row). A plot of the 
 
 ![buffer layout](doc/plots/gs_buffer_layout.png)
 
-The DAC's own planted faults, from `signoff run signoff/gulch_string.toml` in the same CI run, are both
-caught: the string's bottom unit left on the narrow unit's device line (res_high_po_1p41, l = 1) when
-the others were widened (row model_dnl read 0.742 to 0.823 LSB over the five corners against 0.028
-clean) and the sequencer's hold counter loaded one clock too long (row sequencer_bench, 516
-failures).
+The drawn string, tree and pair, each from its own configuration in the second CI run, every one
+SIGNOFF PASS with zero DRC errors in Magic and KLayout and LVS match:
+
+| configuration | row | limit | least | tt | worst | tag |
+|---|---|---|---|---|---|---|
+| `gs_string` | string_inl, endpoint \|INL\| of the 256 taps at DC, no mismatch | ≤ 0.05 LSB | 0.0053 (ss_hot) | 0.0062 | 0.0074 (ff_cold) | extracted string, with wire resistance |
+| `gs_string` | string_dnl, \|DNL\| of the same taps | ≤ 0.05 LSB | 0.0056 (ss_hot) | 0.0067 | 0.0079 (ff_cold) | extracted string, with wire resistance |
+| `gs_tree` | tree_leak, off-gate leakage into the path, 16 codes, the top taps among them | ≤ 2 nA | 0.051 (ss_cold) | 0.059 | 1.59 (ss_hot) | extracted tree |
+| `gs_tree` | tree_ron (stretch), tap-to-TN path resistance, the same codes | ≤ 40 kOhm | 4.63 (ff_cold) | 8.03 | 39.5 (ss_cold) | extracted tree |
+| `gs_pair` | pair_ron, path from the selected tap's landing to TN with the drawn string feeding the taps, the same codes | ≤ 40 kOhm | 4.63 (ff_cold) | 8.03 | 39.5 (ss_cold) | extracted pair |
+
+The string is 119,681 um² with 1,344 fF of wiring, the tree 187,967 um² with 14,588 fF, the pair
+234,031 um² (areas reported only). The string's rows read its row turns, 2.2 ohm each against a
+300 ohm unit (design notes, The drawn string); the schematic reads 0. The planted faults of the drawn
+blocks are caught: unit 0 drawn and typed as the old res_high_po_1p41 unit (string_dnl, and LVS still
+matches), one row turn's strap left out (LVS), and two leaves of one subtree on each other's tap (LVS of
+the tree). The pair's extraction gives each tap's leaf: an odd row's taps sit on the same gates in the
+same places as an even row's, so no tap crosses a row (design notes, The pair of string and tree).
+Plots: `doc/plots/gs_tree_layout.png` and `doc/plots/gs_pair_layout.png` (`make plots-layout`).
+
+![string and tree placed together](doc/plots/gs_pair_layout.png)
+
+The DAC's own planted faults, from `signoff run signoff/gulch_string.toml` in the CI runs, are both
+caught: the string's bottom unit drawn and typed as the narrow unit of old (res_high_po_1p41, l = 1)
+in the layout script and the generator together, so that the extracted string carries it (row
+model_dnl read 0.774 to 0.869 LSB over the five corners against 0.032 clean, first CI run) and the
+sequencer's hold counter loaded one clock too long (row sequencer_bench, 516 failures).
 
 The glitch rows hold with the D pins switching together. The glitch bench also prints the carry 127
-to 128 and back with D7 0.5 ns early and late, as figures of their own: up to 2.52 nV·s and 12.7 LSB
-(ff_cold) in the same CI run. The rows hold with up to 0.2 ns of skew at every corner (datasheet,
-glitch against data-bit skew).
+to 128 and back with D7 0.5 ns early and late, as figures of their own: up to 1.05 nV·s (ff_hot) and
+3.69 LSB (ff_cold) in the CI runs with the string and tree drawn, against 2.52 nV·s and 12.7 LSB on the
+schematics (commit 87636b6); the skew sweep that showed the rows holding with up to 0.2 ns of skew at
+every corner was run on the schematics and not repeated (datasheet, glitch against data-bit skew).
 
 The test-mode run over all 256 codes at ss_hot (`make testmode-ramp`, outside CI, extracted buffer,
-commit 1d7c394, whose circuits are those of the CI run) put ATEST at each STROBE within 0.0061 LSB of
+the other blocks schematics, commit 1d7c394, not repeated with the string and tree drawn) put ATEST at each STROBE within 0.0061 LSB of
 the same code's static level (worst at code 227), in 70.9 CPU-minutes on one core.
 
 Everything that fails stands in `signoff/pending` with its reason. The design review and its status are

@@ -180,23 +180,37 @@ in a transient.
 ![INL](plots/gulch_string_inl.png)
 
 DNL and INL against code from the `sweep` bench (each code held 2 us, OUT read at the end of the
-hold), extracted buffer, made by `make plots` (doc/plots/datasheet_plots.py) on 2026-12-25 with the
-circuits of this release: DNL 0.00017 LSB at tt; INL 0.0044 LSB at tt and 0.192 LSB at ff_hot, where the
-P pair runs in triode near 0.2 V and the offset changes by about 1 mV over the range (zero-code error
-+0.37 LSB there).
+hold), extracted buffer with the string and tree as schematics, made by `make plots`
+(doc/plots/datasheet_plots.py) on 2026-12-25, before the string and tree were drawn, and not made
+again since: DNL 0.00017 LSB at tt; INL 0.0044 LSB at tt and 0.192 LSB at ff_hot, where the P pair runs
+in triode near 0.2 V and the offset changes by about 1 mV over the range (zero-code error +0.37 LSB
+there). With the string and tree drawn (the CI runs, table above) the sweep reads 0.0070 LSB of DNL
+and 0.0089 LSB of INL at tt, 0.018 and 0.205 LSB at ff_hot: the string's row turns add 2.2 ohm to a
+300 ohm unit every 16 codes.
+
+The drawn string, tree and pair each have a configuration of their own (second CI run of this
+release, commit 1285017, every one SIGNOFF PASS with DRC and LVS clean):
+
+| row | what | limit | least | tt | greatest | unit | tag |
+|---|---|---|---|---|---|---|---|
+| string_inl | endpoint \|INL\| of the string's 256 taps at DC, no mismatch | at most 0.05 | 0.0053 | 0.0062 | 0.0074 | LSB | extracted string, with wire resistance |
+| string_dnl | \|DNL\| of the same taps | at most 0.05 | 0.0056 | 0.0067 | 0.0079 | LSB | extracted string, with wire resistance |
+| tree_leak | off-gate leakage into the selected path, 16 codes, the top taps among them | at most 2 | 0.051 | 0.059 | 1.59 | nA | extracted tree |
+| tree_ron | tap-to-TN path resistance, the same codes | at most 40 (stretch) | 4.63 | 8.03 | 39.5 | kOhm | extracted tree |
+| pair_ron | path from the selected tap's landing to TN, the drawn string feeding the taps, the same codes | at most 40 | 4.63 | 8.03 | 39.5 | kOhm | extracted pair (capacitance only) |
 
 ## Dynamic
 
 ![settling](plots/gulch_string_settling.png)
 
-The `settle` bench at ss_hot (extracted buffer, same `make plots` run): code 0 to 255 and back, the
+The `settle` bench at ss_hot (extracted buffer, string and tree schematics, same `make plots` run): code 0 to 255 and back, the
 slower of the two in 336 ns to 0.5 LSB, driven from real pin edges. The slowest of the steps 0-255-0-127-128-127 is the
 project row settling_steps in the table.
 
 ![loop](plots/gulch_string_loop.png)
 
-Loop gain and phase of the follower with 1.4 V in and 5 pF alone (`loop` bench, extracted buffer, same
-run): phase margin 73.0 deg at tt and 62.9 deg at ff_hot, unity gain near 11 to 16 MHz.
+Loop gain and phase of the follower with 1.4 V in and 5 pF alone (`loop` bench, extracted buffer,
+string and tree schematics, same run): phase margin 73.0 deg at tt and 62.9 deg at ff_hot, unity gain near 11 to 16 MHz.
 
 The same bench prints the open loop's gain margin, -|T| where its phase falls through -180 degrees,
 the worse of 5 pF alone and with 50 kOhm (project stretch row gain_margin, at least 10 dB; `signoff sim
@@ -214,8 +228,9 @@ The phase crosses -180 degrees at 37 to 65 MHz, with 50 kOhm the worse load ever
 **Glitch against data-bit skew.** The glitch figures in the tables above assume D0..D7 switching
 together. The `glitch` bench also reads the carry 127 to 128 and back with D7 ahead of D0..D6 and
 behind them (`signoff sim signoff/gulch_string.toml glitch --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
---at skew=0,0.1n,0.2n,0.3n,0.5n --samples 0`, same commit, extracted buffer); worst of the four
-skewed steps:
+--at skew=0,0.1n,0.2n,0.3n,0.5n --samples 0`, same commit, extracted buffer, string and tree
+schematics, before the tree was drawn and its drivers of levels 1 to 3 resized; not repeated since);
+worst of the four skewed steps:
 
 | skew | tt | ss_cold | ss_hot | ff_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
@@ -225,16 +240,17 @@ skewed steps:
 
 The glitch rows (2 nV s, 4 LSB) hold with up to 0.2 ns of skew between the D pins at every corner;
 0.3 ns misses at ff_cold, and 0.5 ns (the bench's printed skew_impulse_nvs and skew_peak_lsb, 0.5 ns
-by default) passes a whole code at every corner. Drive D0..D7 from one register with matched routing,
-as the sequencer does.
+by default) passes a whole code at every corner. With the string and tree drawn, the CI runs' 0.5 ns
+figures are 1.05 nV s at worst (ff_hot) and 3.69 LSB (ff_cold). Drive D0..D7 from one register with
+matched routing, as the sequencer does.
 
 ## Modes and power-down
 
 | PD | TEST | follower | OUT | ATEST path | string | VDD current |
 |---|---|---|---|---|---|---|
 | 0 | 0 | on | driven, 0.2 to 1.4 V | open; its guard holds the switch's middle at OUT | on | 115 uA at tt, code 255 (row idd) |
-| 0 | 1 | parked | pulled to VSS | TN to ATEST | on | at most 0.50 uA (ff_hot), a few nA at tt (row test_idd, below) |
-| 1 | 0 or 1 | parked | pulled to VSS | open | cut at VREFL and at VREFH | at most 0.47 uA (below) |
+| 0 | 1 | parked | pulled to VSS | TN to ATEST | on | at most 0.53 uA (ff_hot), a few nA at tt (row test_idd; CI runs, string and tree drawn) |
+| 1 | 0 or 1 | parked | pulled to VSS | open | cut at VREFL and at VREFH | at most 0.52 uA (row pd_idd; CI runs, string and tree drawn) |
 
 PD wins over TEST. In power-down the bias lines are grounded or held at VDD (VBN and VCN low, VBP and
 VCP at VDD), VSW's divider is cut, the tree's drivers hold their levels, and the 5 uA on IBIAS still
@@ -242,8 +258,9 @@ flows into the pin's NMOS diode, from its own supply. The string and tree float 
 PD may change at any time, with or without a code change; OUT is back within 0.5 LSB of its code
 within the wake time below.
 
-The `pd` bench (whole DAC, extracted buffer; `signoff sim signoff/gulch_string.toml pd`, commit
-"Power-down leakage: logic PMOS off L = 0.15 um ...") holds PD high at code 255 for two 6 us holds,
+The `pd` bench (whole DAC, extracted buffer, string and tree schematics; `signoff sim
+signoff/gulch_string.toml pd`, commit "Power-down leakage: logic PMOS off L = 0.15 um ..."; with the
+string and tree drawn the CI runs read the rows as in the table above) holds PD high at code 255 for two 6 us holds,
 TEST low and then high, and averages each current over the last 2 us of each hold; then PD falls at
 codes 0, 128 and 255, and each wake is timed from PD's edge to OUT's last exit from a band of 0.5 LSB
 round its final level. The worse of the two holds, and the slowest of the three wakes:
@@ -273,7 +290,8 @@ The parked follower and bias draw only leakage from VDD (the 5 uA on IBIAS comes
 the string from its references); at tt and the cold corners the figure is a few nA, at the
 resolution of the transient.
 
-The `startup` bench (extracted buffer, same circuits) ramps VDD and the references from 0 in 1 us and
+The `startup` bench (extracted buffer, string and tree schematics, same circuits; with them drawn the
+CI runs read the rows as in the table above) ramps VDD and the references from 0 in 1 us and
 brings the 5 uA on at 2 us, then leaves the modes in the orders below; each case is timed from the
 edge that ends it, and its level over the last 1 us of the 30 us run is held against the code's ideal (row startup_level,
 at most 12 mV: 1.61 mV at worst, ff_hot, code 0). Time to 0.5 LSB, us:
@@ -309,7 +327,7 @@ Sequencer timing (10 MHz clock, L = 64 x 2^HOLD clocks, 6.4 us at HOLD = 0):
 The sequencer through the kit's stock OpenROAD flow (sky130hd, slow and fast Liberty corners, 5 %
 derate, 100 ns clock) and its self-checking bench are rows sequencer_* in the table; the whole DAC run
 in test mode by the sequencer's RTL through d_cosim is row testmode_atest (codes 0 to 8, every corner).
-VDD's current while TEST is high and PD low is row test_idd: at most 0.50 uA (ff_hot) and a few nA at
+VDD's current while TEST is high and PD low is row test_idd: at most 0.53 uA (ff_hot, CI runs) and a few nA at
 tt, codes 255 and 0 (Modes and power-down, above); the tester's budget needs no more than that, besides
 the 5 uA on IBIAS and the string's current from VREFH (about 16 uA).
 `make testmode-ramp` reads all 256 codes that way at ss_hot, outside CI. Run once on the commit
@@ -325,7 +343,7 @@ INL 0.152 LSB).
 | view | file | notes |
 |---|---|---|
 | schematic | `spice/gulch_string.spice` and one file a block | ngspice, sky130A devices with junction areas; string and tree typed out by `spice/gen_*.tcl` |
-| layout | `layout/gs_buffer.tcl` | the follower's core only, in Magic (`make layout`); DRC and LVS clean in the buffer's own configuration; about 112 x 113 um (12697 um², reported only) |
+| layout | `layout/gs_buffer.tcl`, `gs_string.tcl`, `gs_tree.tcl`, `gs_pair.tcl` | the follower's core (about 112 x 113 um, 12697 um²), the string (119,681 um²) and the tree (187,967 um²) in Magic (`make layout`), each DRC and LVS clean in its own configuration, and the two placed together as the pair (234,031 um²), DRC and LVS clean; areas reported only; the bias block, the ATEST switch and the top level are not drawn |
 | model | `model/gs_dac.va` | Verilog-A for OpenVAF, same pins as the top level; no events |
 | logic | `rtl/gs_sequencer.sv` | synthesisable SystemVerilog |
 | flow | `flow/` | the sequencer's stock OpenROAD flow script and constraints |
@@ -354,7 +372,8 @@ The model's parameters, each from a block bench at the corner (`benches/model.tc
   (0.9 dB of peaking) against the project's 50: the open loop has 7 to 9 dB of gain margin there,
   though its phase margin reads over 80 degrees (design notes, closed-loop margin).
 - The glitch figures hold with the D pins switching within 0.2 ns of each other; with 0.5 ns of skew
-  the major carry reads up to 2.52 nV s and 12.7 LSB (Dynamic, glitch against data-bit skew). A
+  the major carry reads up to 1.05 nV s and 3.69 LSB with the string and tree drawn (2.52 nV s and
+  12.7 LSB on the schematics; Dynamic, glitch against data-bit skew). A
   register of D on a load edge is weighed in the design notes, not built.
 - The open loop's gain margin with 1.4 V in reads 7.8 dB at ss_cold, 9.0 dB at ff_cold and 9.9 dB at tt
   against the project's stretch aim of 10 dB (Dynamic).
