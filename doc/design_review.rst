@@ -14,6 +14,12 @@ its run folders, with the buffer core extracted (capacitance only) and the other
 schematics. A figure from any other run names its command and commit. The failing cases keep
 the figures that the review found.
 
+"Step-6 CI runs" are the two clean-clone runs of ``.ci/run`` of the step that drew the string and
+the tree (README, CI time): commit fb235be, and commit 1285017, which changed only time-outs, the
+drawn blocks' configurations' share of the cores and where the tree's rows are read. They hold the
+buffer, the string (with wire resistance) and the tree extracted; rows R19, R25, R28, R30 and R31
+cite them.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 22 7 26 20 20
@@ -219,7 +225,7 @@ the figures that the review found.
        chosen with the gradient term (33.9a LSB plain, 8.0a interleaved) and the turns' (0.0064
        LSB plain, 0.17 LSB interleaved) written down (design notes, The drawn string); the whole
        DAC's benches take the string with wire resistance too
-     - ``signoff run signoff/gs_string.toml`` at five corners, CI run
+     - ``signoff run signoff/gs_string.toml`` at five corners, step-6 CI runs
      - string_inl and string_dnl, extracted with wire resistance, no mismatch: 0.0074 and 0.0079
        LSB at worst (ff_cold) against 0.05, the schematic 0; the turn adds 2.2 ohm to a 300 ohm
        unit; shown
@@ -271,7 +277,7 @@ the figures that the review found.
        gray(r): the reflected tree reverses the odd rows by itself, and each tap lands on the leaf
        straight below it (design notes, Tree layout)
      - ``signoff run signoff/gs_tree.toml`` (LVS) and ``signoff/gs_pair.toml`` (LVS of the two
-       placed together), CI run; the tap-to-leaf pairs of rows 0 and 1 read from the pair's
+       placed together), step-6 CI runs; the tap-to-leaf pairs of rows 0 and 1 read from the pair's
        extraction (design notes, The pair of string and tree)
      - LVS match in both; row 1's taps T31 to T16 sit on the same gates in the same places as row
        0's T0 to T15, their level-1 nodes 8 higher; shown
@@ -306,7 +312,11 @@ the figures that the review found.
      - 44 min 27 s and 309.4 CPU-minutes (commit 1b01031); CI run 49 min 49 s and 342.6
        CPU-minutes, two-core bound 188 minutes; the tree bench 2.6 minutes instead of some 22,
        KLU 25 to 47 % less CPU a run; missed, ``ci-time`` listed with its figures after three
-       recorded attempts (design notes, CI time: step 5)
+       recorded attempts (design notes, CI time: step 5). With the string and tree drawn: each
+       layout key entered after the sweep's and the model's cost at ff_cold with it was measured
+       (1.16 and 1.08 times with the string, 1.52 and 1.54 with both; design notes, Cost of the
+       drawn string and tree); step-6 CI runs: see the README, CI time; still missed, ci-time
+       listed
    * - R29
      - the 256-code tree bench took 24 minutes at ff_cold and ended CI's run
      - medium
@@ -324,9 +334,10 @@ the figures that the review found.
        so in the generator; its build is ``make -B netlists layout``; a second planted fault
        leaves out one row turn's strap
      - ``signoff run`` of ``signoff/gs_string.toml`` and ``signoff/gulch_string.toml``, faults
-       group, CI run
+       group, step-6 CI runs
      - LVS still matches with the patch; string_dnl reads 0.690 to 0.771 LSB (own configuration,
-       commit 6baf173) and model_dnl fails in the DAC's (CI run); the left-out turn fails LVS
+       commit 6baf173) and model_dnl reads 0.774 to 0.869 LSB in the DAC's (first step-6 CI run,
+       0.032 clean); the left-out turn fails LVS
        (T128 lacking a resistor end); shown
    * - R31
      - the string and tree were never checked together: a tap on the wrong leaf, or a row offset
@@ -338,7 +349,7 @@ the figures that the review found.
        row pair_ron, the path from the selected tap's landing to TN at 16 codes with the drawn
        string feeding the taps, capacitance only (with wire resistance its operating point did
        not converge in 40 minutes)
-     - ``signoff run signoff/gs_pair.toml`` at five corners, CI run
+     - ``signoff run signoff/gs_pair.toml`` at five corners, step-6 CI runs
      - DRC zero, LVS match; pair_ron 39.48 kOhm at worst (ss_cold) against 40, within 0.01 kOhm
        of the tree alone at every corner; shown
    * - R32
