@@ -1676,3 +1676,24 @@ they were already most of CI's 343 CPU-minutes. What would: fewer 256-code runs 
 locked rows (dnl_mismatch over 16 samples, the sweep's and atest's rows at five corners) do not
 allow, or a select logic whose switching solves in fewer points. `ci-time` stays listed with the
 clean-clone run's figures (README, CI time).
+
+## CI time: step 6
+
+**First clean-clone run** (commit fb235be, `.ci/run` with an empty HOME and a read-only copy of the
+shared documents, 8 cores, `time`): 82 min 48 s of wall time, 575.2 CPU-minutes (user 570.1, system
+5.0), exit 2. Every configuration passed or was open as listed but one: the tree's own bench timed
+out at ff_cold in `signoff/gs_tree.toml`, after 8.8 minutes with 13 of its 16 codes read, against
+its time-out of 9 minutes set from a run alone (2.9 minutes). Cause: `make test` started the five
+configurations side by side, each with signoff's own share of the cores, so in the first quarter of
+an hour some 20 simulations shared 8 cores, and a wall-clock time-out set from an idle machine
+fell; the same deck on the same extracted tree took 3.4 minutes at ff_cold later in the DAC's own
+configuration of that run, which also ran it. Fix: the drawn blocks' configurations run one
+simulation at a time beside the DAC's (`make test`, BLOCK_JOBS = 1); the tree's rows tree_leak and
+tree_ron are read in the tree's own configuration only (the DAC's ran the same bench on the same
+extraction a second time); every bench's time-out at three times its longest run in this run's
+folders (the tree's from the run that was stopped: 27 minutes).
+
+The longest runs: the sweep at ff_cold 29.4 minutes (14.0 on the schematics, commit 87636b6), the
+model at ff_cold 23.4 (18.5), atest at ff_cold 21.2 (13.4), the pair's path bench at ff_cold 12.0,
+model_records' string fault rerun at ss_hot 10.6, ramp 9.8, the tree alone 8.8 (stopped), testmode
+7.6, startup 7.1. The DAC's spec group took 4,223 s (2,583 on the schematics) and its faults 677 s.
