@@ -194,27 +194,31 @@ in `doc/design_review.rst`, and each design failure with its cause and fix in `d
 
 ## CI time
 
-`.ci/run` on a clean clone of 87636b6 with an empty HOME, on this machine's 8 cores, from `time`:
-49 min 49 s of wall time and 342.6 CPU-minutes (user 338.6, system 4.0), of which `make test` took
-2989 s, the two configurations side by side (gulch_string: spec 2583 s, faults 366 s; gs_buffer
-spec 89 s, faults 135 s). The longest single run was the model bench at ff_cold, 16.4 minutes in that
-run's folders, so the two-core bound is 342.6 / 2 + 16.4 = 188 minutes, past CI's 120. The run before
-it, of commit 1b01031, took 44 min 27 s and 309.4 CPU-minutes (longest run 18.5 minutes, bound 173
-minutes). Both are over this step's 200 CPU-minutes, the second over its 45 minutes too, and both
-far over the specification's aim of 30 minutes: ci-time stays on `signoff/pending`.
+`.ci/run` on a clean clone with an empty HOME and a read-only copy of the shared documents beside it,
+on this machine's 8 cores, from `time`, with the string and tree drawn:
 
-The benches that did not change ran 10 to 65 % longer in the second run than in the first, and 30 % longer among
-eight runs than among four: eight ngspice runs at once share the memory bandwidth and the last-level
-cache, so a run's CPU time depends on what runs beside it. From the second run's folders: the sweep's
-21 runs took 113 minutes, the model bench 43, atest 32, start-up 20, the test-mode run 18, the
-closed-loop bench 16, glitch 14, the string fault's reruns 13, model_records 12 and the spectrum 11. This
-step cut the tree bench from some 22 minutes to 2.6 (16 codes), put KLU into every other whole-DAC
-bench (a quarter to a half less CPU a run), limited the 256-code transients' step to 400 ns, and
-solved the model's fit at four codes below 0 C; it also added the skewed carries to the glitch bench
-and ran the supply bench at every corner. The 256-code transients (sweep, atest, the model's
-agreement) are some 175 of the 343 CPU-minutes, most of it in the few nanoseconds after each code
-edge, where the tree's select logic switches (design notes, CI time: the 256-code transients, and CI
-time: step 5). Each bench's time-out is three times its longest run in the two runs' folders.
+| run | commit | wall time | CPU-minutes (user + system) | `make test` | longest single run | two-core bound | exit |
+|---|---|---|---|---|---|---|---|
+| first | fb235be | 82 min 48 s | 575.2 (570.1 + 5.0) | | sweep at ff_cold, 29.4 min | 317 min | 2: the tree's own bench timed out at ff_cold |
+| second | 1285017 | 67 min 32 s | 469.5 (465.5 + 4.0) | 4051 s | sweep at ff_cold, 22.5 min | 257 min | 0 |
+
+The two-core bound is CPU-minutes / 2 plus the longest single run. In the second run the DAC's
+configuration took 3459 s for its spec group and 526 s for its faults; the drawn blocks' own
+configurations ran beside it one simulation at a time (buffer: spec 417 s, faults 411 s; string 22
+and 88 s; tree 496 and 55 s; pair 790 s), all done within its first quarter-hour. Both runs are far
+over this step's 45 minutes and 200 CPU-minutes and the specification's aim of 30 minutes, and the
+two-core bound is more than twice CI's 120 minutes: `ci-time` stays on `signoff/pending`. The last
+step's run on the schematics (commit 87636b6) took 49 min 49 s and 342.6 CPU-minutes. The drawn tree's
+extraction (7,259 capacitors where the schematic has none) makes the 256-code transients some 1.5
+times dearer (the sweep and the model at ff_cold, measured before the layout keys went in; design
+notes, Cost of the drawn string and tree), and they were already most of CI: in the second run the
+sweep at ff_cold took 22.5 minutes against 14.0 on the schematics, the model 19.9 against 18.5, atest
+19.0 against 13.4. The first run failed because the five configurations, started side by side with
+signoff's own share of the cores each, oversubscribed the machine and the tree bench reached its
+wall-clock time-out; the drawn blocks' configurations now run one simulation at a time (design notes,
+CI time: step 6). Machine load moves a run's time by tens of percent (design notes, CI time: step 5).
+Each bench's time-out is three times its longest run in the first run's folders, which were the longer
+of the two for every bench, the longest run given beside it in the configuration.
 
 ## Tools
 

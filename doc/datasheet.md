@@ -62,59 +62,57 @@ notes (section "Crossings of the specification's ranges"), not in CI.
 ## Electrical characteristics
 
 <!-- characteristics: typed out by doc/datasheet_table.py, do not edit by hand -->
-From the clean-clone CI run of the commit "Time-outs at three times each bench's longest run ..." (87636b6, 2026-12-26). Least and greatest are over the corners of the row (the worst sample for a
+From the second clean-clone CI run of this release (commit 1285017, "Time-outs at three times each bench's longest run in the first clean-clone CI run with the string and tree drawn ...", 2026-12-26; the first, of commit fb235be, read the same figures). Least and greatest are over the corners of the row (the worst sample for a
 mismatch row); typical is tt where the row is read there.
 
 | row | what | limit | least | typical (tt) | greatest | unit | tag |
 |---|---|---|---|---|---|---|---|
-| dnl | \|DNL\|, buffered output, all 256 codes, transistors | at most 0.5 | 0.0002296 | 0.0002296 | 0.01755 | LSB | extracted buffer |
-| dnl_mismatch | \|DNL\|, buffered output, all 256 codes, fixed-seed mismatch run | at most 0.5 | 0.01578 | - | 0.02814 | LSB | extracted buffer |
-| inl | endpoint \|INL\|, buffered output, all 256 codes, transistors | at most 1.0 | 0.004515 | 0.004515 | 0.1922 | LSB | extracted buffer |
-| offset | \|output - 0.8 V\| at code 128, untrimmed, fixed-seed mismatch run | at most 12 | 0.0292 | - | 3.986 | mV | extracted buffer |
-| settling | code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 239 | 270.5 | 379.6 | ns | extracted buffer |
-| phase_margin | buffer loop phase margin as a follower, 5 pF load, inputs 0.2, 0.8 and 1.4 V | at least 50 | 62.9 | - | 96.66 | deg | extracted buffer |
-| atest_inl | endpoint \|INL\| at ATEST with TEST high, into 100 MOhm and 20 pF, all 256 codes | at most 0.5 | 0.02459 | 0.04025 | 0.1506 | LSB | extracted buffer |
-| idd | VDD current at code 255 into 50 kOhm, bench reference and bias currents excluded | at most 200 | 115.3 | 115.3 | 115.3 | uA | extracted buffer |
+| dnl | \|DNL\|, buffered output, all 256 codes, transistors | at most 0.5 | 0.006776 | 0.007005 | 0.01811 | LSB | extracted buffer, string and tree |
+| dnl_mismatch | \|DNL\|, buffered output, all 256 codes, fixed-seed mismatch run | at most 0.5 | 0.01517 | - | 0.03126 | LSB | extracted buffer, string and tree |
+| inl | endpoint \|INL\|, buffered output, all 256 codes, transistors | at most 1.0 | 0.008928 | 0.008928 | 0.2049 | LSB | extracted buffer, string and tree |
+| offset | \|output - 0.8 V\| at code 128, untrimmed, fixed-seed mismatch run | at most 12 | 0.0183 | - | 4.936 | mV | extracted buffer, string and tree |
+| settling | code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 239.2 | 271.1 | 380.3 | ns | extracted buffer, string and tree |
+| phase_margin | buffer loop phase margin as a follower, 5 pF load, inputs 0.2, 0.8 and 1.4 V | at least 50 | 62.96 | - | 96.67 | deg | extracted buffer, string and tree |
+| atest_inl | endpoint \|INL\| at ATEST with TEST high, into 100 MOhm and 20 pF, all 256 codes | at most 0.5 | 0.02846 | 0.04289 | 0.1653 | LSB | extracted buffer, string and tree |
+| idd | VDD current at code 255 into 50 kOhm, bench reference and bias currents excluded | at most 200 | 115.3 | 115.3 | 115.3 | uA | extracted buffer, string and tree |
 | overlap | input range where both complementary pairs conduct (at least one LSB wide) | at least 4.6875 | 94.07 | 529.9 | 1046 | mV | extracted buffer |
-| dnl_mismatch_stretch | \|DNL\| over the mismatch run, stretch goal | at most 0.25 (stretch) | 0.01578 | - | 0.02814 | LSB | extracted buffer |
-| settling_stretch | code 0 to 255 settling, stretch goal | at most 500 (stretch) | 239 | 270.5 | 379.6 | ns | extracted buffer |
-| monotonic | rising steps of the buffered output over the 256-code sweep | at least 255 | 255 | 255 | 255 | steps | extracted buffer |
-| ramp | \|DNL\| of the buffered output sampled in a transient that holds each code for 1 us | at most 0.5 | 0.0001656 | 0.0001656 | 0.0001656 | LSB | extracted buffer |
-| startup | after VDD rises, and after TEST falls, OUT within 0.5 LSB of its final value | at most 10 | 0.7641 | 1.075 | 1.378 | us | extracted buffer |
-| model_agreement | largest \|model - transistors\| over all 256 output codes at the same corner | at most 0.25 | 0.005973 | 0.005973 | 0.1565 | LSB | model and extracted buffer |
+| dnl_mismatch_stretch | \|DNL\| over the mismatch run, stretch goal | at most 0.25 (stretch) | 0.01517 | - | 0.03126 | LSB | extracted buffer, string and tree |
+| settling_stretch | code 0 to 255 settling, stretch goal | at most 500 (stretch) | 239.2 | 271.1 | 380.3 | ns | extracted buffer, string and tree |
+| monotonic | rising steps of the buffered output over the 256-code sweep | at least 255 | 255 | 255 | 255 | steps | extracted buffer, string and tree |
+| ramp | \|DNL\| of the buffered output sampled in a transient that holds each code for 1 us | at most 0.5 | 0.007774 | 0.007774 | 0.007774 | LSB | extracted buffer, string and tree |
+| startup | after VDD rises, and after TEST falls, OUT within 0.5 LSB of its final value | at most 10 | 0.7636 | 1.076 | 1.394 | us | extracted buffer, string and tree |
+| model_agreement | largest \|model - transistors\| over all 256 output codes at the same corner | at most 0.25 | 0.006187 | 0.006187 | 0.156 | LSB | model and extracted buffer, string and tree |
 | sequencer_bench | self-checking bench of the code-ramp sequencer | at most 0 | 0 | 0 | 0 | failures | RTL |
 | sequencer_reset | sequencer outputs unknown after reset, in Icarus | at most 0 | 0 | 0 | 0 | outputs | RTL |
 | sequencer_setup | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 77.64 | 77.64 | 77.64 | ns | routed sequencer |
 | sequencer_hold | worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.099 | 0.099 | 0.099 | ns | routed sequencer |
 | sequencer_route | detailed-route violations of the sequencer | at most 0 | 0 | 0 | 0 | violations | routed sequencer |
-| tree_ron | largest path resistance from tap to TN over 16 codes: both ends, mid-rail and where the 256-code record peaks at the five corners | at most 40 (stretch) | 4.561 | 7.987 | 37.62 | kOhm | schematic |
-| tree_leak | largest leakage of the off gates into the selected path over the same 16 codes, the top taps among them | at most 2 (stretch) | 0.05058 | 0.05768 | 1.607 | nA | schematic |
 | transfer_gain | least incremental gain 1/(de/dvin) of the closed follower over 0.2 to 1.4 V with 50 kOhm and 5 pF: loop gain and the offset's change with input together | at least 70 (stretch) | 34.88 | 76.58 | 76.58 | dB | extracted buffer |
-| loop_gain | the follower's open-loop gain at 10 Hz, loop opened between OUT and INN, at inputs of 0.2, 0.8 and 1.4 V | at least 70 (stretch) | 72.09 | - | 91.73 | dB | extracted buffer |
-| gain_margin | the follower's open-loop gain margin, -\|T\| where its phase first falls through -180 degrees, loop opened between OUT and INN, 5 pF with and without 50 kOhm, the worse; at least the attenuation at 1 GHz where the phase stays above -180 degrees and \|T\| falls there | at least 10 (stretch) | 7.822 | - | 22.9 | dB | extracted buffer |
-| closed_margin | the closed follower's answer at its own input, 5 pF with and without 50 kOhm: its damping where the phase reaches -90 degrees, read as a second-order loop's phase margin, with a kick that must die away | at least 50 (stretch) | 48.3 | - | 81.85 | deg | extracted buffer |
+| loop_gain | the follower's open-loop gain at 10 Hz, loop opened between OUT and INN, at inputs of 0.2, 0.8 and 1.4 V | at least 70 (stretch) | 72.1 | - | 91.73 | dB | extracted buffer, string and tree |
+| gain_margin | the follower's open-loop gain margin, -\|T\| where its phase first falls through -180 degrees, loop opened between OUT and INN, 5 pF with and without 50 kOhm, the worse; at least the attenuation at 1 GHz where the phase stays above -180 degrees and \|T\| falls there | at least 10 (stretch) | 7.899 | - | 22.93 | dB | extracted buffer, string and tree |
+| closed_margin | the closed follower's answer at its own input, 5 pF with and without 50 kOhm: its damping where the phase reaches -90 degrees, read as a second-order loop's phase margin, with a kick that must die away | at least 50 (stretch) | 48.3 | - | 81.85 | deg | extracted buffer, string and tree |
 | transfer_vos | change of the follower's systematic offset over 0.2 to 1.4 V | at most 0.3 (stretch) | 0.02869 | 0.02869 | 1.043 | mV | extracted buffer |
 | tswitch_ron | ATEST switch resistance, TN to ATEST, test mode, 0.2 to 1.4 V | at most 5 (stretch) | 0.4165 | 0.7509 | 4.556 | kOhm | extracted buffer |
 | tswitch_leak | leakage of the off ATEST switch into TN in normal mode, ATEST at 0 V or VDD | at most 1 (stretch) | 0.00954 | 0.0108 | 0.04813 | nA | extracted buffer |
 | overlap_window | the follower's tail handover, 10 to 90 %, lies inside the range where both pairs hold 90 % of the full tail | at least 1 | 0 | 1 | 1 | flag | extracted buffer |
 | tedge_bbm | time the ATEST switch's guard and series gates are both off, on each TEST edge, 10 % of the swing from the off rail | at least 1 | 7.745 | 12.31 | 18.6 | ns | extracted buffer |
-| settling_steps | slowest of the steps 0 to 255, 255 to 0, 0 to 127, 127 to 128 and 128 to 127 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 239 | 270.5 | 379.6 | ns | extracted buffer |
-| glitch_impulse | largest area of OUT outside the band between its values before and after the step, steps 127 to 128, 63 to 64 and 191 to 192 and back, into 5 pF and 50 kOhm | at most 2 | 0.0003303 | 0.003099 | 0.02169 | nV*s | extracted buffer |
-| glitch_peak | largest excursion of OUT outside that band over the same six steps | at most 4 | 0.06976 | 0.09644 | 0.3419 | LSB | extracted buffer |
-| model_dnl | the model's figure: worst \|DNL\| over 100 fixed-seed draws of the string's mismatch, with the model fitted to the block benches at the corner | at most 0.5 | 0.0252 | 0.0273 | 0.02808 | LSB | model |
-| model_inl | the model's figure: worst endpoint \|INL\| over the same 100 draws of the string's mismatch | at most 1 | 0.1689 | 0.1689 | 0.2661 | LSB | model |
-| model_settling | the model's figure: code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 206.7 | 233.2 | 298.2 | ns | model |
-| sndr | the model's figure: SNDR of a coherent full-scale sine, 1024 samples at 1 MHz updates, 31 periods, OUT read before each update | at least 48 (stretch) | 49.89 | 49.96 | 49.96 | dB | model |
-| spectrum_agreement | \|SNDR of the model - SNDR of the whole DAC on transistors\| for a 64-sample coherent sine at 1 MHz updates; the transistor record is run at tt alone for its time, and checks the model's spectrum | at most 1 | 0.003408 | 0.003408 | 0.003408 | dB | model and extracted buffer |
-| testmode_atest | whole DAC in test mode, driven by the sequencer's RTL through d_cosim: largest \|ATEST at STROBE - static ATEST\| over code 0 after its eight holds and codes 1 to 8 at the least hold | at most 0.5 | 1.131e-05 | 3.213e-05 | 6.958e-05 | LSB | extracted buffer |
-| psrr | rejection of VDD at OUT at 10 Hz, code 128, 5 pF and 50 kOhm on OUT | at least 50 (stretch) | 58.38 | 60.42 | 60.42 | dB | extracted buffer |
-| noise | output noise at code 128 from 10 Hz to 1 MHz, rms, with a stand-in for the string's thermal noise (the kit's poly resistors are silent in .noise) | at most 200 (stretch) | 52.35 | 59.73 | 75.39 | uV | extracted buffer |
-| startup_level | worst \|OUT - (VREFL + code LSB)\| at the end of the ten start-up cases | at most 12 | 0.3528 | 0.3528 | 1.713 | mV | extracted buffer |
-| test_idd | VDD current in test mode, TEST high and PD low, codes 255 and 0, ATEST into 100 MOhm and 20 pF, averaged over the last 5 us of each 10 us hold once settled; the worse | at most 2 | 0.001868 | 0.003335 | 0.5003 | uA | extracted buffer |
-| pd_idd | VDD current in power-down at code 255, TEST low and high, averaged over the last 2 us of each 6 us hold; the worse | at most 2 | 0.001232 | 0.001924 | 0.4969 | uA | extracted buffer |
-| pd_iref | size of the current at VREFH in power-down, the worse of TEST low and high | at most 10 | 0.00528 | 0.009741 | 1.769 | nA | extracted buffer |
-| pd_atest | current into the tester's 0 V source on ATEST in power-down, the worse of TEST low and high | at most 1 | 0.02592 | 0.02881 | 0.1313 | nA | extracted buffer |
-| pd_wake | PD falling to OUT within 0.5 LSB of its final level, codes 0, 128 and 255, the slowest | at most 2 | 0.7657 | 1.063 | 1.368 | us | extracted buffer |
+| settling_steps | slowest of the steps 0 to 255, 255 to 0, 0 to 127, 127 to 128 and 128 to 127 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 239.2 | 271.1 | 380.3 | ns | extracted buffer, string and tree |
+| glitch_impulse | largest area of OUT outside the band between its values before and after the step, steps 127 to 128, 63 to 64 and 191 to 192 and back, into 5 pF and 50 kOhm | at most 2 | 0.001 | 0.01288 | 0.02508 | nV*s | extracted buffer, string and tree |
+| glitch_peak | largest excursion of OUT outside that band over the same six steps | at most 4 | 0.07867 | 0.2503 | 0.3833 | LSB | extracted buffer, string and tree |
+| model_dnl | the model's figure: worst \|DNL\| over 100 fixed-seed draws of the string's mismatch, with the model fitted to the block benches at the corner | at most 0.5 | 0.02847 | 0.03013 | 0.03213 | LSB | model |
+| model_inl | the model's figure: worst endpoint \|INL\| over the same 100 draws of the string's mismatch | at most 1 | 0.1682 | 0.1682 | 0.2487 | LSB | model |
+| model_settling | the model's figure: code 0 to 255 into 5 pF and 50 kOhm, to within 0.5 LSB of the final value | at most 1000 | 206.7 | 233.2 | 298.1 | ns | model |
+| sndr | the model's figure: SNDR of a coherent full-scale sine, 1024 samples at 1 MHz updates, 31 periods, OUT read before each update | at least 48 (stretch) | 49.87 | 49.96 | 49.96 | dB | model |
+| spectrum_agreement | \|SNDR of the model - SNDR of the whole DAC on transistors\| for a 64-sample coherent sine at 1 MHz updates; the transistor record is run at tt alone for its time, and checks the model's spectrum | at most 1 | 0.002564 | 0.002564 | 0.002564 | dB | model and extracted buffer, string and tree |
+| testmode_atest | whole DAC in test mode, driven by the sequencer's RTL through d_cosim: largest \|ATEST at STROBE - static ATEST\| over code 0 after its eight holds and codes 1 to 8 at the least hold | at most 0.5 | 1.434e-05 | 3.29e-05 | 7.62e-05 | LSB | extracted buffer, string and tree |
+| psrr | rejection of VDD at OUT at 10 Hz, code 128, 5 pF and 50 kOhm on OUT | at least 50 (stretch) | 58.28 | 60.34 | 60.34 | dB | extracted buffer, string and tree |
+| noise | output noise at code 128 from 10 Hz to 1 MHz, rms, with a stand-in for the string's thermal noise (the kit's poly resistors are silent in .noise) | at most 200 (stretch) | 52.3 | 59.6 | 75.3 | uV | extracted buffer, string and tree |
+| startup_level | worst \|OUT - (VREFL + code LSB)\| at the end of the ten start-up cases | at most 12 | 0.4907 | 0.4907 | 1.827 | mV | extracted buffer, string and tree |
+| test_idd | VDD current in test mode, TEST high and PD low, codes 255 and 0, ATEST into 100 MOhm and 20 pF, averaged over the last 5 us of each 10 us hold once settled; the worse | at most 2 | 0.002245 | 0.003443 | 0.5266 | uA | extracted buffer, string and tree |
+| pd_idd | VDD current in power-down at code 255, TEST low and high, averaged over the last 2 us of each 6 us hold; the worse | at most 2 | 0.001431 | 0.002167 | 0.523 | uA | extracted buffer, string and tree |
+| pd_iref | size of the current at VREFH in power-down, the worse of TEST low and high | at most 10 | 0.00132 | 0.002402 | 0.7804 | nA | extracted buffer, string and tree |
+| pd_atest | current into the tester's 0 V source on ATEST in power-down, the worse of TEST low and high | at most 1 | 0.02592 | 0.02881 | 0.1312 | nA | extracted buffer, string and tree |
+| pd_wake | PD falling to OUT within 0.5 LSB of its final level, codes 0, 128 and 255, the slowest | at most 2 | 0.7655 | 1.06 | 1.382 | us | extracted buffer, string and tree |
 <!-- end of characteristics -->
 
 Notes to the table:
@@ -139,32 +137,32 @@ full-scale sine at 1 MHz updates (`spectrum`, the model's 1024 samples, 31 perio
 Signed errors are printed as they fall; the least and greatest are over the corners.
 
 <!-- figures: typed out by doc/datasheet_table.py, do not edit by hand -->
-From the clean-clone CI run of the commit "Time-outs at three times each bench's longest run ..." (87636b6, 2026-12-26), the same runs as the table above; a blank is a corner where the bench
+From the second clean-clone CI run of this release (commit 1285017, "Time-outs at three times each bench's longest run in the first clean-clone CI run with the string and tree drawn ...", 2026-12-26; the first, of commit fb235be, read the same figures), the same runs as the table above; a blank is a corner where the bench
 does not run.
 
 | figure | bench | least | typical (tt) | greatest | unit | tag |
 |---|---|---|---|---|---|---|
-| zero-code error, OUT at code 0 against VREFL | `sweep` | -0.09058 | 0.07526 | 0.3655 | LSB | extracted buffer |
-| full-scale error, OUT at code 255 against VREFL + 255 LSB | `sweep` | -0.1484 | -0.04853 | 0.01483 | LSB | extracted buffer |
-| gain error, (OUT(255) - OUT(0)) against 255 LSB | `sweep` | -0.1375 | -0.04855 | -0.02266 | % | extracted buffer |
-| PSRR at 10 Hz, code 128 | `psrr` | 58.38 | 60.42 | 60.42 | dB | extracted buffer |
-| PSRR at 10 kHz, code 128 | `psrr` | 44.03 | 46.54 | 48.51 | dB | extracted buffer |
-| PSRR at 1 MHz, code 128 | `psrr` | 7.157 | 8.636 | 10.15 | dB | extracted buffer |
-| output resistance at 10 Hz, code 128 | `psrr` | 1.131 | 1.327 | 2.436 | Ohm | extracted buffer |
-| output noise density at 1 kHz, code 128 | `noise` | 278.3 | 322.5 | 405.2 | nV/rtHz | extracted buffer |
-| output noise density at 100 kHz, code 128 | `noise` | 56.36 | 64.38 | 81.01 | nV/rtHz | extracted buffer |
-| output noise, 10 Hz to 1 MHz, code 128 | `noise` | 52.35 | 59.73 | 75.39 | uV rms | extracted buffer |
-| glitch impulse, worst of 127/128, 63/64, 191/192 both ways | `glitch` | 0.0003303 | 0.003099 | 0.02169 | nV s | extracted buffer |
-| glitch peak, the same steps | `glitch` | 0.06976 | 0.09644 | 0.3419 | LSB | extracted buffer |
-| glitch impulse at 127/128 both ways, D7 0.5 ns early or late | `glitch` | 1.096 | 2.145 | 2.522 | nV s | extracted buffer |
-| glitch peak, the same skewed steps | `glitch` | 5.048 | 6.719 | 12.69 | LSB | extracted buffer |
-| SNDR, full-scale sine at 1 MHz updates, 1024 samples | `spectrum` | 49.89 | 49.96 | 49.96 | dB | model |
-| SFDR, the same record | `spectrum` | 65.76 | 65.76 | 65.76 | dB | model |
-| effective bits, (SNDR - 1.76 dB) / 6.02 dB | `spectrum` | 7.995 | 8.007 | 8.007 | bits | model |
-| SNDR of a 64-sample record on transistors | `spectrum_check` | 48.16 | 48.16 | 48.16 | dB | model and extracted buffer |
-| SNDR of the same record on the model | `spectrum_check` | 48.15 | 48.15 | 48.15 | dB | model and extracted buffer |
-| VDD current in power-down, code 255, TEST low and high | `pd` | 0.001232 | 0.001924 | 0.4969 | uA | extracted buffer |
-| wake from power-down to 0.5 LSB, codes 0, 128, 255 | `pd` | 0.7657 | 1.063 | 1.368 | us | extracted buffer |
+| zero-code error, OUT at code 0 against VREFL | `sweep` | -0.06485 | 0.1047 | 0.3898 | LSB | extracted buffer, string and tree |
+| full-scale error, OUT at code 255 against VREFL + 255 LSB | `sweep` | -0.1729 | -0.07563 | -0.01525 | LSB | extracted buffer, string and tree |
+| gain error, (OUT(255) - OUT(0)) against 255 LSB | `sweep` | -0.1589 | -0.07071 | -0.04237 | % | extracted buffer, string and tree |
+| PSRR at 10 Hz, code 128 | `psrr` | 58.28 | 60.34 | 60.34 | dB | extracted buffer, string and tree |
+| PSRR at 10 kHz, code 128 | `psrr` | 42.76 | 45.11 | 47.03 | dB | extracted buffer, string and tree |
+| PSRR at 1 MHz, code 128 | `psrr` | 6.61 | 7.784 | 9.018 | dB | extracted buffer, string and tree |
+| output resistance at 10 Hz, code 128 | `psrr` | 1.131 | 1.327 | 2.436 | Ohm | extracted buffer, string and tree |
+| output noise density at 1 kHz, code 128 | `noise` | 278.4 | 322.5 | 405.3 | nV/rtHz | extracted buffer, string and tree |
+| output noise density at 100 kHz, code 128 | `noise` | 56.52 | 64.44 | 81.09 | nV/rtHz | extracted buffer, string and tree |
+| output noise, 10 Hz to 1 MHz, code 128 | `noise` | 52.3 | 59.6 | 75.3 | uV rms | extracted buffer, string and tree |
+| glitch impulse, worst of 127/128, 63/64, 191/192 both ways | `glitch` | 0.001 | 0.01288 | 0.02508 | nV s | extracted buffer, string and tree |
+| glitch peak, the same steps | `glitch` | 0.07867 | 0.2503 | 0.3833 | LSB | extracted buffer, string and tree |
+| glitch impulse at 127/128 both ways, D7 0.5 ns early or late | `glitch` | 0.0002899 | 0.0002899 | 1.051 | nV s | extracted buffer, string and tree |
+| glitch peak, the same skewed steps | `glitch` | 0.02352 | 0.02352 | 3.693 | LSB | extracted buffer, string and tree |
+| SNDR, full-scale sine at 1 MHz updates, 1024 samples | `spectrum` | 49.87 | 49.96 | 49.96 | dB | model |
+| SFDR, the same record | `spectrum` | 65.78 | 65.78 | 65.78 | dB | model |
+| effective bits, (SNDR - 1.76 dB) / 6.02 dB | `spectrum` | 7.992 | 8.007 | 8.007 | bits | model |
+| SNDR of a 64-sample record on transistors | `spectrum_check` | 48.17 | 48.17 | 48.17 | dB | model and extracted buffer, string and tree |
+| SNDR of the same record on the model | `spectrum_check` | 48.17 | 48.17 | 48.17 | dB | model and extracted buffer, string and tree |
+| VDD current in power-down, code 255, TEST low and high | `pd` | 0.001431 | 0.002167 | 0.523 | uA | extracted buffer, string and tree |
+| wake from power-down to 0.5 LSB, codes 0, 128, 255 | `pd` | 0.7655 | 1.06 | 1.382 | us | extracted buffer, string and tree |
 <!-- end of figures -->
 
 The kit's poly resistors are behavioural and make no noise in ngspice's .noise, so the `noise`

@@ -1697,3 +1697,12 @@ The longest runs: the sweep at ff_cold 29.4 minutes (14.0 on the schematics, com
 model at ff_cold 23.4 (18.5), atest at ff_cold 21.2 (13.4), the pair's path bench at ff_cold 12.0,
 model_records' string fault rerun at ss_hot 10.6, ramp 9.8, the tree alone 8.8 (stopped), testmode
 7.6, startup 7.1. The DAC's spec group took 4,223 s (2,583 on the schematics) and its faults 677 s.
+
+**Second clean-clone run** (commit 1285017, the same way): 67 min 32 s of wall time, 469.5
+CPU-minutes (user 465.5, system 4.0), exit 0; `make test` 4051 s. signoff run: gs_buffer, gs_string,
+gs_tree and gs_pair SIGNOFF PASS, gulch_string SIGNOFF OPEN (spec 33 of 34 in 3459 s, overlap_window
+out of reach as listed; faults 2 of 2 in 526 s, model_dnl 0.774 to 0.869 LSB under the string fault).
+Every row of the DAC read as in the first run to the digits in `values.csv`. Every bench ran shorter
+than in the first run (the sweep at ff_cold 22.5 minutes, the model 19.9, atest 19.0, the tree alone
+5.1 at ss_hot), so the time-outs from the first run stand. The two-core bound is 469.5 / 2 + 22.5 =
+257 minutes, more than twice CI's 120: ci-time stays listed.
