@@ -1631,7 +1631,11 @@ sized for (Tree layout, bit-line load): each band carries every line of levels 0
 1.4 pF of wire a line, against the 1.9, 1.0 and 0.5 pF (gates included) that levels 1 to 3 were
 sized for; SEL3 rose in 8.0 ns at ss, 125 C. Fix: the final stages of levels 1, 2 and 3 at 12, 9
 and 9 um of NMOS (P 3.75 times, at 0.2 um), against 6, 3 and 1.5, in proportion to the edges that
-were read, and in whole fingers of 3 um as level 0's.
+were read, and in whole fingers of 3 um as level 0's. Checked with the layout keys in the DAC's configuration
+(`signoff sim signoff/gulch_string.toml glitch|settle --corner C --samples 0`, commit 54d4f0f):
+glitch at ss_hot 0.025 nV s and 0.38 LSB (0.022 and 0.34 on the schematics, commit 87636b6), the
+0.5 ns skewed carry at ff_cold 0.63 nV s and 3.69 LSB (2.52 and 12.7), settling at ss_hot 337 ns; the
+step-6 CI runs read every glitch and settling row met at the five corners (README).
 
 A design failure on the way: drawn at 10, 10 and 8 um, the one-finger devices of 2.5 and 2.67 um
 were extracted as 2 um wide (LVS: XNTRUEC1 W=10 in the schematic, 8 in the layout), while the same
