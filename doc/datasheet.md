@@ -373,7 +373,8 @@ The model's parameters, each from a block bench at the corner (`benches/model.tc
   the major carry reads up to 1.05 nV s and 3.69 LSB with the string and tree drawn (2.52 nV s and
   12.7 LSB on the schematics; Dynamic, glitch against data-bit skew). A
   register of D on a load edge is weighed in the design notes, not built.
-- The open loop's gain margin with 1.4 V in reads 7.8 dB at ss_cold, 9.0 dB at ff_cold and 9.9 dB at tt
+- The open loop's gain margin with 1.4 V in reads 7.9 dB at ss_cold, 9.1 dB at ff_cold and 9.99 dB at tt
+  in the step-6 CI runs (string and tree drawn)
   against the project's stretch aim of 10 dB (Dynamic).
 - The noise figures are estimates from .noise with a stand-in for the string's thermal noise; the
   kit's poly resistors are silent in ngspice, so the follower's nulling resistor and the VSW divider
