@@ -78,9 +78,10 @@ signoff/gulch_string.toml` gave SIGNOFF OPEN (33 of 34 spec items, the one failu
 recorded out of reach and on `signoff/pending`; faults 2 of 2), and the configurations of the drawn
 buffer, string, tree and pair SIGNOFF PASS. signoff's own table words the DAC's rows "on the
 schematic", because the bias block and the ATEST switch have no layout; the tag below says which blocks
-a bench holds extracted. The rows read as in the run of the last step (commit 87636b6, all on
-schematics but the buffer) within a few hundredths of an LSB and a few percent: the string's turns
-put 0.008 LSB of DNL into the ramp (0.0002 before) and the sweep's INL rose from 0.192 to 0.205 LSB.
+a bench holds extracted. Against the run of the last step (commit 87636b6, all on schematics
+but the buffer): the string's turns put 0.008 LSB of DNL into the ramp (0.0002 before), the sweep's
+INL rose from 0.192 to 0.205 LSB and the worst mismatch DNL from 0.028 to 0.031 LSB, the worst offset
+sample read 4.94 mV against 3.99, atest_inl 0.165 against 0.151 LSB; every binding row holds.
 
 | row | what | limit | worst | where | bench | tag |
 |---|---|---|---|---|---|---|
