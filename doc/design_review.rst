@@ -3,9 +3,10 @@ Design review
 
 The plan's review found R1 to R11 before any circuit existed, a second review of the plan
 added S1 and S2, a review of the first circuit added R12 to R14, a review of the signed-off
-part and of the plan for power-down and layout added R15 to R20, and a review of that part
-and of the plan for the drawn string and tree added R21 to R32. Each row gives the failing case in
-short, its severity, the fix (or the reason for none), the run and the figure that shows it.
+part and of the plan for power-down and layout added R15 to R20, a review of that part and of
+the plan for the drawn string and tree added R21 to R32, and a reading of the tester procedure
+added P1. Each row gives the failing case in short, its severity, the fix (or the reason for
+none), the run and the figure that shows it.
 
 "CI run" in a row is the clean-clone run of ``.ci/run`` recorded in the README (commit
 87636b6, "Time-outs at three times each bench's longest run ..."): ``signoff run
@@ -362,3 +363,9 @@ cite them.
      - sweep 42 minutes (14.0 at ff_cold), model 56 (18.5), atest 41 (13.4), testmode 21 (7.0),
        tree 6 (1.7), each bench's longest run beside it in the configuration; testmode_ramp 213
        and tree_record 108 from their own runs; shown
+   * - P1
+     - tester's 10 nA VREFH limit in power-down fails good parts at 1.62 V, 125 C
+     - medium
+     - tester procedure states the limit at 1.98 V
+     - ``pd`` at 1.62 V, 125 C, commit bf95fcf
+     - 49.1 nA (ff), 16.4 (tt); pending (crossings)

@@ -365,7 +365,8 @@ The model's parameters, each from a block bench at the corner (`benches/model.tc
 - At the crossing ff devices, 1.62 V, 125 C the off tree gates leak 7.3 nA into the path against the
   project's 2 nA (the ATEST switch now meets its 1 nA); the sweep there still meets the
   specification's DNL. The closed follower is stable there (66.5 degrees read from its closed-loop
-  answer).
+  answer). In power-down there, the switch at VREFH, held off by only 0.22 V, passes more than the
+  pd_iref row's 10 nA, and so it does with typical devices at 1.62 V and 125 C.
 - The closed follower's answer at ss_cold with 1.4 V in reads as a second-order margin of 48 degrees
   (0.9 dB of peaking) against the project's 50: the open loop has 7 to 9 dB of gain margin there,
   though its phase margin reads over 80 degrees (design notes, closed-loop margin).

@@ -54,8 +54,9 @@ the others:
    code on D, raise PD (TEST low or high: PD wins). OUT falls to VSS, the ATEST path opens and the
    string is cut at both ends.
 2. Wait at least 10 us, then read the current of the VDD supply (at most 2 uA), of the VREFH
-   reference (at most 10 nA) and of ATEST's 0 V source (at most 1 nA). The 5 uA on IBIAS still flows
-   into the pin and is not VDD's.
+   reference (at most 10 nA with VDD at 1.98 V; at 1.62 V and 125 C typical and fast parts fail this
+   limit, because the switch at VREFH is held off by only 0.22 V) and of ATEST's 0 V source (at most
+   1 nA). The 5 uA on IBIAS still flows into the pin and is not VDD's.
 3. Lower PD. Wait at least 2 us before reading OUT, or before raising TEST for the ramp.
 
 ## From the samples to the string's linearity
@@ -75,6 +76,6 @@ With A(k) the sample for code k (k = 0 to 255), as the project's benches compute
 
 The specification sets no DNL limit at ATEST; the buffered output's DNL (at most 0.5 LSB) is
 measured with TEST low. In simulation (CI run recorded in the README), ATEST's endpoint INL over
-256 codes held 10 us each reads 0.250 LSB at worst (ss_hot, transistors, extracted buffer), and
+256 codes held 10 us each reads 0.165 LSB at worst (ss_hot, extracted buffer, string and tree), and
 ATEST at each STROBE of the sequencer's own ramp agrees with the same code's static ATEST to
 within the figure of row testmode_atest (codes 0 to 8).
