@@ -32,7 +32,8 @@ build/model/gs_dac.osdi: model/gs_dac.va $(MODEL_CODES)
 	mkdir -p build/model
 	openvaf model/gs_dac.va -o build/model/gs_dac.osdi
 
-# MAIN JOB: the 256-code sweep at tt, DNL and INL, on the drawn buffer
+# MAIN JOB: the 256-code sweep at tt on the drawn blocks: DNL, INL, rising steps and the
+# model's agreement, the fitted model run beside the transistors
 sweep: netlists layout
 	$(SIGNOFF) sim signoff/gulch_string.toml sweep --corner tt --samples 0
 

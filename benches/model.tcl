@@ -16,8 +16,8 @@ proc setting {name} {
 }
 
 set mode [lindex $argv 0]
-if {$argc != 1 || $mode ni {agreement records spectrum spectrum_check}} {
-    fail "usage: tclsh benches/model.tcl agreement|records|spectrum|spectrum_check"
+if {$argc != 1 || $mode ni {sweep records spectrum spectrum_check}} {
+    fail "usage: tclsh benches/model.tcl sweep|records|spectrum|spectrum_check"
 }
 
 set root [pwd]
@@ -356,50 +356,97 @@ proc fit {} {
     return $parameters
 }
 
-# The mode pins of the whole DAC, and the model on the same pins with its own bias
-# current and load, integrated as in the sweep.
-proc beside_transistors {parameters} {
+# The model on the whole DAC's pins, with its own bias current and load.
+proc model_beside {parameters} {
     set nodes "VREFH VREFL IBIASMODEL D0 D1 D2 D3 D4 D5 D6 D7 TEST PD OUTMODEL ATEST VDD 0"
+    return "* MODEL on the same pins, with its own bias current and load
+[model_instance MODEL $nodes $parameters]
+.model gs_dac_fitted gs_dac
+IBIASMODEL BIASSUP IBIASMODEL 5u
+CLOADMODEL OUTMODEL 0 5p
+RLOADMODEL OUTMODEL 0 50k"
+}
+
+# The mode pins of the whole DAC and the model beside it, integrated as in the sweep.
+proc beside_transistors {parameters} {
     return "VTEST TESTDRV 0 0
 RTEST TESTDRV TEST 1k
 VPD PDDRV 0 0
 RPD PDDRV PD 1k
 VATEST ATEST 0 0
 
-* MODEL on the same pins, with its own bias current and load
-[model_instance MODEL $nodes $parameters]
-.model gs_dac_fitted gs_dac
-IBIASMODEL BIASSUP IBIASMODEL 5u
-CLOADMODEL OUTMODEL 0 5p
-RLOADMODEL OUTMODEL 0 50k
+[model_beside $parameters]
 
 .option method=gear trtol=200 klu"
 }
 
-# AGREEMENT
-# The whole DAC on transistors and the model side by side on the same pins, with
-# the sweep's counter, hold, reading time and integration. The DAC's blocks come
-# from the corner's netlist, so the deck takes the top level and the fixture
-# alone.
-proc agreement {parameters library} {
-    set text "[deck_top {gulch-string model: model against transistors over the codes}]
-.include \"$::root/benches/code_counter.inc\"
-.include \"$::root/spice/gulch_string.spice\"
-.include \"$::root/benches/dac_fixture.inc\"
+# SWEEP
+# The static rows' deck, benches/sweep.sp, run once: rows dnl, dnl_mismatch, inl and
+# monotonic and the datasheet's endpoint errors from its own measurement lines. At
+# the five corners the fitted model runs beside the transistors on the same pins,
+# sampled as the sweep samples OUT, for row model_agreement; at the mismatch seeds
+# the transistors run alone, as the model is fitted at the corners.
+set sweep_figures {dnl_lsb inl_lsb mono_steps zero_error_lsb fs_error_lsb gain_error_pct
+                   zero_signed_lsb fs_signed_lsb gain_signed_pct}
 
-* CODE AND MODE, as in the sweep
-XCODE D0 D1 D2 D3 D4 D5 D6 D7 VDD 0 code_counter hold=2u
-[beside_transistors $parameters]
+# A mismatch sample's header switches the kit's mismatch on.
+proc mismatch_sample {} {
+    set channel [open $::header]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.param MC_MM_SWITCH=([01])\s*$} $text -> switch]} {
+        fail "$::header sets no MC_MM_SWITCH"
+    }
+    return [expr {$switch == 1}]
+}
 
+# The deck's lines between its title and .end. The blocks come from the corner's
+# netlist, so the whole-DAC harness gives way to the top level and the fixture alone,
+# as the harness says of command benches; its other includes are read from benches/.
+proc sweep_body {} {
+    set path [file join $::root benches sweep.sp]
+    set channel [open $path]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set body {}
+    set harness 0
+    set ended 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.end\s*$} $line]} {
+            set ended 1
+            break
+        }
+        if {[regexp {^\.include "([^"/]+)"\s*$} $line -> name]} {
+            if {$name eq "dac_harness.inc"} {
+                lappend body ".include \"$::root/spice/gulch_string.spice\""
+                lappend body ".include \"$::root/benches/dac_fixture.inc\""
+                incr harness
+                continue
+            }
+            set line ".include \"$::root/benches/$name\""
+        }
+        lappend body $line
+    }
+    if {$harness != 1 || !$ended} {
+        fail "$path: dac_harness.inc included $harness times, .end found $ended times; once each expected"
+    }
+    return [join $body "\n"]
+}
+
+proc sweep {parameters library} {
+    set beside [expr {$library ne {}}]
+    set text [deck_top {gulch-string: buffered transfer over all 256 codes}]
+    set tables {}
+    if {$beside} {
+        append text "\n[model_beside $parameters]
 .control
-set nobreak
 pre_osdi $library
-save v(out) v(outmodel)
-tran 10n 512u 0 400n
-let hold_s = 2e-6
-set probe = out
-.endc
-.include \"$::root/benches/sample_codes.inc\"
+save v(outmodel)
+.endc"
+    }
+    append text "\n[sweep_body]"
+    if {$beside} {
+        append text "
 .control
 let transistors = vout
 set probe = outmodel
@@ -412,18 +459,36 @@ setplot new
 let transistors = {\$source}.transistors
 let model = {\$source}.model
 print transistors model > codes.txt
+.endc"
+        lappend tables codes.txt
+    }
+    append text "
+.control
 echo \"DECK DONE\"
 .endc
 .end"
-    run_deck dac $text {codes.txt}
+    run_deck sweep $text $tables
+
+    # the deck's own figures, from its log
+    set channel [open sweep.log]
+    set log [read $channel]
+    close $channel
+    if {[catch {printed_figures $log $::sweep_figures} values]} {
+        set said [regexp -all -inline -line {^(?:linearity|endpoints): .*$} $log]
+        fail "sweep: $values (log $::run/sweep.log) [join $said {; }]"
+    }
+    foreach name $::sweep_figures value $values {
+        puts "$name = $value"
+    }
+    if {!$beside} { return }
 
     set codes [table codes.txt {transistors model}]
     if {[catch {deviation [dict get $codes model] [dict get $codes transistors] $::lsb} result]} {
-        fail "agreement: $result"
+        fail "sweep, model beside: $result"
     }
     lassign $result dev_lsb code
-    puts "worst_code = $code"
-    puts "dev_lsb = [format %.6g $dev_lsb]"
+    puts "model_worst_code = $code"
+    puts "model_dev_lsb = [format %.6g $dev_lsb]"
 }
 
 # RECORDS
@@ -712,10 +777,14 @@ echo \"DECK DONE\"
 }
 
 # MAIN
+if {$mode eq "sweep" && [mismatch_sample]} {
+    sweep {} {}
+    exit 0
+}
 set library [compile_model]
 set parameters [fit]
 switch $mode {
-    agreement { agreement $parameters $library }
+    sweep { sweep $parameters $library }
     records { records $parameters $library }
     spectrum { spectrum $parameters $library }
     spectrum_check { spectrum_check $parameters $library }

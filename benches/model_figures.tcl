@@ -57,6 +57,33 @@ proc read_table {path names} {
     return $table
 }
 
+# PRINTED FIGURES
+# The values that an ngspice deck printed as "name = value" lines (print aligns them
+# with spaces), one for each of names, in that order. A name printed not at all or
+# twice, or with a value that is not a finite number, raises an error.
+proc printed_figures {log names} {
+    set values {}
+    foreach name $names {
+        if {![regexp {^[a-z_][a-z0-9_]*$} $name]} {
+            error "'$name' is not a figure's name"
+        }
+        set found [regexp -all -inline -line "^$name\\s*=\\s*(\\S+)\\s*$" $log]
+        if {[llength $found] == 0} {
+            error "no value of $name"
+        }
+        if {[llength $found] > 2} {
+            error "$name printed [expr {[llength $found] / 2}] times"
+        }
+        set value [lindex $found 1]
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "$name reads '$value'"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
 proc require_length {values count what} {
     if {[llength $values] != $count} {
         error "$what holds [llength $values] values, not $count"

@@ -21,10 +21,11 @@ TAGS = {
     "startup": DAC, "testmode": DAC, "loop": DAC, "pd": DAC, "glitch": DAC, "psrr": DAC,
     "noise": DAC, "peaking": DAC,
     "overlap": "extracted buffer", "transfer": "extracted buffer", "tswitch": "extracted buffer",
-    "tedge": "extracted buffer", "tree": "extracted tree", "model": f"model and {DAC}",
-    "model_records": "model", "seq_bench": "RTL", "seq_flow": "routed sequencer",
-    "spectrum": "model", "spectrum_check": f"model and {DAC}",
+    "tedge": "extracted buffer", "model_records": "model", "seq_bench": "RTL",
+    "seq_flow": "routed sequencer", "spectrum": "model", "spectrum_check": f"model and {DAC}",
 }
+# a figure whose bench also runs the model beside the transistors
+FIGURE_TAGS = {"sweep.model_dev_lsb": f"model and {DAC}"}
 
 FIGURES_BEGIN = "<!-- figures: typed out by doc/datasheet_table.py, do not edit by hand -->"
 FIGURES_END = "<!-- end of figures -->"
@@ -132,7 +133,7 @@ def main():
         typical = [value for where, value, _ in found if where == "tt"]
         table.append(f"| {name} | {about} | {limit} | {number(min(values))} | "
                      f"{number(typical[0]) if typical else '-'} | {number(max(values))} | {found[0][2]} | "
-                     f"{TAGS[bench]} |")
+                     f"{FIGURE_TAGS.get(spec['figure'], TAGS[bench])} |")
     datasheet = Path("doc/datasheet.md")
     text = replace(datasheet.read_text(), BEGIN, END, table)
     text = replace(text, FIGURES_BEGIN, FIGURES_END, figures(Path(values_csv).parent, run))

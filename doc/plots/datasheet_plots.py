@@ -17,13 +17,15 @@ WORK = ROOT / "build" / "plots"
 PLOTS = ROOT / "doc" / "plots"
 
 # RUNS
-# name, bench, corner, --at, the lines appended to the deck that write its data
+# name, bench, corner, --at, the lines appended to the deck that write its data, and the
+# deck's name in the run folder: signoff's run.sp for a deck bench, the deck that the
+# sweep's command writes (benches/model.tcl) for the sweep
 RUNS = [
-    ("sweep_tt", "sweep", "tt", None, ["echo $&dnl > dnl.txt", "echo $&inl > inl.txt"]),
-    ("sweep_ff_hot", "sweep", "ff_hot", None, ["echo $&dnl > dnl.txt", "echo $&inl > inl.txt"]),
-    ("settle_ss_hot", "settle", "ss_hot", None, ["wrdata out.dat v(out)"]),
-    ("loop_tt", "loop", "tt", "vin=1.4", ["setplot ac1", "wrdata load.dat tdb tph", "setplot ac2", "wrdata open.dat tdb tph"]),
-    ("loop_ff_hot", "loop", "ff_hot", "vin=1.4", ["setplot ac1", "wrdata load.dat tdb tph", "setplot ac2", "wrdata open.dat tdb tph"]),
+    ("sweep_tt", "sweep", "tt", None, ["echo $&dnl > dnl.txt", "echo $&inl > inl.txt"], "sweep"),
+    ("sweep_ff_hot", "sweep", "ff_hot", None, ["echo $&dnl > dnl.txt", "echo $&inl > inl.txt"], "sweep"),
+    ("settle_ss_hot", "settle", "ss_hot", None, ["wrdata out.dat v(out)"], "run"),
+    ("loop_tt", "loop", "tt", "vin=1.4", ["setplot ac1", "wrdata load.dat tdb tph", "setplot ac2", "wrdata open.dat tdb tph"], "run"),
+    ("loop_ff_hot", "loop", "ff_hot", "vin=1.4", ["setplot ac1", "wrdata load.dat tdb tph", "setplot ac2", "wrdata open.dat tdb tph"], "run"),
 ]
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$", re.M)
@@ -36,7 +38,7 @@ def fail(message):
 
 # SIGNOFF RUN, THEN THE SAME DECK AGAIN WITH ITS DATA WRITTEN
 def simulate(run, schematic):
-    name, bench, corner, at, lines = run
+    name, bench, corner, at, lines, deck_name = run
     out = WORK / "runs" / name
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
     if at:
@@ -51,7 +53,7 @@ def simulate(run, schematic):
         fail(f"{name}: signoff sim names no schematic cells:\n{done.stdout}")
     tag = "schematic" if "gs_buffer" in cells[1] else "extracted buffer"
 
-    decks = list((out / "spec" / bench).glob("*/run.sp"))
+    decks = list((out / "spec" / bench).glob(f"*/{deck_name}.sp"))
     if len(decks) != 1:
         fail(f"{name}: {len(decks)} run decks under {out / 'spec' / bench}, not one")
     folder = decks[0].parent
@@ -67,7 +69,7 @@ def simulate(run, schematic):
     log = subprocess.run(["ngspice", "-b", "replay.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     text = log.stdout + log.stderr
     (folder / "replay.log").write_text(text)
-    if FIGURE.findall(text) != FIGURE.findall((folder / "run.log").read_text()):
+    if FIGURE.findall(text) != FIGURE.findall((folder / f"{deck_name}.log").read_text()):
         fail(f"{name}: the replay in {folder} prints other figures than the signoff run")
     print(f"{name}: {done.stdout.splitlines()[0]}")
     return name, (folder, tag, text)
