@@ -63,9 +63,10 @@ its row turns count (tag "extracted buffer, string and tree" where a bench holds
 buffer" where it holds the follower alone with the bias block); the bias block and the ATEST switch
 are schematics with junction areas and estimated wire loads. Rows at every corner give the worst of
 the five corners, the mismatch rows the worst fixed-seed sample at tt. The Verilog-A model is fitted
-at each corner to block benches that its bench runs there, on the same extracted blocks, and
-model_agreement compares it with the whole DAC on transistors at the same corner (tag "model and
-extracted buffer, string and tree"); model_dnl, model_inl and model_settling are the model's own
+at each corner to block benches run there on the same extracted blocks, and the sweep runs it beside
+the whole DAC on transistors, on the same pins in the same transient, so that model_agreement
+compares the two over the sweep's own 256 codes (tag "model and extracted buffer, string and
+tree"); at the mismatch seeds the sweep runs the transistors alone. model_dnl, model_inl and model_settling are the model's own
 records, too long for CI on transistors (tag "model"). The sequencer's rows come from its RTL in
 Icarus and from its routed layout in the stock OpenROAD flow.
 
@@ -99,7 +100,7 @@ sample read 4.94 mV against 3.99, atest_inl 0.165 against 0.151 LSB; every bindi
 | overlap | range where both pairs hold 90 % of the tail | ≥ 4.6875 mV | 94.1 mV | ss_cold | `overlap` | extracted buffer |
 | ramp | \|DNL\|, 1 us a code transient, all 256 codes | ≤ 0.5 LSB | 0.0078 LSB | tt (row at tt only) | `ramp` | extracted buffer, string and tree |
 | startup | power-up (TEST low, high, PD high), late IBIAS, wake from TEST and PD in either order, PD on a code change | ≤ 10 us | 1.39 us | ss_cold | `startup` | extracted buffer, string and tree |
-| model_agreement | \|model − transistors\|, 256 codes | ≤ 0.25 LSB | 0.156 LSB | ff_hot | `model` | model and extracted buffer, string and tree |
+| model_agreement | \|model − transistors\|, 256 codes | ≤ 0.25 LSB | 0.156 LSB | ff_hot | `sweep` | model and extracted buffer, string and tree |
 | sequencer_bench | failed checks of the sequencer's self-checking bench | = 0 | 0 (67,002 checks) | (no corner) | `seq_bench` | RTL |
 | sequencer_reset | X or Z outputs after reset | = 0 | 0 | (no corner) | `seq_bench` | RTL |
 | sequencer_setup | setup slack, slow and fast corners, 5 % derate | ≥ 0 ns | 77.64 ns | (flow) | `seq_flow` | routed sequencer |
@@ -237,7 +238,7 @@ Python 3 and GNU make. `make plots` installs matplotlib into a virtual environme
 ```
 make layout          # draws the buffer core, the string, the tree and their pair: build/gds/*.gds
 make model           # compiles the Verilog-A model with OpenVAF: build/model/gs_dac.osdi
-make sweep           # the 256-code sweep at tt: prints DNL, INL and rising steps
+make sweep           # the 256-code sweep at tt: DNL, INL, rising steps and the model beside it
 make sequencer-bench # the sequencer's self-checking bench and reset test in Icarus
 make sequencer-flow  # the sequencer through the stock OpenROAD flow, slow and fast corners, 5 % derate
 make test            # layout, model, known-answer cases, then signoff run on each configuration, side by side

@@ -1710,3 +1710,35 @@ Every row of the DAC read as in the first run to the digits in `values.csv`. Eve
 than in the first run (the sweep at ff_cold 22.5 minutes, the model 19.9, atest 19.0, the tree alone
 5.1 at ss_hot), so the time-outs from the first run stand. The two-core bound is 469.5 / 2 + 22.5 =
 257 minutes, more than twice CI's 120: ci-time stays listed.
+
+## One run for the static rows and the model (R33)
+
+The model bench's agreement ran the whole DAC over the same 256 codes, with the sweep's counter,
+hold, reading time and integration, that the sweep had just run at the same corner: five whole-DAC
+runs of 256 codes a CI run, some 50 CPU-minutes of the step-6 runs. The specification's locked row
+model_agreement now reads `sweep.model_dev_lsb`, the transistors' levels from the sweep's own run.
+
+The sweep is now the command `tclsh benches/model.tcl sweep`. It runs `benches/sweep.sp` as it
+stands, with the whole-DAC harness giving way to the top level and the fixture (the blocks come from
+signoff's netlist, as in every command bench). At the five corners it first fits the model as the
+other model benches do, then runs it beside the transistors on the same pins in the same transient,
+with its own bias current and load, reads it at the end of each hold as the sweep reads OUT, and
+prints the largest difference as model_dev_lsb. At the mismatch seeds, whose header switches the
+kit's mismatch on, it runs the transistors alone, as the model is fitted at the corners. The deck's
+own figures (DNL, INL, rising steps and the endpoint errors) are printed by its measurement
+includes into its log and read back by `printed_figures`, which fails on a figure that is missing,
+printed twice or not a number; `make crossings` and the datasheet's plots run the deck as it was.
+The old model deck ran with ngspice's nobreak; the combined deck keeps the sweep's options and
+breakpoints, so that the transistors' levels are the plain deck's (below).
+
+**Runs** (`signoff sim signoff/gulch_string.toml sweep --corner tt --samples 0`, and `--samples 2`,
+on commit bf95fcf's circuits with the command in place, extracted buffer, string and tree, the
+machine otherwise idle but for the two runs): at tt DNL 0.0070054 LSB, INL 0.0089282 LSB, 255
+rising steps and the endpoint errors equal to the plain deck's in a stopped clean-clone CI run of the
+same circuits to every printed digit, and model_dev_lsb 0.0061867 LSB at code 175 against the model
+bench's 0.006187 in the step-6 CI runs; samples 1 and 2 equal to the plain deck's to every printed
+digit (DNL 0.022948 and 0.020442 LSB). The fit took 224 s at tt (the string's 37 operating points
+216 s of it) and the deck 457 s; a sample's deck alone 471 and 477 s.
+
+The fit is still made once in each of the four model benches at a corner (sweep, model_records,
+spectrum, spectrum_check); fitting once a corner (R38) is not built.
