@@ -4,9 +4,10 @@ Design review
 The plan's review found R1 to R11 before any circuit existed, a second review of the plan
 added S1 and S2, a review of the first circuit added R12 to R14, a review of the signed-off
 part and of the plan for power-down and layout added R15 to R20, a review of that part and of
-the plan for the drawn string and tree added R21 to R32, and a reading of the tester procedure
-added P1. Each row gives the failing case in short, its severity, the fix (or the reason for
-none), the run and the figure that shows it.
+the plan for the drawn string and tree added R21 to R32, a review of the drawn string and tree
+added R33 to R42, and a reading of the tester procedure added P1. Each row gives the failing
+case in short, its severity, the fix (or the reason for none), the run and the figure that shows
+it. R34 to R42 are the plan of the steps to come and get their rows when they are built.
 
 "CI run" in a row is the clean-clone run of ``.ci/run`` recorded in the README (commit
 87636b6, "Time-outs at three times each bench's longest run ..."): ``signoff run
@@ -20,6 +21,10 @@ the tree (README, CI time): commit fb235be, and commit 1285017, which changed on
 drawn blocks' configurations' share of the cores and where the tree's rows are read. They hold the
 buffer, the string (with wire resistance) and the tree extracted; rows R19, R25, R28, R30 and R31
 cite them.
+
+"Step-7 CI runs" are the two clean-clone runs of ``.ci/run`` with the model beside the sweep
+(README, CI time): commit 7a1403c, and commit b57028b, which changed only the sweep's time-out and
+documents. They hold the same extracted blocks; row R33 cites them.
 
 .. list-table::
    :header-rows: 1
@@ -363,6 +368,19 @@ cite them.
      - sweep 42 minutes (14.0 at ff_cold), model 56 (18.5), atest 41 (13.4), testmode 21 (7.0),
        tree 6 (1.7), each bench's longest run beside it in the configuration; testmode_ramp 213
        and tree_record 108 from their own runs; shown
+   * - R33
+     - the model bench ran the whole DAC over the sweep's 256 codes, with its counter, hold and
+       integration, a second time at every corner: five whole-DAC runs, some 50 CPU-minutes a CI
+       run
+     - medium
+     - the sweep is the command ``tclsh benches/model.tcl sweep``: it runs ``benches/sweep.sp``
+       once, at the corners with the fitted model beside the transistors on the same pins (the
+       locked row model_agreement reads ``sweep.model_dev_lsb``), at the seeds the transistors
+       alone
+     - ``sweep`` at five corners and 16 seeds, step-7 CI runs; at tt and two seeds against the
+       plain deck (design notes, One run for the static rows and the model)
+     - every static figure, and model_agreement (0.156 LSB at ff_hot), as in the step-6 CI runs to
+       the digits that the datasheet prints; 422.7 and 396.7 CPU-minutes against 469.5; shown
    * - P1
      - tester's 10 nA VREFH limit in power-down fails good parts at 1.62 V, 125 C
      - medium

@@ -71,16 +71,19 @@ records, too long for CI on transistors (tag "model"). The sequencer's rows come
 Icarus and from its routed layout in the stock OpenROAD flow.
 
 The figures come from the clean-clone runs of `.ci/run` of this step (CI time, below), with an empty
-HOME and a read-only copy of the shared documents beside it: the first, of commit fb235be, and the
-second, of commit 1285017 ("Time-outs at three times each bench's longest run in the first clean-clone
-CI run with the string and tree drawn ..."), which changed only time-outs, the drawn blocks'
-configurations' share of the cores and where the tree's rows are read. In the second run `signoff run
-signoff/gulch_string.toml` gave SIGNOFF OPEN (33 of 34 spec items, the one failure, overlap_window,
-recorded out of reach and on `signoff/pending`; faults 2 of 2), and the configurations of the drawn
-buffer, string, tree and pair SIGNOFF PASS. signoff's own table words the DAC's rows "on the
-schematic", because the bias block and the ATEST switch have no layout; the tag below says which blocks
-a bench holds extracted. Against the run of the last step (commit 87636b6, all on schematics
-but the buffer): the string's turns put 0.008 LSB of DNL into the ramp (0.0002 before), the sweep's
+HOME and a read-only copy of the shared documents beside it: the first, of commit 7a1403c ("One run
+for the static rows and the model ..."), and the second, of commit b57028b, which changed only the
+sweep's time-out and documents; the two read the same figures to the digits in `values.csv`. In each,
+`signoff run signoff/gulch_string.toml` gave SIGNOFF OPEN (33 of 34 spec items, the one failure,
+overlap_window, recorded out of reach and on `signoff/pending`; faults 2 of 2), and the
+configurations of the drawn buffer, string, tree and pair SIGNOFF PASS. signoff's own table words the
+DAC's rows "on the schematic", because the bias block and the ATEST switch have no layout; the tag
+below says which blocks a bench holds extracted. The circuits are those of the step that drew the
+string and tree (its CI runs, commits fb235be and 1285017), and every row's least, typical and
+greatest figure reads as there to the digits that the datasheet prints; model_agreement, now from the
+sweep's own run, reads 0.006187 LSB at tt and 0.156 at ff_hot, as the model bench's second run of the
+codes did. Against the run of the step before that (commit 87636b6, all on schematics but the
+buffer): the string's turns put 0.008 LSB of DNL into the ramp (0.0002 before), the sweep's
 INL rose from 0.192 to 0.205 LSB and the worst mismatch DNL from 0.028 to 0.031 LSB, the worst offset
 sample read 4.94 mV against 3.99, atest_inl 0.165 against 0.151 LSB; every binding row holds.
 
@@ -144,7 +147,7 @@ read 6.39 us at ss_cold from numerical ringing (design notes).
 The settle bench also prints the largest excursion of the handover gate VSW after a step: 62 mV at
 worst (ff_hot), against 180 mV before the handover switch was shortened (finding R13).
 
-The drawn buffer, from `signoff run signoff/gs_buffer.toml` in the second CI run: zero DRC errors in
+The drawn buffer, from `signoff run signoff/gs_buffer.toml` in the CI runs: zero DRC errors in
 Magic's full rules and in KLayout's deck, LVS match, 1068 fF of extracted wiring capacitance, 12697
 um² (about 112 by 113 um, reported only), phase margin 62.9 degrees at worst (ff_hot, 1.4 V, 5 pF
 alone), and both planted faults caught: the deep n-well left out (by LVS) and the nulling resistor
@@ -153,7 +156,7 @@ strapped in layout and schematic alike (by the phase-margin row). A plot of the 
 
 ![buffer layout](doc/plots/gs_buffer_layout.png)
 
-The drawn string, tree and pair, each from its own configuration in the second CI run, every one
+The drawn string, tree and pair, each from its own configuration in the CI runs, every one
 SIGNOFF PASS with zero DRC errors in Magic and KLayout and LVS match:
 
 | configuration | row | limit | least | tt | worst | tag |
@@ -178,7 +181,7 @@ Plots: `doc/plots/gs_tree_layout.png` and `doc/plots/gs_pair_layout.png` (`make 
 The DAC's own planted faults, from `signoff run signoff/gulch_string.toml` in the CI runs, are both
 caught: the string's bottom unit drawn and typed as the narrow unit of old (res_high_po_1p41, l = 1)
 in the layout script and the generator together, so that the extracted string carries it (row
-model_dnl read 0.774 to 0.869 LSB over the five corners against 0.032 clean, first CI run) and the
+model_dnl read 0.774 to 0.869 LSB over the five corners against 0.032 clean) and the
 sequencer's hold counter loaded one clock too long (row sequencer_bench, 516 failures).
 
 The glitch rows hold with the D pins switching together. The glitch bench also prints the carry 127
@@ -201,26 +204,29 @@ on this machine's 8 cores, from `time`, with the string and tree drawn:
 
 | run | commit | wall time | CPU-minutes (user + system) | `make test` | longest single run | two-core bound | exit |
 |---|---|---|---|---|---|---|---|
-| first | fb235be | 82 min 48 s | 575.2 (570.1 + 5.0) | | sweep at ff_cold, 29.4 min | 317 min | 2: the tree's own bench timed out at ff_cold |
-| second | 1285017 | 67 min 32 s | 469.5 (465.5 + 4.0) | 4051 s | sweep at ff_cold, 22.5 min | 257 min | 0 |
+| step 6, first | fb235be | 82 min 48 s | 575.2 (570.1 + 5.0) | | sweep at ff_cold, 29.4 min | 317 min | 2: the tree's own bench timed out at ff_cold |
+| step 6, second | 1285017 | 67 min 32 s | 469.5 (465.5 + 4.0) | 4051 s | sweep at ff_cold, 22.5 min | 257 min | 0 |
+| this step, first | 7a1403c | 63 min 19 s | 422.7 (418.3 + 4.4) | 3798 s | sweep at ff_cold, 24.1 min | 235 min | 0 |
+| this step, second | b57028b | 57 min 36 s | 396.7 (392.8 + 4.0) | 3456 s | sweep at ff_cold, 23.7 min | 222 min | 0 |
 
-The two-core bound is CPU-minutes / 2 plus the longest single run. In the second run the DAC's
-configuration took 3459 s for its spec group and 526 s for its faults; the drawn blocks' own
-configurations ran beside it one simulation at a time (buffer: spec 417 s, faults 411 s; string 22
-and 88 s; tree 496 and 55 s; pair 790 s), all done within its first quarter-hour. Both runs are far
-over this step's 45 minutes and 200 CPU-minutes and the specification's aim of 30 minutes, and the
-two-core bound is more than twice CI's 120 minutes: `ci-time` stays on `signoff/pending`. The last
-step's run on the schematics (commit 87636b6) took 49 min 49 s and 342.6 CPU-minutes. The drawn tree's
-extraction (7,259 capacitors where the schematic has none) makes the 256-code transients some 1.5
-times dearer (the sweep and the model at ff_cold, measured before the layout keys went in; design
-notes, Cost of the drawn string and tree), and they were already most of CI: in the second run the
-sweep at ff_cold took 22.5 minutes against 14.0 on the schematics, the model 19.9 against 18.5, atest
-19.0 against 13.4. The first run failed because the five configurations, started side by side with
-signoff's own share of the cores each, oversubscribed the machine and the tree bench reached its
-wall-clock time-out; the drawn blocks' configurations now run one simulation at a time (design notes,
-CI time: step 6). Machine load moves a run's time by tens of percent (design notes, CI time: step 5).
-Each bench's time-out is three times its longest run in the first run's folders, which were the longer
-of the two for every bench, the longest run given beside it in the configuration.
+The two-core bound is CPU-minutes / 2 plus the longest single run. This step's sweep runs its deck
+once, with the fitted model beside the transistors at the corners, where the model bench ran the
+same 256 codes a second time (design notes, One run for the static rows and the model): that bench's
+five runs (19.9 minutes at ff_cold in step 6's second run) are gone, and the sweep's runs at the
+corners carry the fit (1.9 minutes of the 23.7 at ff_cold, 11.5 of the 17.4 at ss_hot, where the
+string's operating points are slow). In the second run of this step the DAC's configuration took
+2966 s for its spec group and 439 s for its faults; the drawn blocks' own configurations ran beside
+it one simulation at a time (buffer: spec 410 s, faults 402 s; string 19 and 72 s; tree 491 and
+53 s; pair 786 s). Both runs are over the budget of 45 minutes and 250 CPU-minutes and the
+specification's aim of 30 minutes, three runs take longer than the 15 minutes a run may (the sweep
+at ff_cold and ss_hot, atest at ff_cold, 18.3 minutes), and the two-core bound is still past CI's
+120 minutes: `ci-time` stays on `signoff/pending`. The drawn tree's extraction (7,259 capacitors
+where the schematic has none) makes the 256-code transients some 1.5 times dearer than on the
+schematics (design notes, Cost of the drawn string and tree), and they are most of CI. Machine load
+moves a run's time by tens of percent (design notes, CI time: step 5). Each bench's time-out is
+three times its longest run in the folders of step 6's first run, which were the longer for every
+bench, and the sweep's three times its 24.1 minutes in this step's first run; the longest run is
+given beside each in the configuration.
 
 ## Tools
 

@@ -62,7 +62,7 @@ notes (section "Crossings of the specification's ranges"), not in CI.
 ## Electrical characteristics
 
 <!-- characteristics: typed out by doc/datasheet_table.py, do not edit by hand -->
-From the second clean-clone CI run of this release (commit 1285017, "Time-outs at three times each bench's longest run in the first clean-clone CI run with the string and tree drawn ...", 2026-12-26; the first, of commit fb235be, read the same figures). Least and greatest are over the corners of the row (the worst sample for a
+From the second clean-clone CI run of this release (commit b57028b, "Sweep's time-out from its first clean-clone CI run with the model beside it ...", 2026-12-26; the first, of commit 7a1403c, read the same figures). Least and greatest are over the corners of the row (the worst sample for a
 mismatch row); typical is tt where the row is read there.
 
 | row | what | limit | least | typical (tt) | greatest | unit | tag |
@@ -81,7 +81,7 @@ mismatch row); typical is tt where the row is read there.
 | monotonic | rising steps of the buffered output over the 256-code sweep | at least 255 | 255 | 255 | 255 | steps | extracted buffer, string and tree |
 | ramp | \|DNL\| of the buffered output sampled in a transient that holds each code for 1 us | at most 0.5 | 0.007774 | 0.007774 | 0.007774 | LSB | extracted buffer, string and tree |
 | startup | after VDD rises, and after TEST falls, OUT within 0.5 LSB of its final value | at most 10 | 0.7636 | 1.076 | 1.394 | us | extracted buffer, string and tree |
-| model_agreement | largest \|model - transistors\| over all 256 output codes at the same corner | at most 0.25 | 0.006187 | 0.006187 | 0.156 | LSB | model and extracted buffer, string and tree |
+| model_agreement | largest \|model - transistors\| over all 256 output codes at the same corner, the transistors' levels from the sweep's own run | at most 0.25 | 0.006187 | 0.006187 | 0.156 | LSB | model and extracted buffer, string and tree |
 | sequencer_bench | self-checking bench of the code-ramp sequencer | at most 0 | 0 | 0 | 0 | failures | RTL |
 | sequencer_reset | sequencer outputs unknown after reset, in Icarus | at most 0 | 0 | 0 | 0 | outputs | RTL |
 | sequencer_setup | worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 77.64 | 77.64 | 77.64 | ns | routed sequencer |
@@ -137,7 +137,7 @@ full-scale sine at 1 MHz updates (`spectrum`, the model's 1024 samples, 31 perio
 Signed errors are printed as they fall; the least and greatest are over the corners.
 
 <!-- figures: typed out by doc/datasheet_table.py, do not edit by hand -->
-From the second clean-clone CI run of this release (commit 1285017, "Time-outs at three times each bench's longest run in the first clean-clone CI run with the string and tree drawn ...", 2026-12-26; the first, of commit fb235be, read the same figures), the same runs as the table above; a blank is a corner where the bench
+From the second clean-clone CI run of this release (commit b57028b, "Sweep's time-out from its first clean-clone CI run with the model beside it ...", 2026-12-26; the first, of commit 7a1403c, read the same figures), the same runs as the table above; a blank is a corner where the bench
 does not run.
 
 | figure | bench | least | typical (tt) | greatest | unit | tag |

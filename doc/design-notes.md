@@ -1732,8 +1732,8 @@ The old model deck ran with ngspice's nobreak; the combined deck keeps the sweep
 breakpoints, so that the transistors' levels are the plain deck's (below).
 
 **Runs** (`signoff sim signoff/gulch_string.toml sweep --corner tt --samples 0`, and `--samples 2`,
-on commit bf95fcf's circuits with the command in place, extracted buffer, string and tree, the
-machine otherwise idle but for the two runs): at tt DNL 0.0070054 LSB, INL 0.0089282 LSB, 255
+on commit bf95fcf's circuits with the command in place, extracted buffer, string and tree, four
+runs at once on a machine otherwise idle, the second command's own tt run among them): at tt DNL 0.0070054 LSB, INL 0.0089282 LSB, 255
 rising steps and the endpoint errors equal to the plain deck's in a stopped clean-clone CI run of the
 same circuits to every printed digit, and model_dev_lsb 0.0061867 LSB at code 175 against the model
 bench's 0.006187 in the step-6 CI runs; samples 1 and 2 equal to the plain deck's to every printed
@@ -1742,3 +1742,24 @@ digit (DNL 0.022948 and 0.020442 LSB). The fit took 224 s at tt (the string's 37
 
 The fit is still made once in each of the four model benches at a corner (sweep, model_records,
 spectrum, spectrum_check); fitting once a corner (R38) is not built.
+
+## CI time: step 7
+
+**First clean-clone run** (commit 7a1403c, `.ci/run` with an empty HOME and a read-only copy of the
+shared documents, 8 cores, `time`): 63 min 19 s of wall time, 422.7 CPU-minutes (user 418.3, system
+4.4), exit 0; `make test` 3798 s. **Second** (commit b57028b, which changed only the sweep's
+time-out, from 92 to 73 minutes, and documents; the same way): 57 min 36 s, 396.7 CPU-minutes (user
+392.8, system 4.0), exit 0; `make test` 3456 s. In both, gulch_string SIGNOFF OPEN (spec 33 of 34,
+overlap_window out of reach as listed; faults 2 of 2) and gs_buffer, gs_string, gs_tree and gs_pair
+SIGNOFF PASS; every configuration's `values.csv` the same in the two runs, and every figure that the
+datasheet prints the same as in step 6's runs.
+
+Against step 6's green run (469.5 CPU-minutes) the two runs took 47 and 73 CPU-minutes less; the
+model bench's five whole-DAC runs were some 50 (review R33), and the rest is the machine's load,
+which moved two runs of the same benches by 26 CPU-minutes. The longest runs (second run, from each run folder's first and
+last file): the sweep at ff_cold 23.7 minutes (the fit 1.9, the deck 21.8), atest at ff_cold 18.3,
+the sweep at ss_hot 17.4 (the fit 11.5: the string's 37 operating points, 11.3 minutes, against 1.6
+at ff_cold, where the fit solves 4), the sweep at tt and ff_hot 12.0. The fit is still made in each of
+the four model benches at a corner, and at ss_hot the string's operating points cost more than the
+sweep's deck there; fitting once a corner is review R38's, not built. The two-core bound is 396.7 / 2
++ 23.7 = 222 minutes.
