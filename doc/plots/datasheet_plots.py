@@ -19,10 +19,11 @@ PLOTS = ROOT / "doc" / "plots"
 # RUNS
 # name, bench, corner, --at, the lines appended to the deck that write its data, and the
 # deck's name in the run folder: signoff's run.sp for a deck bench, the deck that the
-# sweep's command writes (benches/model.tcl) for the sweep
+# sweep's command writes (benches/model.tcl) for the sweep, whose DNL and INL are in its
+# transient's plot (the model's table is printed from a plot of its own)
 RUNS = [
-    ("sweep_tt", "sweep", "tt", None, ["echo $&dnl > dnl.txt", "echo $&inl > inl.txt"], "sweep"),
-    ("sweep_ff_hot", "sweep", "ff_hot", None, ["echo $&dnl > dnl.txt", "echo $&inl > inl.txt"], "sweep"),
+    ("sweep_tt", "sweep", "tt", None, ["setplot tran1", "echo $&dnl > dnl.txt", "echo $&inl > inl.txt"], "sweep"),
+    ("sweep_ff_hot", "sweep", "ff_hot", None, ["setplot tran1", "echo $&dnl > dnl.txt", "echo $&inl > inl.txt"], "sweep"),
     ("settle_ss_hot", "settle", "ss_hot", None, ["wrdata out.dat v(out)"], "run"),
     ("loop_tt", "loop", "tt", "vin=1.4", ["setplot ac1", "wrdata load.dat tdb tph", "setplot ac2", "wrdata open.dat tdb tph"], "run"),
     ("loop_ff_hot", "loop", "ff_hot", "vin=1.4", ["setplot ac1", "wrdata load.dat tdb tph", "setplot ac2", "wrdata open.dat tdb tph"], "run"),

@@ -1740,6 +1740,12 @@ bench's 0.006187 in the step-6 CI runs; samples 1 and 2 equal to the plain deck'
 digit (DNL 0.022948 and 0.020442 LSB). The fit took 224 s at tt (the string's 37 operating points
 216 s of it) and the deck 457 s; a sample's deck alone 471 and 477 s.
 
+The datasheet's plot script replays the deck that the command writes, and reads DNL and INL from its
+transient's plot: the model's table is printed from a plot of its own, and the first replay, which
+read the current plot, wrote empty files. With `setplot tran1` the replay at tt (run by hand in the
+plot script's run folder, the whole of `make plots` not run) wrote 255 DNL and 256 INL values whose
+largest are the deck's own dnl_lsb and inl_lsb.
+
 The fit is still made once in each of the four model benches at a corner (sweep, model_records,
 spectrum, spectrum_check); fitting once a corner (R38) is not built.
 
