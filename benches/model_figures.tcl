@@ -1,4 +1,5 @@
-# Figures of the model benches, from the tables that their ngspice decks print.
+# Figures of the model benches, from the tables and "name = value" lines that their ngspice
+# decks print.
 # Every procedure raises an error on input it cannot read, so no figure is printed
 # from a short, garbled or missing record.
 

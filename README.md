@@ -224,9 +224,9 @@ at ff_cold and ss_hot, atest at ff_cold, 18.3 minutes), and the two-core bound i
 where the schematic has none) makes the 256-code transients some 1.5 times dearer than on the
 schematics (design notes, Cost of the drawn string and tree), and they are most of CI. Machine load
 moves a run's time by tens of percent (design notes, CI time: step 5). Each bench's time-out is
-three times its longest run in the folders of step 6's first run, which were the longer for every
-bench, and the sweep's three times its 24.1 minutes in this step's first run; the longest run is
-given beside each in the configuration.
+three times its longest run in the folders of this step's two runs, given beside it in the
+configuration; the time-outs of the second run were those of step 6's first run for every bench but
+the sweep, and were lowered to these after it.
 
 ## Tools
 

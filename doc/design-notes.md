@@ -1769,3 +1769,8 @@ at ff_cold, where the fit solves 4), the sweep at tt and ff_hot 12.0. The fit is
 the four model benches at a corner, and at ss_hot the string's operating points cost more than the
 sweep's deck there; fitting once a corner is review R38's, not built. The two-core bound is 396.7 / 2
 + 23.7 = 222 minutes.
+
+After the second run every bench's time-out was set to three times its longest run in the two runs'
+folders (each folder's first to last file), the run named beside it in the configuration: most
+were from step 6's first run, whose runs were longer with five configurations sharing the cores
+(atest 64 minutes then, 56 now; the pair's path bench 37, now 20; the tree's 27, now 18).
