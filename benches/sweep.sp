@@ -4,8 +4,8 @@ gulch-string: buffered transfer over all 256 codes
 * the next code; the steps read there match those between the DC operating
 * points to 0.001 LSB. OUT drives the specification's 5 pF and 50 kOhm.
 * Bench sweep runs this deck through benches/model.tcl, which puts the fitted model
-* beside the transistors at the corners (row model_agreement); make crossings and
-* the datasheet's plots run it as it stands.
+* beside the transistors at the corners (row model_agreement); make crossings runs
+* it as it stands.
 
 .include "dac_harness.inc"
 .include "code_counter.inc"

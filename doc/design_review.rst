@@ -382,8 +382,8 @@ documents. They hold the same extracted blocks; row R33 cites them.
      - every static figure, and model_agreement (0.156 LSB at ff_hot), as in the step-6 CI runs to
        the digits that the datasheet prints; 422.7 and 396.7 CPU-minutes against 469.5; shown
    * - P1
-     - tester's 10 nA VREFH limit in power-down fails good parts at 1.62 V, 125 C
+     - 10 nA VREFH limit in power-down fails good parts at 1.62 V, 125 C
      - medium
      - tester procedure states the limit at 1.98 V
-     - ``pd`` at 1.62 V, 125 C, commit bf95fcf
+     - ``pd`` at 1.62 V, 125 C, extracted, commit bf95fcf
      - 49.1 nA (ff), 16.4 (tt); pending (crossings)

@@ -66,8 +66,8 @@ the five corners, the mismatch rows the worst fixed-seed sample at tt. The Veril
 at each corner to block benches run there on the same extracted blocks, and the sweep runs it beside
 the whole DAC on transistors, on the same pins in the same transient, so that model_agreement
 compares the two over the sweep's own 256 codes (tag "model and extracted buffer, string and
-tree"); at the mismatch seeds the sweep runs the transistors alone. model_dnl, model_inl and model_settling are the model's own
-records, too long for CI on transistors (tag "model"). The sequencer's rows come from its RTL in
+tree"); at the mismatch seeds the sweep runs the transistors alone. model_dnl, model_inl and
+model_settling are the model's own records, too long for CI on transistors (tag "model"). The sequencer's rows come from its RTL in
 Icarus and from its routed layout in the stock OpenROAD flow.
 
 The figures come from the clean-clone runs of `.ci/run` of this step (CI time, below), with an empty

@@ -1727,7 +1727,8 @@ prints the largest difference as model_dev_lsb. At the mismatch seeds, whose hea
 kit's mismatch on, it runs the transistors alone, as the model is fitted at the corners. The deck's
 own figures (DNL, INL, rising steps and the endpoint errors) are printed by its measurement
 includes into its log and read back by `printed_figures`, which fails on a figure that is missing,
-printed twice or not a number; `make crossings` and the datasheet's plots run the deck as it was.
+printed twice or not a number; `make crossings` runs the deck as it stands, and the datasheet's
+plots replay the deck that the command writes.
 The old model deck ran with ngspice's nobreak; the combined deck keeps the sweep's options and
 breakpoints, so that the transistors' levels are the plain deck's (below).
 
