@@ -208,6 +208,7 @@ on this machine's 8 cores, from `time`, with the string and tree drawn:
 | step 6, second | 1285017 | 67 min 32 s | 469.5 (465.5 + 4.0) | 4051 s | sweep at ff_cold, 22.5 min | 257 min | 0 |
 | this step, first | 7a1403c | 63 min 19 s | 422.7 (418.3 + 4.4) | 3798 s | sweep at ff_cold, 24.1 min | 235 min | 0 |
 | this step, second | b57028b | 57 min 36 s | 396.7 (392.8 + 4.0) | 3456 s | sweep at ff_cold, 23.7 min | 222 min | 0 |
+| this step, third | 626ddf9 | 59 min 5 s | 397.1 (392.7 + 4.5) | 3544 s | sweep at ff_cold, 22.4 min | 221 min | 0 |
 
 The two-core bound is CPU-minutes / 2 plus the longest single run. This step's sweep runs its deck
 once, with the fitted model beside the transistors at the corners, where the model bench ran the
@@ -226,7 +227,8 @@ schematics (design notes, Cost of the drawn string and tree), and they are most 
 moves a run's time by tens of percent (design notes, CI time: step 5). Each bench's time-out is
 three times its longest run in the folders of this step's two runs, given beside it in the
 configuration; the time-outs of the second run were those of step 6's first run for every bench but
-the sweep, and were lowered to these after it.
+the sweep, and were lowered to these after it; the third run, of commit 626ddf9 with these
+time-outs, read the same figures as the second in every configuration and passed the same way.
 
 ## Tools
 

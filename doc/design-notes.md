@@ -1774,4 +1774,7 @@ sweep's deck there; fitting once a corner is review R38's, not built. The two-co
 After the second run every bench's time-out was set to three times its longest run in the two runs'
 folders (each folder's first to last file), the run named beside it in the configuration: most
 were from step 6's first run, whose runs were longer with five configurations sharing the cores
-(atest 64 minutes then, 56 now; the pair's path bench 37, now 20; the tree's 27, now 18).
+(atest 64 minutes then, 56 now; the pair's path bench 37, now 20; the tree's 27, now 18). A third
+clean-clone run with them (commit 626ddf9) took 59 min 5 s and 397.1 CPU-minutes, exit 0, every
+configuration's figures the same as the second's; its longest run, the sweep at ff_cold, 22.4
+minutes.
