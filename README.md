@@ -209,6 +209,7 @@ on this machine's 8 cores, from `time`, with the string and tree drawn:
 | this step, first | 7a1403c | 63 min 19 s | 422.7 (418.3 + 4.4) | 3798 s | sweep at ff_cold, 24.1 min | 235 min | 0 |
 | this step, second | b57028b | 57 min 36 s | 396.7 (392.8 + 4.0) | 3456 s | sweep at ff_cold, 23.7 min | 222 min | 0 |
 | this step, third | 626ddf9 | 59 min 5 s | 397.1 (392.7 + 4.5) | 3544 s | sweep at ff_cold, 22.4 min | 221 min | 0 |
+| this step, fourth | fcfdbc8 | 63 min 48 s | 425.6 (421.2 + 4.5) | 3828 s | sweep at ff_cold, 25.4 min | 238 min | 0 |
 
 The two-core bound is CPU-minutes / 2 plus the longest single run. This step's sweep runs its deck
 once, with the fitted model beside the transistors at the corners, where the model bench ran the
@@ -228,7 +229,13 @@ moves a run's time by tens of percent (design notes, CI time: step 5). Each benc
 three times its longest run in the folders of this step's two runs, given beside it in the
 configuration; the time-outs of the second run were those of step 6's first run for every bench but
 the sweep, and were lowered to these after it; the third run, of commit 626ddf9 with these
-time-outs, read the same figures as the second in every configuration and passed the same way.
+time-outs, read the same figures as the second in every configuration and passed the same way. The
+fourth, of commit fcfdbc8 (documents only since 626ddf9) on a newly started machine, read the same
+`values.csv` in every configuration and passed the same way, but its runs were longer (the sweep at
+ff_cold 25.4 minutes, at ss_hot 19.2; atest at ff_cold 19.1; the DAC's spec group 3157 s and faults
+630 s); six benches ran past a third of their time-outs (sweep, atest, testmode, spectrum, the
+string fault's model_records rerun, the pair's path bench), and their time-outs are now three times
+their runs there, the run named beside each.
 
 ## Tools
 

@@ -1777,4 +1777,8 @@ were from step 6's first run, whose runs were longer with five configurations sh
 (atest 64 minutes then, 56 now; the pair's path bench 37, now 20; the tree's 27, now 18). A third
 clean-clone run with them (commit 626ddf9) took 59 min 5 s and 397.1 CPU-minutes, exit 0, every
 configuration's figures the same as the second's; its longest run, the sweep at ff_cold, 22.4
-minutes.
+minutes. A fourth (commit fcfdbc8, documents only since 626ddf9), on a newly started
+machine, took 63 min 48 s and 425.6 CPU-minutes, exit 0, with the same figures; its runs were
+longer (the sweep at ff_cold 25.4 minutes against 22.4 in the third run, atest at ff_cold 19.1,
+the pair's path bench 7.6 against 6.5 in the second), past a third of the
+time-outs of six benches, which were raised to three times their runs there.
