@@ -26,7 +26,7 @@ cite them.
 (README, CI time): commit 7a1403c, and commit b57028b, which changed only the sweep's time-out and
 documents. They hold the same extracted blocks; row R33 cites them. A third, of commit 626ddf9
 with every time-out at three times its run in those two, read the same figures, and so did a
-fourth, of commit fcfdbc8.
+fourth, of commit fcfdbc8, and a fifth, of commit 1e4db04.
 
 .. list-table::
    :header-rows: 1

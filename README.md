@@ -210,6 +210,7 @@ on this machine's 8 cores, from `time`, with the string and tree drawn:
 | this step, second | b57028b | 57 min 36 s | 396.7 (392.8 + 4.0) | 3456 s | sweep at ff_cold, 23.7 min | 222 min | 0 |
 | this step, third | 626ddf9 | 59 min 5 s | 397.1 (392.7 + 4.5) | 3544 s | sweep at ff_cold, 22.4 min | 221 min | 0 |
 | this step, fourth | fcfdbc8 | 63 min 48 s | 425.6 (421.2 + 4.5) | 3828 s | sweep at ff_cold, 25.4 min | 238 min | 0 |
+| this step, fifth | 1e4db04 | 61 min 12 s | 425.9 (421.9 + 4.0) | 3671 s | sweep at ff_cold, 25.2 min | 238 min | 0 |
 
 The two-core bound is CPU-minutes / 2 plus the longest single run. This step's sweep runs its deck
 once, with the fitted model beside the transistors at the corners, where the model bench ran the
@@ -234,8 +235,12 @@ fourth, of commit fcfdbc8 (documents only since 626ddf9) on a newly started mach
 `values.csv` in every configuration and passed the same way, but its runs were longer (the sweep at
 ff_cold 25.4 minutes, at ss_hot 19.2; atest at ff_cold 19.1; the DAC's spec group 3157 s and faults
 630 s); six benches ran past a third of their time-outs (sweep, atest, testmode, spectrum, the
-string fault's model_records rerun, the pair's path bench), and their time-outs are now three times
-their runs there, the run named beside each.
+string fault's model_records rerun, the pair's path bench), and their time-outs were raised to three
+times their runs there. The fifth, of commit 1e4db04 with those, read the same `values.csv` again
+and passed the same way; four more benches ran past a third of their time-outs (atest at ff_cold
+19.6 minutes, ramp 8.2, startup at ff_cold 6.7, noise 1.0), whose time-outs are now three times
+those runs. Each time-out is named beside its run in the configuration; the change after the fifth
+run raised time-outs only, and was not run whole again.
 
 ## Tools
 

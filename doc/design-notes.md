@@ -1781,4 +1781,10 @@ minutes. A fourth (commit fcfdbc8, documents only since 626ddf9), on a newly sta
 machine, took 63 min 48 s and 425.6 CPU-minutes, exit 0, with the same figures; its runs were
 longer (the sweep at ff_cold 25.4 minutes against 22.4 in the third run, atest at ff_cold 19.1,
 the pair's path bench 7.6 against 6.5 in the second), past a third of the
-time-outs of six benches, which were raised to three times their runs there.
+time-outs of six benches, which were raised to three times their runs there. A fifth (commit
+1e4db04, with those time-outs) took 61 min 12 s and 425.9 CPU-minutes, exit 0, with the same
+figures; atest, ramp, startup and noise ran past a third of theirs by a few percent (atest at
+ff_cold 19.6 minutes against 19.1), and theirs were raised likewise. Between two runs of the same
+benches on this machine a bench's longest run moved by up to a third (the tree's own bench, 5.9
+minutes in the fourth run and 4.4 in the fifth), so each new run can take a bench past three times
+the last one's time while still far inside its time-out.
