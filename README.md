@@ -67,8 +67,8 @@ at each corner to block benches run there on the same extracted blocks, and the 
 the whole DAC on transistors, on the same pins in the same transient, so that model_agreement
 compares the two over the sweep's own 256 codes (tag "model and extracted buffer, string and
 tree"); at the mismatch seeds the sweep runs the transistors alone. model_dnl, model_inl and
-model_settling are the model's own records, too long for CI on transistors (tag "model"). The sequencer's rows come from its RTL in
-Icarus and from its routed layout in the stock OpenROAD flow.
+model_settling are the model's own records, too long for CI on transistors (tag "model"). The
+sequencer's rows come from its RTL in Icarus and from its routed layout in the stock OpenROAD flow.
 
 The figures come from the clean-clone runs of `.ci/run` of this step (CI time, below), with an empty
 HOME and a read-only copy of the shared documents beside it: the first, of commit 7a1403c ("One run
@@ -216,31 +216,19 @@ The two-core bound is CPU-minutes / 2 plus the longest single run. This step's s
 once, with the fitted model beside the transistors at the corners, where the model bench ran the
 same 256 codes a second time (design notes, One run for the static rows and the model): that bench's
 five runs (19.9 minutes at ff_cold in step 6's second run) are gone, and the sweep's runs at the
-corners carry the fit (1.9 minutes of the 23.7 at ff_cold, 11.5 of the 17.4 at ss_hot, where the
-string's operating points are slow). In the second run of this step the DAC's configuration took
-2966 s for its spec group and 439 s for its faults; the drawn blocks' own configurations ran beside
-it one simulation at a time (buffer: spec 410 s, faults 402 s; string 19 and 72 s; tree 491 and
-53 s; pair 786 s). Both runs are over the budget of 45 minutes and 250 CPU-minutes and the
-specification's aim of 30 minutes, three runs take longer than the 15 minutes a run may (the sweep
-at ff_cold and ss_hot, atest at ff_cold, 18.3 minutes), and the two-core bound is still past CI's
-120 minutes: `ci-time` stays on `signoff/pending`. The drawn tree's extraction (7,259 capacitors
-where the schematic has none) makes the 256-code transients some 1.5 times dearer than on the
-schematics (design notes, Cost of the drawn string and tree), and they are most of CI. Machine load
-moves a run's time by tens of percent (design notes, CI time: step 5). Each bench's time-out is
-three times its longest run in the folders of this step's two runs, given beside it in the
-configuration; the time-outs of the second run were those of step 6's first run for every bench but
-the sweep, and were lowered to these after it; the third run, of commit 626ddf9 with these
-time-outs, read the same figures as the second in every configuration and passed the same way. The
-fourth, of commit fcfdbc8 (documents only since 626ddf9) on a newly started machine, read the same
-`values.csv` in every configuration and passed the same way, but its runs were longer (the sweep at
-ff_cold 25.4 minutes, at ss_hot 19.2; atest at ff_cold 19.1; the DAC's spec group 3157 s and faults
-630 s); six benches ran past a third of their time-outs (sweep, atest, testmode, spectrum, the
-string fault's model_records rerun, the pair's path bench), and their time-outs were raised to three
-times their runs there. The fifth, of commit 1e4db04 with those, read the same `values.csv` again
-and passed the same way; four more benches ran past a third of their time-outs (atest at ff_cold
-19.6 minutes, ramp 8.2, startup at ff_cold 6.7, noise 1.0), whose time-outs are now three times
-those runs. Each time-out is named beside its run in the configuration; the change after the fifth
-run raised time-outs only, and was not run whole again.
+corners carry the fit (1.9 minutes of the 23.7 at ff_cold, 11.5 of the 17.4 at ss_hot in the second
+run, where the string's operating points are slow). The five runs of this step read the same
+figures: the first and third matched the second's `values.csv` file by file, the fifth the
+fourth's, and the fourth's rows the README's figures. Every run is over the budget of 45 minutes and 250 CPU-minutes
+and the specification's aim of 30 minutes; three runs take longer than the 15 minutes a run may (in
+the fifth: the sweep at ff_cold 25.2 minutes and at ss_hot 17.7, atest at ff_cold 19.6), and the
+two-core bound, 238 minutes in the last two, is past CI's 120: `ci-time` stays on
+`signoff/pending`. The drawn tree's extraction makes the 256-code transients some 1.5 times dearer
+than on the schematics (design notes, Cost of the drawn string and tree), and they are most of CI.
+Each bench's time-out is three times its longest run in the folders of this step's runs, that run
+named beside it in the configuration; the fourth and fifth runs, on a newly started machine, ran
+longer than the first three and raised ten time-outs, and the commit after the fifth run changed
+time-outs and documents only and was not run whole (design notes, CI time: step 7).
 
 ## Tools
 
